@@ -1,0 +1,48 @@
+# Pewit mixer build
+
+PYTHON_SYSTEM ?= python3.11
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+SIZING := design/mixer.toml
+NETLIST := build/netlist/mixer.spice
+GDS := build/gds/mixer.gds
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlist layout signoff test sim clean
+
+all: signoff
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e .
+	touch $@
+
+venv: $(VENV)/.done
+
+$(NETLIST): $(SIZING) pewit/netlist.py pewit/design.py pewit/templates/mixer.spice.j2 $(VENV)/.done
+	$(PYTHON) -m pewit.netlist $(SIZING) -o $@
+
+netlist: $(NETLIST)
+
+$(GDS): $(SIZING) $(LAYOUT_SOURCES)
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pewit/layout/mixer.py -rd sizing=$(SIZING) -rd output=$@
+
+layout: $(GDS)
+
+signoff: $(NETLIST) $(GDS)
+	signoff run signoff/mixer.toml
+
+test: $(VENV)/.done
+	$(PYTHON) -m pytest -q
+
+# Run one bench on the schematic while designing, such as make sim BENCH=conversion
+sim: $(NETLIST)
+	signoff sim signoff/mixer.toml $(BENCH) --schematic
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+# Pewit mixer sizing, drawing and sign-off

@@ -1,0 +1,73 @@
+* Double-balanced npn13G2 mixer with current bleeding
+* Rendered by pewit/netlist.py from {{ source }}. Do not edit.
+{%- macro npn(name, c, b, e, device) %}
+{%- for unit in range(device.units) %}
+x{{ name }}_{{ unit + 1 }} {{ c }} {{ b }} {{ e }} gnd npn13G2 Nx={{ device.nx }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro res(name, a, b, part) %}
+{%- for segment in range(part.segments) %}
+{%- set left = a if loop.first else name ~ "_" ~ segment %}
+{%- set right = b if loop.last else name ~ "_" ~ (segment + 1) %}
+x{{ name }}{{ "_" ~ (segment + 1) if part.segments > 1 }} {{ left }} {{ right }} gnd {{ part.model }} w={{ um(part.w) }} l={{ um(part.l) }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro cap(name, plus, minus, part) %}
+x{{ name }} {{ plus }} {{ minus }} cap_cmim w={{ um(part.side) }} l={{ um(part.side) }}
+{%- endmacro %}
+
+.subckt mixer rf_p rf_n lo_p lo_n if_p if_n vcc gnd
+
+* Transconductor pair
+{{- npn("q1", "c1", "b1", "e1", m.q_rf) }}
+{{- npn("q2", "c2", "b2", "e2", m.q_rf) }}
+
+* Emitter degeneration and bridge
+{{- res("re1", "e1", "x1", m.re) }}
+{{- res("re2", "e2", "x2", m.re) }}
+{{- cap("ce", "x1", "x2", m.ce) }}
+
+* Tail sinks
+xmt1 x1 g s1 gnd sg13_hv_nmos w={{ um(m.sink.w) }} l={{ um(m.sink.l) }} ng={{ m.sink.ng }}
+xmt2 x2 g s2 gnd sg13_hv_nmos w={{ um(m.sink.w) }} l={{ um(m.sink.l) }} ng={{ m.sink.ng }}
+{{- res("rs1", "s1", "gnd", m.rs) }}
+{{- res("rs2", "s2", "gnd", m.rs) }}
+
+* Mirror reference
+xmr g g sr gnd sg13_hv_nmos w={{ um(m.reference.w) }} l={{ um(m.reference.l) }} ng={{ m.reference.ng }}
+{{- res("rsr", "sr", "gnd", m.rsr) }}
+{{- res("rref", "vcc", "g", m.rref) }}
+
+* Base bias
+{{- res("rbt", "vcc", "nb", m.rb_top) }}
+{{- res("rbb", "nb", "gnd", m.rb_bottom) }}
+{{- res("rb1", "nb", "b1", m.rb) }}
+{{- res("rb2", "nb", "b2", m.rb) }}
+
+* Current bleed
+{{- res("rbl1", "vcc", "c1", m.rbl) }}
+{{- res("rbl2", "vcc", "c2", m.rbl) }}
+
+* Switching quad
+{{- npn("q3", "if_p", "lb_p", "c1", m.q_lo) }}
+{{- npn("q4", "if_n", "lb_n", "c1", m.q_lo) }}
+{{- npn("q5", "if_n", "lb_p", "c2", m.q_lo) }}
+{{- npn("q6", "if_p", "lb_n", "c2", m.q_lo) }}
+
+* LO bias
+{{- res("rdt", "vcc", "nl", m.rd_top) }}
+{{- res("rdb", "nl", "gnd", m.rd_bottom) }}
+{{- res("rlo1", "nl", "lb_p", m.rlo) }}
+{{- res("rlo2", "nl", "lb_n", m.rlo) }}
+
+* Loads
+{{- res("rl1", "vcc", "if_p", m.rl) }}
+{{- res("rl2", "vcc", "if_n", m.rl) }}
+
+* Coupling
+{{- cap("crf1", "rf_p", "b1", m.crf) }}
+{{- cap("crf2", "rf_n", "b2", m.crf) }}
+{{- cap("clo1", "lo_p", "lb_p", m.clo) }}
+{{- cap("clo2", "lo_n", "lb_n", m.clo) }}
+
+.ends mixer

@@ -1,0 +1,108 @@
+# Pewit
+
+Pewit sizes, draws and signs off bipolar Gilbert-cell down-converters on IHP SG13G2. Its first block is `mixer`, a
+double-balanced npn13G2 mixer with current bleeding for 20 to 44 GHz RF, with the LO 3 GHz above the RF and a 3 GHz
+IF. The specification is `signoff/mixer.limits.toml`, a locked copy that the project never edits.
+
+## The design
+
+Each side of the transconductor (Q1, Q2) carries its own current, set by a degenerated sg13_hv_nmos sink that
+mirrors a resistor-fed reference. The two sides meet only through the emitter bridge CE, so they share no DC current.
+rppd bleed resistors feed part of the tail current from vcc, the npn13G2 quad switches the RF current at the LO
+frequency, and rsil loads turn it into the IF voltage. Dividers on vcc bias the RF and LO bases, and cmim capacitors
+couple both ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_p, rf_n | input | RF, AC-coupled on chip |
+| lo_p, lo_n | input | LO, AC-coupled on chip |
+| if_p, if_n | output | IF, DC-coupled |
+| vcc | supply | 3.3 V |
+| gnd | ground | Also the substrate, through the guard ring |
+
+`design/mixer.toml` holds the sizing and explains how each value was reached. `pewit/netlist.py` renders it through
+`pewit/templates/mixer.spice.j2` into `build/netlist/mixer.spice`, and `pewit/layout/` draws it into
+`build/gds/mixer.gds` with the kit's SG13_dev PCells. Nothing built is committed.
+
+## Set-up
+
+You need the machine's tools on PATH: Python 3.11 as `python3.11`, ngspice, KLayout, GNU make, and `signoff`, the
+sign-off command that the project relies on. `PDK_ROOT` must hold `ihp-sg13g2`. Then two commands do everything.
+
+```
+make        # venv, netlist, layout, then signoff run signoff/mixer.toml
+make test   # the project's own tests
+```
+
+Each command installs what it needs into `.venv`. The Python dependencies are numpy, scipy, optuna, pymoo, spicelib,
+jinja2 and pytest, all installed from PyPI under those names.
+
+Only a run of `signoff run signoff/mixer.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+
+## Benches
+
+The benches are plain ngspice decks in `benches/`. Each drives the mixer from a 50 ohm differential RF source and a
+50 ohm differential LO source at -10 dBm, loads each IF pin with 10 fF, and writes its waveforms after 1 ns of
+settling. `pewit/spectrum.py` runs after each deck as signoff's `post` script and takes the FFT over a window of
+exactly 1 ns, which holds whole periods of every tone on the 1 GHz grid.
+
+| Bench | Stimulus | Prints |
+|---|---|---|
+| conversion | RF 20, 24, ... 44 GHz at -30 dBm, LO = RF + 3 GHz | `gain_db` and `rf_feedthrough_dbc` at each point |
+| supply | RF 30 GHz at -30 dBm with the LO on | `idd_ma` |
+
+To run one bench on the schematic while you design, use `make sim BENCH=conversion`. It calls `signoff sim` at the
+three CI corners and prints each figure. This is not a sign-off.
+
+## Layout
+
+`pewit/layout/mixer.py` runs inside KLayout (`make layout`) and draws every device of the netlist with the kit's
+SG13_dev PCells. The centre column holds, from the bottom up, the sink resistors RS1, RSR and RS2 with RREF, the
+sinks MT1, MR and MT2 with substrate ties beside them, the bridge CE, the transconductor row Q1 Q1 Q2 Q2 with RE1
+and RE2 at its ends, the quad row, and the loads RL1 and RL2. The side columns hold the coupling capacitors, the
+base and LO feeds, the bleed resistors and the two dividers. The left half is the p side and the right half is its
+mirror image.
+
+| Feature | How it is drawn |
+|---|---|
+| Quad | D Q3 Q6 Q5 Q4 D, so that each emitter pair shares its centroid, with a dummy tied to gnd at each end |
+| IF, LO, RF, base and bridge routes | Routed as exact mirror images about the axis |
+| Emitter and bridge paths | e1, e2, x1 and x2 on wide Metal3 and Metal4 straps with via arrays, not by the router |
+| Sink sources | Each source bus meets its resistor on wide Metal2, and the resistor's other end drops onto the ring |
+| Guard ring | A closed ptap ring on Metal1, tied to gnd and labelled gnd |
+| Other nets | A maze router on Metal3 and Metal4 with a 0.25 um grid |
+
+The emitter and bridge paths are drawn by hand because every single via adds several ohms in the extracted
+netlist, and RE is only 60 ohm. An uncommitted draft that routed these nets with single vias gave 3.1 to 5.1 dB of
+conversion gain over the three CI corners after the same extraction, against 7.0 to 9.5 dB now.
+
+Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
+and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
+so the short stubs at the transistors are counted as capacitance only.
+
+## First figures
+
+These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-22, on the
+extracted netlist with wire resistance. The verdict was SIGNOFF OPEN, with the open rows of `signoff/pending`.
+
+| Corner | Gain at 20 GHz | Gain at 44 GHz | Supply current |
+|---|---|---|---|
+| tt | 9.46 dB | 8.09 dB | 1.93 mA |
+| slow_hot | 9.06 dB | 7.02 dB | 1.58 mA |
+| fast_cold | 9.27 dB | 8.42 dB | 2.33 mA |
+
+The drawn area is 86.20 um by 112.20 um, or 9672 um2, guard ring included. The conversion gain limit is 5 dB, the
+supply limit 3 mA and the area limit 48000 um2. Input P1dB, IF bandwidth, LO leakage and the largest VCE are not
+measured yet, because their benches are not written.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `pewit/` | The Python package: sizing file, netlist rendering, spectrum, layout |
+| `benches/` | ngspice decks |
+| `design/` | The chosen sizing |
+| `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
+| `doc/` | `design_review.rst`, the project's design review table |
+| `tests/` | pytest, with `cases/` for the project's own inputs |
