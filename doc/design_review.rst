@@ -73,7 +73,9 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The crossings run every bench that measures a binding row (conversion, compression, supply, ifbw) at all four
        crossings, against the binding limits. slow_cold joins the headroom budget, and the sizing file works the
        sink VDS there.
-     - The crossings run. Not yet written. Its rule stands in the pending row for the crossings.
+     - The crossings run. Not yet written. Its rule stands in the pending row for the crossings. A first look with
+       ``signoff sim`` on the extracted netlist at slow_cold, on 2026-12-22, gave 7.22 to 8.66 dB of conversion
+       gain and 1.59 mA, so the first sizing is not starved there. P1dB and bandwidth were not run.
    * - 11
      - A per-side trim that exists only in the leakage bench would sign off a leakage that a fabricated mixer, with
        no trim pin or stored setting, cannot reach. A search at each LO point could also pick a different value at
