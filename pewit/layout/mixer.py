@@ -117,8 +117,8 @@ class Mixer:
         return draw
 
     def cap(self, part):
-        def draw(canvas, frame, plus, minus, plus_side=-1, minus_side=1):
-            return devices.capacitor(canvas, frame, part, plus, minus, plus_side, minus_side)
+        def draw(canvas, frame, plus, minus):
+            return devices.capacitor(canvas, frame, part, plus, minus)
         return draw
 
     def sink(self, part):

@@ -75,16 +75,6 @@ class Grid:
                 current = self.halo[layer, near_column, near_row]
                 self.halo[layer, near_column, near_row] = number if current in (0, number) else -1
 
-    def block(self, layer, box):
-        """Take a box of a metal layer away from every net, with one grid step of clearance."""
-        index = LAYERS.index(layer)
-        left, bottom, right, top = box
-        first = max(int(math.floor(left / rules.GRID)) - 1 + self.half, 0)
-        last = min(int(math.ceil(right / rules.GRID)) + 1 + self.half, self.columns - 1)
-        low = max(int(math.floor(bottom / rules.GRID)) - 1 - self.bottom, 0)
-        high = min(int(math.ceil(top / rules.GRID)) + 1 - self.bottom, self.rows - 1)
-        self.owner[index, first:last + 1, low:high + 1] = -1
-
     def claim_box(self, net, layer, box):
         """Give a drawn metal box to a net: every node whose track touches it. Returns the nodes."""
         number = self.number(net)
