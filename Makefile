@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff test sim clean
+.PHONY: all venv netlist layout signoff test sim hand hand-check clean
 
 all: signoff
 
@@ -39,6 +39,14 @@ signoff: $(NETLIST) $(GDS)
 
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -q
+
+# Print the hand model of the sizing at the three CI corners
+hand: $(VENV)/.done
+	$(PYTHON) -m pewit.hand $(SIZING) --corner tt --corner slow_hot --corner fast_cold
+
+# Hold the hand model against ngspice on the five committed cases
+hand-check: $(VENV)/.done
+	PYTHONPATH=. $(PYTHON) -m pytest -q -s tests/test_hand_agreement.py
 
 # Run one bench on the schematic while designing, such as make sim BENCH=conversion
 sim: $(NETLIST)

@@ -26,19 +26,26 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The replica rule gave 0.38 to 2.97 mA per side for Nx of 1 to 4, so the supply row failed at Nx = 4.
      - serious
      - The replica is gone. The sinks set the current and the base bias is a divider, as the netlist has it.
-     - The hand-model agreement test on five sizings. Not yet written.
+     - The hand-model agreement test, ``make hand-check``, on five sizings with transconductor Nx from 1 to 4, at
+       -40 C and 85 C, and on the committed sizing at slow_hot. On 2026-12-22 the hand model's sink and supply
+       currents came within 1.1% of ngspice's in all six cases, against an allowed ratio of 1.2. The current follows
+       the sink and not Nx.
    * - 3
      - A sizing that met 26 ps of RL C at tt fell to 4.6 GHz of IF bandwidth at slow_hot, where rsil is 1.35 times
        its typical value.
      - serious
-     - RL C is budgeted at slow_hot. The sizing file works the IF pole at slow_hot.
-     - The if_bandwidth row at slow_hot and the hand pole against ``.ac``. Not yet written, because the ifbw bench
-       and the hand model do not exist.
+     - RL C is budgeted at slow_hot. The hand model carries rsil's sheet corners and temperature coefficient, and
+       the sizing file states its IF pole at slow_hot, 6.7 GHz with the last extraction's wiring.
+     - The hand pole against ``.ac`` with the quad frozen in one switching state, in ``make hand-check``. On
+       2026-12-22 it agreed within 2.7% in all six cases, which include the committed sizing at slow_hot (1.9%).
+       The if_bandwidth row at slow_hot is not measured yet, because the ifbw bench does not exist.
    * - 4
      - A resistor-referenced bias reads 1.32 times its typical current at fast_cold, so 2.18 mA became 2.87 mA.
      - serious
      - The supply current is budgeted under 2.25 mA at tt, and the tail range stops at 1.0 mA per side.
-     - The supply_current row at fast_cold, measured by the supply bench in every signoff run.
+     - The supply_current row at fast_cold, measured by the supply bench in every signoff run (2.33 mA on the
+       extracted layout in the run that the README names). The hand model gives 2.45 mA there for the schematic,
+       and its fast_cold case in ``make hand-check`` agreed with ngspice within 0.2%.
    * - 5
      - The IF sweep ended at 15 GHz and printed nothing for a corner near 16 GHz, and its RF left the band.
      - serious

@@ -108,6 +108,26 @@ def conversion_point(wave, rf_ghz):
     return gain, feedthrough
 
 
+def corner_frequency(frequency, level_db, drop):
+    """The first frequency at which a level falls drop dB below its first value, interpolated on a log axis."""
+    frequency = np.asarray(frequency, dtype=float)
+    level_db = np.asarray(level_db, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != level_db.shape or len(frequency) < 2:
+        raise SpectrumError("a corner needs two columns of the same length, at least two points long")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(level_db)):
+        raise SpectrumError("a corner needs finite frequencies and levels")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise SpectrumError("a corner needs positive frequencies in rising order")
+    target = level_db[0] - drop
+    below = np.nonzero(level_db <= target)[0]
+    if len(below) == 0:
+        raise SpectrumError(f"the level does not fall {drop:g} dB by {frequency[-1]:.4g} Hz")
+    after = below[0]
+    before = after - 1
+    share = (level_db[before] - target) / (level_db[before] - level_db[after])
+    return float(frequency[before] * (frequency[after] / frequency[before]) ** share)
+
+
 def supply_current(wave):
     """Mean current drawn from vcc over the window, in mA."""
     taken = window(wave)

@@ -1,0 +1,369 @@
+# Hand model against ngspice
+
+"""Runs ngspice on a sizing at one corner and holds the hand model's figures against it.
+
+Each case gets its own run folder with three decks: an operating point, one point of the conversion
+bench at 20 GHz RF, and an .ac run of the IF node with the quad frozen in one switching state. The
+rendered netlist is used as it is, with zero-volt probes added in the run folder's copy only.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design, hand, netlist, spectrum
+
+ROOT = Path(__file__).parent.parent
+CONVERSION = ROOT / "benches" / "conversion.sp"
+
+# Largest ratio between the hand model and ngspice, either way, for every figure
+RATIO = 1.2
+
+RF_GHZ = 20
+FREEZE_VOLTS = 0.4
+RUN_SECONDS = 900
+FIGURES = (
+    ("tail_current", "A"),
+    ("bleed_current", "A"),
+    ("load_current", "A"),
+    ("supply_current", "A"),
+    ("transconductor_vce", "V"),
+    ("quad_vce", "V"),
+    ("gain", ""),
+    ("if_pole", "Hz"),
+)
+
+
+class AgreementError(RuntimeError):
+    """A case or a run that can't be compared, with the reason."""
+
+
+@dataclass(frozen=True)
+class Case:
+    path: Path
+    mixer: design.Mixer
+    conditions: hand.Conditions
+
+
+def read_case(path):
+    """A sizing file with a [case] table naming its corner and, optionally, a temperature in C."""
+    path = Path(path)
+    mixer = hand.load(path)
+    table = tomllib.loads(path.read_text()).get("case")
+    if not isinstance(table, dict) or not isinstance(table.get("corner"), str):
+        raise AgreementError(f"{path}: missing field case.corner")
+    temperature = table.get("temperature")
+    if temperature is not None and (isinstance(temperature, bool) or not isinstance(temperature, (int, float))):
+        raise AgreementError(f"{path}: field case.temperature is {temperature!r}, not a number")
+    return Case(path, mixer, hand.corner(table["corner"], temperature))
+
+
+# Predictions
+
+def predict(case):
+    """The hand model's figures for a case, on the schematic, so with no wiring capacitance."""
+    result = hand.estimate(case.mixer, case.conditions, RF_GHZ * 1e9, wiring=0.0)
+    op = result.op
+    return dict(
+        tail_current=op.tail_current,
+        bleed_current=op.bleed_current,
+        load_current=2 * op.quad.collector_current * case.mixer.q_lo.units,
+        supply_current=op.supply_current,
+        transconductor_vce=op.transconductor.vce,
+        quad_vce=op.quad.vce,
+        gain=result.gain,
+        if_pole=result.if_pole,
+    )
+
+
+# Decks
+
+def probed(text, frozen=False):
+    """The rendered netlist with current probes on RS1, RBL1, RL1 and, if frozen, the quad held in one state."""
+    swaps = [
+        (r"^(xrs1(?:_1)?) s1 ", r"\1 s1_probe ", "vprobe_tail s1 s1_probe 0"),
+        (r"^(xrbl1(?:_1)?) vcc ", r"\1 vcc_bleed ", "vprobe_bleed vcc vcc_bleed 0"),
+        (r"^(xrl1(?:_1)?) vcc ", r"\1 vcc_load ", "vprobe_load vcc vcc_load 0"),
+    ]
+    extra = []
+    for pattern, replacement, probe in swaps:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if count != 1:
+            raise AgreementError(f"the rendered netlist has no single line for {probe.split()[0]}")
+        extra.append(probe)
+    if frozen:
+        extra.append(f"vfreeze lb_p lb_n {FREEZE_VOLTS}")
+    return text.replace("\n.ends mixer", "\n" + "\n".join(extra) + "\n.ends mixer")
+
+
+def libraries(conditions, models):
+    return "\n".join([
+        f".lib {models}/cornerHBT.lib hbt_{conditions.hbt}",
+        f".lib {models}/cornerRES.lib res_{conditions.res}",
+        f".lib {models}/cornerCAP.lib cap_{conditions.cap}",
+        f".lib {models}/cornerMOShv.lib mos_{conditions.mos}",
+    ])
+
+
+def bench_deck(conditions, models, title, body):
+    return "\n".join([
+        title,
+        libraries(conditions, models),
+        ".include mixer.spice",
+        f".temp {conditions.celsius:g}",
+        f"vvcc vcc 0 {conditions.vdd:g}",
+        "rrfp rf_p 0 25",
+        "rrfn rf_n 0 25",
+        body,
+        "cifp if_p 0 10f",
+        "cifn if_n 0 10f",
+        ".end",
+        "",
+    ])
+
+
+def op_deck(conditions, models):
+    body = "\n".join([
+        "rlop lo_p 0 25",
+        "rlon lo_n 0 25",
+        "xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer",
+        ".control",
+        "op",
+        "print i(v.xdut.vprobe_tail)",
+        "print i(v.xdut.vprobe_bleed)",
+        "print i(v.xdut.vprobe_load)",
+        "print -i(vvcc)",
+        "print v(xdut.c1)",
+        "print v(xdut.e1)",
+        "print v(if_p)",
+        ".endc",
+    ])
+    return bench_deck(conditions, models, "* Mixer operating point", body)
+
+
+def ac_deck(conditions, models):
+    body = "\n".join([
+        "rlop lo_p 0 25",
+        "rlon lo_n 0 25",
+        "xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer",
+        "iifp 0 if_p dc 0 ac 0.5",
+        "iifn if_n 0 dc 0 ac 0.5",
+        ".control",
+        "ac dec 100 100meg 100g",
+        "wrdata ifnode.txt v(if_p)-v(if_n)",
+        ".endc",
+    ])
+    return bench_deck(conditions, models, "* Mixer IF node with the quad frozen", body)
+
+
+def conversion_deck(conditions, models, rf_ghz=RF_GHZ):
+    """The project's conversion bench at one RF point, with the case's corner, supply and temperature."""
+    text = CONVERSION.read_text()
+    replacements = [
+        (r"^\.lib cornerHBT\.lib \w+\n\.lib cornerRES\.lib \w+\n\.lib cornerCAP\.lib \w+\n\.lib cornerMOShv\.lib \w+$",
+         libraries(conditions, models) + f"\n.temp {conditions.celsius:g}"),
+        (r"^\.include \S+mixer\.spice$", ".include mixer.spice"),
+        (r"^\.param vdd=\S+$", f".param vdd={conditions.vdd:g}"),
+        (r"^foreach rf .*$", f"foreach rf {rf_ghz}"),
+    ]
+    for pattern, replacement in replacements:
+        text, count = re.subn(pattern, lambda match: replacement, text, flags=re.M)
+        if count != 1:
+            raise AgreementError(f"{CONVERSION}: no single line matches {pattern!r}")
+    return text
+
+
+# Runs
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise AgreementError("PDK_ROOT is not set")
+    base = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (base / "models" / "cornerHBT.lib").is_file():
+        raise AgreementError(f"no ihp-sg13g2 models under {base}")
+    return base
+
+
+def run(folder, name, deck):
+    """Run one deck in batch mode with one thread and return its output."""
+    base = kit()
+    (folder / ".spiceinit").write_text("\n".join([
+        "set num_threads=1",
+        f"osdi {base}/osdi/psp103.osdi",
+        f"osdi {base}/osdi/psp103_nqs.osdi",
+        f"osdi {base}/osdi/r3_cmc.osdi",
+        "",
+    ]))
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_SECONDS, env=environment)
+    except FileNotFoundError:
+        raise AgreementError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise AgreementError(f"{folder / name}.sp ran past {RUN_SECONDS} s") from None
+    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in done.stdout.lower().replace("errors: 0", ""):
+        raise AgreementError(f"{folder / name}.sp failed; see {name}.out")
+    return done.stdout
+
+
+def printed(output, name):
+    """A value printed by ngspice as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", output, flags=re.M)
+    if len(found) != 1:
+        raise AgreementError(f"ngspice printed {len(found)} values of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise AgreementError(f"ngspice printed {name} = {found[0]}, not a number") from None
+    if not math.isfinite(value):
+        raise AgreementError(f"ngspice printed {name} = {found[0]}")
+    return value
+
+
+def read_ac(path):
+    """Frequency and magnitude columns of a wrdata file of one complex vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise AgreementError(f"{path}: holds a word that is not a number") from None
+    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise AgreementError(f"{path}: not frequency, real and imaginary columns")
+    return data[:, 0], np.hypot(data[:, 1], data[:, 2])
+
+
+def simulate(case, folder):
+    """ngspice's figures for a case, run in its own folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    models = kit() / "models"
+    text = netlist.render(case.path)
+    conditions = case.conditions
+
+    print(f"agreement: {case.path.name}: operating point", flush=True)
+    (folder / "mixer.spice").write_text(probed(text))
+    output = run(folder, "op", op_deck(conditions, models))
+    c1, e1, if_p = (printed(output, f"v({node})") for node in ("xdut.c1", "xdut.e1", "if_p"))
+    figures = dict(
+        tail_current=printed(output, "i(v.xdut.vprobe_tail)"),
+        bleed_current=printed(output, "i(v.xdut.vprobe_bleed)"),
+        load_current=printed(output, "i(v.xdut.vprobe_load)"),
+        supply_current=printed(output, "-i(vvcc)"),
+        transconductor_vce=c1 - e1,
+        quad_vce=if_p - c1,
+    )
+
+    print(f"agreement: {case.path.name}: conversion at {RF_GHZ} GHz", flush=True)
+    (folder / "mixer.spice").write_text(text)
+    run(folder, "conversion", conversion_deck(conditions, models))
+    try:
+        gain_db = spectrum.conversion_point(spectrum.read_wave(folder / f"conversion_{RF_GHZ}.txt"), RF_GHZ)[0]
+    except spectrum.SpectrumError as error:
+        raise AgreementError(f"{case.path.name}: {error}") from None
+    figures["gain"] = 10 ** (gain_db / 20)
+
+    print(f"agreement: {case.path.name}: IF node with the quad frozen", flush=True)
+    (folder / "mixer.spice").write_text(probed(text, frozen=True))
+    run(folder, "ifnode", ac_deck(conditions, models))
+    frequency, magnitude = read_ac(folder / "ifnode.txt")
+    try:
+        figures["if_pole"] = spectrum.corner_frequency(frequency, 20 * np.log10(magnitude), 3.0)
+    except spectrum.SpectrumError as error:
+        raise AgreementError(f"{case.path.name}: IF node: {error}") from None
+    return figures
+
+
+# Comparison
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    hand: float
+    simulated: float
+
+    @property
+    def ratio(self):
+        return self.hand / self.simulated
+
+    def holds(self, limit=RATIO):
+        return 1 / limit <= self.ratio <= limit
+
+
+def compare(predicted, simulated):
+    """Rows of hand against ngspice, in the order of FIGURES. A missing, non-finite or non-positive figure fails."""
+    rows = []
+    for name, _ in FIGURES:
+        for source, table in (("hand model", predicted), ("ngspice", simulated)):
+            value = table.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise AgreementError(f"the {source} gave no figure {name}")
+            if not math.isfinite(value) or value <= 0:
+                raise AgreementError(f"the {source} gave {name} = {value}, which can't be compared as a ratio")
+        rows.append(Row(name, float(predicted[name]), float(simulated[name])))
+    return rows
+
+
+def table(case, rows, limit=RATIO):
+    lines = [f"agreement: {case.path.name} at {case.conditions.name}"]
+    for row in rows:
+        unit = dict(FIGURES)[row.name]
+        verdict = "ok" if row.holds(limit) else "DISAGREES"
+        lines.append(f"  {row.name:<20} hand {row.hand:11.4g} {unit:<2} ngspice {row.simulated:11.4g} {unit:<2}"
+                     f" ratio {row.ratio:6.3f}  {verdict}")
+    return lines
+
+
+def run_cases(cases, folder, workers=None):
+    """Simulate and compare every case, spread over the cores, each in its own folder under folder."""
+    workers = workers or max(1, min(len(cases), len(os.sched_getaffinity(0))))
+
+    def one(case):
+        return case, compare(predict(case), simulate(case, Path(folder) / case.path.stem))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, cases))
+
+
+def check(paths, folder):
+    """Run every case, print its table, and return the rows that fall outside the ratio."""
+    misses = []
+    for case, rows in run_cases([read_case(path) for path in paths], folder):
+        print("\n".join(table(case, rows)), flush=True)
+        misses += [(case, row) for row in rows if not row.holds()]
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Hold the hand model against ngspice on sizing cases.")
+    parser.add_argument("cases", nargs="+", help="sizing files with a [case] table")
+    parser.add_argument("--folder", default="build/agreement", help="run folders go under here")
+    args = parser.parse_args(argv)
+    try:
+        misses = check(args.cases, args.folder)
+    except (AgreementError, hand.HandError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    for case, row in misses:
+        print(f"agreement: hand model disagrees with ngspice on {row.name} for {case.path.name}, "
+              f"ratio {row.ratio:.3f} outside 1/{RATIO} to {RATIO}")
+    print(f"agreement: {'FAIL' if misses else 'PASS'} within a ratio of {RATIO}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

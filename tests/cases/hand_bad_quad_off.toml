@@ -1,0 +1,64 @@
+# Bad sizing for the hand model: a bleed so strong that the quad carries no current
+
+[case]
+corner = "tt"
+temperature = 27
+
+[transconductor]
+nx = 1
+units = 2
+
+[quad]
+nx = 1
+units = 1
+
+[degeneration]
+ohms = 60
+width = 4
+
+[bridge]
+femtofarads = 1000
+
+[sink]
+finger_width = 10
+length = 0.5
+fingers = 8
+
+[sink_degeneration]
+ohms = 150
+width = 4
+
+[reference]
+fingers = 1
+ohms = 18500
+width = 0.5
+
+[bleed]
+ohms = 1000
+width = 1
+
+[base_divider]
+top_ohms = 36000
+bottom_ohms = 30000
+width = 0.5
+
+[base_feed]
+ohms = 3000
+width = 0.5
+
+[lo_divider]
+top_ohms = 14500
+bottom_ohms = 51500
+width = 0.5
+
+[lo_feed]
+ohms = 3000
+width = 0.5
+
+[load]
+ohms = 700
+width = 0.5
+
+[coupling]
+rf_femtofarads = 250
+lo_femtofarads = 250

@@ -55,6 +55,59 @@ exactly 1 ns, which holds whole periods of every tone on the 1 GHz grid.
 To run one bench on the schematic while you design, use `make sim BENCH=conversion`. It calls `signoff sim` at the
 three CI corners and prints each figure. This is not a sign-off.
 
+## Hand model
+
+`pewit/hand.py` works the mixer out by hand from a sizing file. It is the first step of the flow, and the
+optimiser will use it to screen candidates before they are simulated. Run it at any corner of the specification.
+
+```
+make hand                                                    # tt, slow_hot and fast_cold
+python -m pewit.hand design/mixer.toml --corner slow_cold --rf-ghz 44
+```
+
+| Figure | How the model works it out |
+|---|---|
+| Operating point | The reference and sink currents from a square law for sg13_hv_nmos with RSR and RS, each npn13G2's VBE from the kit's VBIC saturation currents at its self-heated temperature, the base currents through the two dividers, the bleed current (vcc - c1) / RBL, and the quad current as the rest of the tail |
+| VCE | Transconductor c1 - e1 and quad if_p - c1, at DC |
+| Conversion gain | (2/pi) gm RL / (1 + gm RE), with RE including each HBT's emitter resistance and half of CE's reactance at the RF, times five named losses: the transconductor's base resistance and capacitance, CRF against the base input with its Miller capacitance, the RF current lost at c1, switching by a finite LO, and the IF roll-off at 3 GHz |
+| IF pole | RL times the IF node capacitance: two quad collectors to base and substrate, a third of rsil's own capacitance, 7.6 fF of wiring from the last extraction, and the 10 fF load |
+| Dissipation | vdd times the supply current |
+
+The model reads each corner from the specification's corner table. It carries the rppd and rsil sheet corners with
+their temperature coefficients, the cmim corners, the npn13G2 corner factors of the kit's cornerHBT library, vdd and
+temperature. Its device constants are the kit's own model parameters, except the sg13_hv_nmos square law, which was
+fitted to the kit model in ngspice and is checked against it at three corners by `tests/test_hand.py`. Inside the
+model every value is in SI units. The sizing file states its own units once, at its top.
+
+A sizing file with a missing field, a value that is not a number, a resistance that is not positive, or a bleed that
+takes the whole tail current stops the model with one line that names the field.
+
+### Agreement with ngspice
+
+`make hand-check` holds the hand model against ngspice on the five sizings `tests/cases/hand_nx*.toml` and on the
+committed sizing at slow_hot. Together the cases cover transconductor Nx from 1 to 4, bleed shares from 0.12 to 0.66,
+-40 C and 85 C, and the slow_hot and fast_cold corners. Each case runs an operating point, the conversion bench at
+20 GHz RF, and an `.ac` run of the IF node with the quad frozen in one switching state (lb_p held 0.4 V above lb_n).
+Every figure must agree within a ratio of 1.2 either way, so that a factor of 2 fails.
+
+| Figure | Ratio of hand to ngspice, least and greatest over the six cases |
+|---|---|
+| Tail current per side | 1.001 to 1.011 |
+| Bleed current | 0.976 to 1.003 |
+| Load current | 1.002 to 1.041 |
+| Supply current | 1.002 to 1.011 |
+| Transconductor VCE | 0.975 to 1.000 |
+| Quad VCE | 0.949 to 1.004 |
+| Conversion gain at 20 GHz | 1.049 to 1.132 |
+| IF pole | 1.004 to 1.027 |
+
+These ratios come from `make hand-check` on 2026-12-22. The hand gain sits 0.4 to 1.1 dB above the schematic. Against
+the extracted figures under First figures, at 20 and 44 GHz and the three CI corners, it is 0.7 to 3.6 dB high,
+because the model knows no layout parasitic but the IF wiring. Keep that margin when you screen a sizing by hand.
+
+The fault `hand_rl_half` in `signoff/mixer.toml` applies `tests/faults/hand_rl_half.patch`, which halves RL in the
+rendered netlist only, and signoff's faults check confirms that `make hand-check` then fails.
+
 ## Layout
 
 `pewit/layout/mixer.py` runs inside KLayout (`make layout`) and draws every device of the netlist with the kit's
@@ -100,9 +153,9 @@ measured yet, because their benches are not written.
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, netlist rendering, spectrum, layout |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, layout |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing |
 | `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
 | `doc/` | `design_review.rst`, the project's design review table |
-| `tests/` | pytest, with `cases/` for the project's own inputs |
+| `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
