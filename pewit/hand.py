@@ -37,8 +37,8 @@ IF_WIRING = 7.6e-15
 
 # Resistor sheets in ohm per square at each corner, and temperature coefficients per kelvin
 SHEET = {
-    "rppd": {"typ": 260.0, "wcs": 286.0, "bcs": 234.0},
-    "rsil": {"typ": 7.0, "wcs": 7.98, "bcs": 6.02},
+    "rppd": {"typ": design.RPPD_SHEET, "wcs": 286.0, "bcs": 234.0},
+    "rsil": {"typ": design.RSIL_SHEET, "wcs": 7.98, "bcs": 6.02},
 }
 BODY_TC = {"rppd": (170e-6, 0.4e-6), "rsil": (3100e-6, 0.3e-6)}
 HEAD_TC = {"rppd": (-950e-6, 0.0), "rsil": (3100e-6, 0.3e-6)}

@@ -127,7 +127,7 @@ def test_sink_law_against_the_kit_model(tmp_path, corner, celsius):
         ".control", "op", "print -i(vd)", ".endc", ".end", ""])
     found = float(re.search(r"-i\(vd\) = (\S+)", ngspice(tmp_path, deck))[1])
     predicted = hand.nmos_current(1.15 - 0.14, 0.45, 0.14, 80e-6, 0.5e-6, conditions)
-    assert predicted == pytest.approx(found, rel=0.08)
+    assert predicted == pytest.approx(found, rel=0.03)
 
 
 # Pieces of the model
