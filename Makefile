@@ -44,7 +44,7 @@ test: $(VENV)/.done
 hand: $(VENV)/.done
 	$(PYTHON) -m pewit.hand $(SIZING) --corner tt --corner slow_hot --corner fast_cold
 
-# Hold the hand model against ngspice on the five committed cases
+# Hold the hand model against ngspice on the five cases and the sizing at slow_hot
 hand-check: $(VENV)/.done
 	PYTHONPATH=. $(PYTHON) -m pytest -q -s tests/test_hand_agreement.py
 

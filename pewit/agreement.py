@@ -7,12 +7,10 @@ bench at 20 GHz RF, and an .ac run of the IF node with the quad frozen in one sw
 rendered netlist is used as it is, with zero-volt probes added in the run folder's copy only.
 """
 
-import argparse
 import math
 import os
 import re
 import subprocess
-import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -76,7 +74,7 @@ def predict(case):
     return dict(
         tail_current=op.tail_current,
         bleed_current=op.bleed_current,
-        load_current=2 * op.quad.collector_current * case.mixer.q_lo.units,
+        load_current=op.load_current,
         supply_current=op.supply_current,
         transconductor_vce=op.transconductor.vce,
         quad_vce=op.quad.vce,
@@ -123,6 +121,9 @@ def bench_deck(conditions, models, title, body):
         f"vvcc vcc 0 {conditions.vdd:g}",
         "rrfp rf_p 0 25",
         "rrfn rf_n 0 25",
+        "rlop lo_p 0 25",
+        "rlon lo_n 0 25",
+        "xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer",
         body,
         "cifp if_p 0 10f",
         "cifn if_n 0 10f",
@@ -133,9 +134,6 @@ def bench_deck(conditions, models, title, body):
 
 def op_deck(conditions, models):
     body = "\n".join([
-        "rlop lo_p 0 25",
-        "rlon lo_n 0 25",
-        "xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer",
         ".control",
         "op",
         "print i(v.xdut.vprobe_tail)",
@@ -152,9 +150,6 @@ def op_deck(conditions, models):
 
 def ac_deck(conditions, models):
     body = "\n".join([
-        "rlop lo_p 0 25",
-        "rlon lo_n 0 25",
-        "xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer",
         "iifp 0 if_p dc 0 ac 0.5",
         "iifn if_n 0 dc 0 ac 0.5",
         ".control",
@@ -318,11 +313,11 @@ def compare(predicted, simulated):
     return rows
 
 
-def table(case, rows, limit=RATIO):
+def table(case, rows):
     lines = [f"agreement: {case.path.name} at {case.conditions.name}"]
     for row in rows:
         unit = dict(FIGURES)[row.name]
-        verdict = "ok" if row.holds(limit) else "DISAGREES"
+        verdict = "ok" if row.holds() else "DISAGREES"
         lines.append(f"  {row.name:<20} hand {row.hand:11.4g} {unit:<2} ngspice {row.simulated:11.4g} {unit:<2}"
                      f" ratio {row.ratio:6.3f}  {verdict}")
     return lines
@@ -337,33 +332,3 @@ def run_cases(cases, folder, workers=None):
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, cases))
-
-
-def check(paths, folder):
-    """Run every case, print its table, and return the rows that fall outside the ratio."""
-    misses = []
-    for case, rows in run_cases([read_case(path) for path in paths], folder):
-        print("\n".join(table(case, rows)), flush=True)
-        misses += [(case, row) for row in rows if not row.holds()]
-    return misses
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hold the hand model against ngspice on sizing cases.")
-    parser.add_argument("cases", nargs="+", help="sizing files with a [case] table")
-    parser.add_argument("--folder", default="build/agreement", help="run folders go under here")
-    args = parser.parse_args(argv)
-    try:
-        misses = check(args.cases, args.folder)
-    except (AgreementError, hand.HandError) as error:
-        print(f"agreement: {error}", file=sys.stderr)
-        return 1
-    for case, row in misses:
-        print(f"agreement: hand model disagrees with ngspice on {row.name} for {case.path.name}, "
-              f"ratio {row.ratio:.3f} outside 1/{RATIO} to {RATIO}")
-    print(f"agreement: {'FAIL' if misses else 'PASS'} within a ratio of {RATIO}")
-    return 1 if misses else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -13,7 +13,7 @@ import argparse
 import math
 import sys
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -276,6 +276,7 @@ class OperatingPoint:
     tail_current: float
     bleed_current: float
     quad_current: float
+    load_current: float
     supply_current: float
     dissipation: float
     sink_vds: float
@@ -308,6 +309,12 @@ def operating_point(mixer, conditions):
     sink_w, sink_l = mixer.sink.w * 1e-6, mixer.sink.l * 1e-6
     reference_w = mixer.reference.w * 1e-6
 
+    # Reduce both dividers to their Thevenin sources
+    divider = vdd * r["rb_bottom"] / (r["rb_top"] + r["rb_bottom"])
+    divider_r = r["rb_top"] * r["rb_bottom"] / (r["rb_top"] + r["rb_bottom"])
+    lo_divider = vdd * r["rd_bottom"] / (r["rd_top"] + r["rd_bottom"])
+    lo_divider_r = r["rd_top"] * r["rd_bottom"] / (r["rd_top"] + r["rd_bottom"])
+
     # Solve the reference diode and its degeneration
     low, high = 0.0, vdd / r["rref"]
     for _ in range(80):
@@ -334,13 +341,10 @@ def operating_point(mixer, conditions):
         tail_new = tail + 0.2 * (gate - vgs - tail * r["rs"]) / r["rs"]
 
         # Bias the transconductor from the base divider
-
         rf_vbe, rf_ic, rf_ib = rf_device.bias(tail / mixer.q_rf.units, rf_hot)
         rf_vbe_outer = rf_vbe + (rf_ic + rf_ib) * rf_device.emitter_resistance(rf_hot) \
             + rf_ib * rf_device.base_resistance(rf_hot)
         base_current = rf_ib * mixer.q_rf.units
-        divider = vdd * r["rb_bottom"] / (r["rb_top"] + r["rb_bottom"])
-        divider_r = r["rb_top"] * r["rb_bottom"] / (r["rb_top"] + r["rb_bottom"])
         nb = divider - 2 * base_current * divider_r
         b1 = nb - base_current * r["rb"]
         e1 = b1 - rf_vbe_outer
@@ -353,8 +357,6 @@ def operating_point(mixer, conditions):
         lo_vbe_outer = lo_vbe + (lo_ic + lo_ib) * lo_device.emitter_resistance(lo_hot) \
             + lo_ib * lo_device.base_resistance(lo_hot)
         quad_base = 4 * lo_ib * mixer.q_lo.units
-        lo_divider = vdd * r["rd_bottom"] / (r["rd_top"] + r["rd_bottom"])
-        lo_divider_r = r["rd_top"] * r["rd_bottom"] / (r["rd_top"] + r["rd_bottom"])
         nl = lo_divider - quad_base * lo_divider_r
         lb = nl - quad_base / 2 * r["rlo"]
         c1 = lb - lo_vbe_outer
@@ -385,6 +387,7 @@ def operating_point(mixer, conditions):
         tail_current=tail,
         bleed_current=bleed,
         quad_current=quad,
+        load_current=quad_collector,
         supply_current=supply,
         dissipation=vdd * supply,
         sink_vds=sink_vds,
@@ -428,7 +431,7 @@ class Estimate:
     if_capacitance: float
     if_pole: float
     rf_frequency: float
-    details: dict = field(default_factory=dict)
+    details: dict
 
     @property
     def gain(self):
@@ -445,19 +448,20 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
     rf_device = Hbt(mixer.q_rf.nx, conditions.hbt)
     lo_device = Hbt(mixer.q_lo.nx, conditions.hbt)
     rf, lo = op.transconductor, op.quad
+    units, quad_units = mixer.q_rf.units, 2 * mixer.q_lo.units
+    quad_pi = lo_device.emitter_capacitance(lo.junction, lo.collector_current, lo.temperature)
     load = resistance(mixer.rl, conditions)
     cap = CMIM_FACTOR[conditions.cap]
     omega = 2 * math.pi * rf_frequency
 
     # Take the bare formula, RE with the HBT emitter resistance and half of CE's reactance
-    gm = rf.collector_current * mixer.q_rf.units / thermal_voltage(rf.temperature)
+    gm = rf.collector_current * units / thermal_voltage(rf.temperature)
     bridge = design.capacitance(mixer.ce.side) * cap
-    degeneration = resistance(mixer.re, conditions) + rf_device.emitter_resistance(rf.temperature) / mixer.q_rf.units \
+    degeneration = resistance(mixer.re, conditions) + rf_device.emitter_resistance(rf.temperature) / units \
         + 1 / (1j * omega * 2 * bridge)
     gain_ideal = 2 / math.pi * abs(gm / (1 + gm * degeneration)) * load
 
     # Add the base resistance and base-emitter capacitance of the transconductor
-    units = mixer.q_rf.units
     pi_admittance = rf.base_current * units / thermal_voltage(rf.temperature) \
         + 1j * omega * units * rf_device.emitter_capacitance(rf.junction, rf.collector_current, rf.temperature)
     base_r = rf_device.base_resistance(rf.temperature) / units
@@ -465,12 +469,10 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
     transconductance = gm / denominator
 
     # Split the RF current at c1 between the quad, the bleed resistor and the node's capacitance
-    quad_units = 2 * mixer.q_lo.units
     quad_z = thermal_voltage(lo.temperature) / (quad_units * lo.collector_current) \
         + lo_device.emitter_resistance(lo.temperature) / mixer.q_lo.units
     mu, substrate = rf_device.collector_capacitance(op.nodes["c1"] - op.nodes["b1"], op.nodes["c1"])
-    c1_capacitance = units * (mu + substrate) + resistor_capacitance(mixer.rbl) / 3 \
-        + quad_units * lo_device.emitter_capacitance(lo.junction, lo.collector_current, lo.temperature)
+    c1_capacitance = units * (mu + substrate) + resistor_capacitance(mixer.rbl) / 3 + quad_units * quad_pi
     c1_z = 1 / (1 / quad_z + 1 / resistance(mixer.rbl, conditions) + 1j * omega * c1_capacitance)
     split = c1_z / quad_z
 
@@ -482,20 +484,18 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
 
     # Find the LO swing at the quad bases through the source, CLO and the base capacitance
     lo_omega = omega + 2 * math.pi * IF_FREQUENCY
-    base_c = quad_units * lo_device.emitter_capacitance(lo.junction, lo.collector_current, lo.temperature)
-    base_z = 1 / (1 / resistance(mixer.rlo, conditions) + 1j * lo_omega * base_c)
+    base_z = 1 / (1 / resistance(mixer.rlo, conditions) + 1j * lo_omega * quad_units * quad_pi)
     clo = 1 / (1j * lo_omega * design.capacitance(mixer.clo.side) * cap)
     lo_amplitude = LO_EMF * abs(base_z / (base_z + SOURCE_LEG + clo))
     balance = lo.collector_current / thermal_voltage(lo.temperature)
-    pi_at_lo = lo.base_current / thermal_voltage(lo.temperature) \
-        + 1j * lo_omega * lo_device.emitter_capacitance(lo.junction, lo.collector_current, lo.temperature)
+    pi_at_lo = lo.base_current / thermal_voltage(lo.temperature) + 1j * lo_omega * quad_pi
     series = lo_device.emitter_resistance(lo.temperature) \
         + lo_device.base_resistance(lo.temperature) * abs(pi_at_lo) / balance
     switching = switching_factor(lo_amplitude, op.quad_current, series / mixer.q_lo.units, lo.temperature)
 
     # Sum the IF node capacitance: two quad collectors, a third of the load's own, wiring and the load
     mu, substrate = lo_device.collector_capacitance(op.nodes["if_p"] - op.nodes["lb"], op.nodes["if_p"])
-    collectors = 2 * mixer.q_lo.units * (mu + substrate)
+    collectors = quad_units * (mu + substrate)
     rsil = resistor_capacitance(mixer.rl) / 3
     if_capacitance = collectors + rsil + wiring + LOAD_CAPACITANCE
     if_pole = 1 / (2 * math.pi * load * if_capacitance)

@@ -1,9 +1,7 @@
 # Hand model tests
 
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -19,16 +17,8 @@ SIZING = ROOT / "design" / "mixer.toml"
 
 
 def ngspice(folder, deck):
-    """Run a deck with the kit's OSDI models and return its output."""
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or shutil.which("ngspice") is None:
-        pytest.fail("ngspice and PDK_ROOT are needed")
-    osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}/psp103.osdi\nosdi {osdi}/r3_cmc.osdi\n")
-    (folder / "deck.sp").write_text(deck.replace("MODELS", f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.stdout
+    """Run a deck with the kit's models in the agreement check's own way and return its output."""
+    return agreement.run(folder, "deck", deck.replace("MODELS", str(agreement.kit() / "models")))
 
 
 # Bad sizing files
@@ -111,15 +101,15 @@ def test_resistors_against_ngspice_at_corners(tmp_path, corner):
         assert hand.resistance(part, conditions) == pytest.approx(found, rel=0.003), part
 
 
-@pytest.mark.parametrize("corner, celsius", [("tt", 27), ("slow_hot", 85), ("fast_cold", -40)])
-def test_sink_law_against_the_kit_model(tmp_path, corner, celsius):
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_sink_law_against_the_kit_model(tmp_path, corner):
     """The fitted sg13_hv_nmos law at the sink's own size, drain at 0.45 V and source at 0.14 V."""
     conditions = hand.corner(corner)
     print(f"simulating an 8-finger sg13_hv_nmos at {corner}")
     deck = "\n".join([
         "* sink law",
         f".lib MODELS/cornerMOShv.lib mos_{conditions.mos}",
-        f".temp {celsius}",
+        f".temp {conditions.celsius:g}",
         "vg g 0 1.15",
         "vd d 0 0.59",
         "vs s 0 0.14",
@@ -179,7 +169,7 @@ def test_supply_current_adds_up():
     op = hand.operating_point(mixer, conditions)
     dividers = (conditions.vdd - op.nodes["nb"]) / hand.resistance(mixer.rb_top, conditions) \
         + (conditions.vdd - op.nodes["nl"]) / hand.resistance(mixer.rd_top, conditions)
-    sides = 2 * (op.bleed_current + 2 * op.quad.collector_current * mixer.q_lo.units)
+    sides = 2 * (op.bleed_current + op.load_current)
     assert op.supply_current == pytest.approx(sides + op.reference_current + dividers, rel=1e-9)
     assert op.dissipation == pytest.approx(conditions.vdd * op.supply_current, rel=1e-9)
 

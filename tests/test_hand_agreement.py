@@ -10,7 +10,7 @@ ROOT = Path(__file__).parent.parent
 CASES = sorted((ROOT / "tests" / "cases").glob("hand_nx*.toml"))
 
 
-def disagreements(case, rows):
+def disagreements(rows):
     return "; ".join(
         f"{row.name} hand {row.hand:.4g} against ngspice {row.simulated:.4g}, ratio {row.ratio:.3f}"
         for row in rows if not row.holds())
@@ -45,11 +45,11 @@ def test_five_cases_span_the_plan():
 def test_hand_model_agrees_with_ngspice(results, name):
     case, rows = results[name]
     assert all(row.holds() for row in rows), \
-        f"hand model disagrees with ngspice beyond a ratio of {agreement.RATIO}: {disagreements(case, rows)}"
+        f"hand model disagrees with ngspice beyond a ratio of {agreement.RATIO}: {disagreements(rows)}"
 
 
-def test_design_if_pole_at_slow_hot(results):
-    """The committed sizing at slow_hot, where rsil is highest, against .ac with the quad frozen."""
+def test_committed_sizing_agrees_at_slow_hot(results):
+    """The committed sizing at slow_hot, where rsil is highest and the IF pole lowest."""
     case, rows = results["mixer.toml"]
     assert all(row.holds() for row in rows), \
-        f"hand model disagrees with ngspice beyond a ratio of {agreement.RATIO}: {disagreements(case, rows)}"
+        f"hand model disagrees with ngspice beyond a ratio of {agreement.RATIO}: {disagreements(rows)}"
