@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff test sim hand hand-check clean
+.PHONY: all venv netlist layout signoff test sim hand hand-check mc clean
 
 all: signoff
 
@@ -51,6 +51,17 @@ hand-check: $(VENV)/.done
 # Run one bench on the schematic while designing, such as make sim BENCH=conversion
 sim: $(NETLIST)
 	signoff sim signoff/mixer.toml $(BENCH) --schematic
+
+# Run the leakage bench on 200 mismatch samples of the extracted layout, outside CI
+MC_SAMPLES := 200
+MC_VALUES := build/signoff/mixer.sim.leakage/spec/values.csv
+
+# signoff sim exits non-zero whenever the row is missed, so its status is left to the report, which
+# fails unless every sample gave a value at every LO point
+mc: $(NETLIST) $(GDS)
+	rm -f $(MC_VALUES)
+	-signoff sim signoff/mixer.toml leakage --samples $(MC_SAMPLES)
+	$(PYTHON) -m pewit.montecarlo $(MC_VALUES) --samples $(MC_SAMPLES) -o build/mc/leakage.md
 
 clean:
 	rm -rf build

@@ -21,7 +21,12 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - serious
      - Each side's current comes from its own degenerated sg13_hv_nmos sink, and the sides meet only through CE. The
        netlist is built this way. The rest of the gap is closed by the recorded means of the leakage plan.
-     - The lo_leakage row with 40 samples. Not yet written, because the leakage bench does not exist.
+     - The lo_leakage row, which runs the leakage bench on 40 mismatch samples at tt in every signoff run, and
+       ``make mc`` with 200 samples outside CI. The run that the README names gave -12.3 dBc at the worst sample
+       on the extracted layout, so the row is open in ``signoff/pending``. The same layout with no mismatch read
+       -16.5 to -13.8 dBc, so the layout's own imbalance now dominates. The planted 8 uA imbalance in
+       ``tests/test_benches.py`` agrees with (4/pi) x imbalance x the IF impedance within 2 dB at all three LO
+       points.
    * - 2
      - The replica rule gave 0.38 to 2.97 mA per side for Nx of 1 to 4, so the supply row failed at Nx = 4.
      - serious
@@ -38,7 +43,8 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        the sizing file states its IF pole at slow_hot, 6.7 GHz with the last extraction's wiring.
      - The hand pole against ``.ac`` with the quad frozen in one switching state, in ``make hand-check``. On
        2026-12-22 it agreed within 2.7% in all six cases, which include the committed sizing at slow_hot (1.9%).
-       The if_bandwidth row at slow_hot is not measured yet, because the ifbw bench does not exist.
+       The if_bandwidth row at slow_hot, measured by the ifbw bench, read 6.97 GHz on the extracted layout in the
+       run that the README names.
    * - 4
      - A resistor-referenced bias reads 1.32 times its typical current at fast_cold, so 2.18 mA became 2.87 mA.
      - serious
@@ -50,12 +56,18 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The IF sweep ended at 15 GHz and printed nothing for a corner near 16 GHz, and its RF left the band.
      - serious
      - The LO stays at 47 GHz while the IF runs from 1 to 27 GHz. Without a crossing the bench prints 27 as a floor.
-     - The ifbw bench's own tests. Not yet written.
+     - The ifbw bench's own tests in ``tests/test_spectrum.py``, with a pole that crosses inside the sweep, a
+       response 2.99 dB down at 27 GHz that prints the floor and says so, one 3.01 dB down that crosses just
+       inside, a notch that comes before the pole, and a missing point that fails. ``tests/test_benches.py``
+       holds the bench at slow_hot against ``.ac`` of the frozen IF node within a ratio of 1.15. The if_bandwidth
+       row is met at the three CI corners on the extracted layout, with 6.97 GHz at slow_hot.
    * - 6
      - At fast_cold the transconductor or the quad went above 1.6 V of VCE, and signoff judges no device voltage.
      - moderate
      - The LO common mode is bounded by the VCE budget, and the hbt_vce row holds ``vce_max_v`` to 1.6 V.
-     - The hbt_vce row at every CI corner. Not yet written, because the compression bench does not exist.
+     - The hbt_vce row at every CI corner, from ``vce_max_v`` of the compression bench. On the extracted layout it
+       read 1.34, 1.22 and 1.52 V at tt, slow_hot and fast_cold, on the quad at fast_cold. ``tests/test_benches.py``
+       holds it against ``.meas`` of every device in separate decks within 5 mV.
    * - 7
      - Opening RBL1 moved the gain by only 0.06 to 0.14 dB, so a gain entry could not catch it.
      - moderate

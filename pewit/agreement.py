@@ -160,21 +160,26 @@ def ac_deck(conditions, models):
     return bench_deck(conditions, models, "* Mixer IF node with the quad frozen", body)
 
 
-def conversion_deck(conditions, models, rf_ghz=RF_GHZ):
-    """The project's conversion bench at one RF point, with the case's corner, supply and temperature."""
-    text = CONVERSION.read_text()
+def project_deck(bench, conditions, models, replacements=()):
+    """A project bench with the case's corner, supply and temperature, and any further line replacements."""
+    text = Path(bench).read_text()
     replacements = [
         (r"^\.lib cornerHBT\.lib \w+\n\.lib cornerRES\.lib \w+\n\.lib cornerCAP\.lib \w+\n\.lib cornerMOShv\.lib \w+$",
          libraries(conditions, models) + f"\n.temp {conditions.celsius:g}"),
         (r"^\.include \S+mixer\.spice$", ".include mixer.spice"),
         (r"^\.param vdd=\S+$", f".param vdd={conditions.vdd:g}"),
-        (r"^foreach rf .*$", f"foreach rf {rf_ghz}"),
+        *replacements,
     ]
     for pattern, replacement in replacements:
         text, count = re.subn(pattern, lambda match: replacement, text, flags=re.M)
         if count != 1:
-            raise AgreementError(f"{CONVERSION}: no single line matches {pattern!r}")
+            raise AgreementError(f"{bench}: no single line matches {pattern!r}")
     return text
+
+
+def conversion_deck(conditions, models, rf_ghz=RF_GHZ):
+    """The project's conversion bench at one RF point, with the case's corner, supply and temperature."""
+    return project_deck(CONVERSION, conditions, models, [(r"^foreach rf .*$", f"foreach rf {rf_ghz}")])
 
 
 # Runs
@@ -215,8 +220,8 @@ def run(folder, name, deck):
 
 
 def printed(output, name):
-    """A value printed by ngspice as 'name = value'."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)", output, flags=re.M)
+    """A value printed by ngspice as 'name = value', as print and .meas write it."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", output, flags=re.M)
     if len(found) != 1:
         raise AgreementError(f"ngspice printed {len(found)} values of {name}, not one")
     try:

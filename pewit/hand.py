@@ -519,7 +519,76 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
         if_pole=if_pole,
         rf_frequency=rf_frequency,
         details=dict(collectors=collectors, rsil=rsil, wiring=wiring, load=LOAD_CAPACITANCE,
-                     c1_capacitance=c1_capacitance),
+                     c1_capacitance=c1_capacitance, pin_impedance=input_z + coupling),
+    )
+
+
+def imbalance_leakage(result, imbalance, lo_frequency, if_tone):
+    """LO leakage in dBc of an IF tone of if_tone volts, from a DC current difference between the quad pairs.
+
+    The quad switches the difference as a square wave, whose fundamental (4/pi) x imbalance flows into
+    the load RL in parallel with the IF node capacitance."""
+    if not imbalance > 0 or not if_tone > 0:
+        raise HandError("an imbalance leakage needs a positive imbalance and IF tone")
+    impedance = result.load / abs(1 + 2j * math.pi * lo_frequency * result.load * result.if_capacitance)
+    return 20 * math.log10(4 / math.pi * imbalance * impedance / if_tone)
+
+
+# Large signal
+
+def pair_output(drive, tail, quad, degeneration, split, temperature):
+    """Differential quad current of the degenerated pair for a differential drive in volts.
+
+    Each side's signal current i solves v = VT ln((I0 + i) / (I0 - i)) + 2 RE i. A share split of it
+    reaches the quad, whose side current can't fall below zero, so each side clips at -quad."""
+    vt = thermal_voltage(temperature)
+    share = np.linspace(-1 + 1e-12, 1 - 1e-12, 40001)
+    voltage = vt * np.log((1 + share) / (1 - share)) + 2 * degeneration * share * tail
+    current = np.interp(drive, voltage, share) * tail
+    return np.maximum(split * current, -quad) - np.maximum(-split * current, -quad)
+
+
+@dataclass(frozen=True)
+class Compression:
+    """The hand model's input 1 dB compression point, and the drive at the pair that gives it."""
+
+    ip1db_dbm: float
+    pair_drive: float
+    drive_ratio: float
+    estimate: Estimate
+
+
+def compression(mixer, conditions, rf_frequency=30e9, points=720):
+    """Input P1dB in dBm of available power, from the degenerated pair with the quad current as its clip.
+
+    The drive at the pair is the source EMF times the source divider, the CRF divider and the
+    transconductor's base loss of the small-signal estimate. CE's reactance is left out of RE."""
+    result = estimate(mixer, conditions, rf_frequency)
+    rf = result.op.transconductor
+    tail = rf.collector_current * mixer.q_rf.units
+    pin = result.details["pin_impedance"]
+    ratio = abs(pin / (pin + SOURCE_LEG)) * result.losses["input"] * result.losses["transconductor"]
+    angle = (np.arange(points) + 0.5) * 2 * math.pi / points
+
+    def fundamental(amplitude):
+        output = pair_output(amplitude * np.cos(angle), tail, result.op.quad_current, result.degeneration.real,
+                             result.losses["c1_split"], rf.temperature)
+        return 2 * np.mean(output * np.cos(angle)) / amplitude
+
+    # Find the drive at which the pair's fundamental falls 1 dB by bisection on a log scale
+    small = fundamental(1e-4)
+    target = small * 10 ** (-1 / 20)
+    low, high = 1e-4, 10.0
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if fundamental(middle) > target else (low, middle)
+    drive = math.sqrt(low * high)
+    emf = drive / ratio
+    return Compression(
+        ip1db_dbm=10 * math.log10(emf ** 2 / (8 * 2 * SOURCE_LEG) / 1e-3),
+        pair_drive=drive,
+        drive_ratio=ratio,
+        estimate=result,
     )
 
 
@@ -573,7 +642,9 @@ def main(argv=None):
     try:
         mixer = load(args.sizing)
         for name in args.corner or ["tt"]:
-            print("\n".join(report(estimate(mixer, corner(name), args.rf_ghz * 1e9))))
+            conditions = corner(name)
+            print("\n".join(report(estimate(mixer, conditions, args.rf_ghz * 1e9))))
+            print(f"  {'input P1dB at 30 GHz':<26} {compression(mixer, conditions).ip1db_dbm:10.4g} dBm")
     except HandError as error:
         print(f"hand: {error}", file=sys.stderr)
         return 1

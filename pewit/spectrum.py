@@ -10,9 +10,30 @@ import numpy as np
 
 SETTLE = 1e-9
 WINDOW = 1e-9
+IF_SWEEP_WINDOW = 2e-9
 STEP = 0.25e-12
 IF_GHZ = 3
 COHERENCE = 1e-6
+
+# Compression sweep in dBm of available RF power, and its 1 dB drop
+COMPRESSION_RF_GHZ = 30
+POWERS = tuple(range(-30, -4))
+COMPRESSION = 1.0
+
+# IF sweep in GHz with the LO fixed, and its -3 dB drop from the first point
+SWEEP_LO_GHZ = 47
+IF_POINTS = (1, 2, 3, 4, 5, 5.5, 6, 6.5, 7, 7.5, 8, 8.5, 9, 9.5, 10, 11, 12, 13, 14, 15, 16, 18, 20, 22, 24, 27)
+BANDWIDTH_DROP = 3.0
+
+# Collector and emitter vectors of each npn13G2 group, as the compression bench writes them
+DEVICES = (
+    ("Q1", "v(xdut.c1)", "v(xdut.e1)"),
+    ("Q2", "v(xdut.c2)", "v(xdut.e2)"),
+    ("Q3", "v(if_p)", "v(xdut.c1)"),
+    ("Q4", "v(if_n)", "v(xdut.c1)"),
+    ("Q5", "v(if_n)", "v(xdut.c2)"),
+    ("Q6", "v(if_p)", "v(xdut.c2)"),
+)
 
 
 class SpectrumError(RuntimeError):
@@ -30,7 +51,9 @@ class Plan:
 PLANS = {
     "conversion": Plan("conversion_{rf}.txt", (20, 24, 28, 32, 36, 40, 44)),
     "supply": Plan("supply_{rf}.txt", (30,)),
+    "leakage": Plan("leakage_{rf}.txt", (20, 32, 44)),
 }
+BENCHES = (*PLANS, "compression", "ifbw")
 
 
 def read_wave(path):
@@ -97,35 +120,68 @@ def difference(wave, positive, negative):
     return wave[positive] - wave[negative]
 
 
-def conversion_point(wave, rf_ghz):
+def pin_differences(wave, length=WINDOW):
+    """Differential IF and RF pin voltages over the window."""
+    taken = window(wave, length=length)
+    return difference(taken, "v(if_p)", "v(if_n)"), difference(taken, "v(rf_p)", "v(rf_n)")
+
+
+def conversion_point(wave, rf_ghz, if_ghz=IF_GHZ, length=WINDOW):
     """Gain in dB and RF feedthrough in dBc at one RF point."""
-    taken = window(wave)
-    intermediate = difference(taken, "v(if_p)", "v(if_n)")
-    radio = difference(taken, "v(rf_p)", "v(rf_n)")
-    output = abs(tone(intermediate, IF_GHZ * 1e9))
+    intermediate, radio = pin_differences(wave, length)
+    output = abs(tone(intermediate, if_ghz * 1e9))
     gain = decibels(output / abs(tone(radio, rf_ghz * 1e9)))
     feedthrough = decibels(abs(tone(intermediate, rf_ghz * 1e9)) / output)
     return gain, feedthrough
 
 
-def corner_frequency(frequency, level_db, drop):
-    """The first frequency at which a level falls drop dB below its first value, interpolated on a log axis."""
-    frequency = np.asarray(frequency, dtype=float)
+def leakage_point(wave, rf_ghz):
+    """LO leakage and RF feedthrough at the IF pins in dBc of the IF tone, with the LO one IF above the RF."""
+    intermediate, _ = pin_differences(wave)
+    output = abs(tone(intermediate, IF_GHZ * 1e9))
+    leakage = decibels(abs(tone(intermediate, (rf_ghz + IF_GHZ) * 1e9)) / output)
+    feedthrough = decibels(abs(tone(intermediate, rf_ghz * 1e9)) / output)
+    return leakage, feedthrough
+
+
+def first_drop(position, level_db, drop, logarithmic=True):
+    """The first position at which a level falls drop dB below its first value, or None if it never does.
+
+    The position is interpolated between the two points that straddle the drop, on a log axis or a
+    linear one."""
+    position = np.asarray(position, dtype=float)
     level_db = np.asarray(level_db, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != level_db.shape or len(frequency) < 2:
-        raise SpectrumError("a corner needs two columns of the same length, at least two points long")
-    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(level_db)):
-        raise SpectrumError("a corner needs finite frequencies and levels")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise SpectrumError("a corner needs positive frequencies in rising order")
+    if position.ndim != 1 or position.shape != level_db.shape or len(position) < 2:
+        raise SpectrumError("a drop needs two columns of the same length, at least two points long")
+    if not np.all(np.isfinite(position)) or not np.all(np.isfinite(level_db)):
+        raise SpectrumError("a drop needs finite positions and levels")
+    if np.any(np.diff(position) <= 0) or (logarithmic and np.any(position <= 0)):
+        raise SpectrumError("a drop needs its positions in rising order, and positive on a log axis")
     target = level_db[0] - drop
     below = np.nonzero(level_db <= target)[0]
     if len(below) == 0:
-        raise SpectrumError(f"the level does not fall {drop:g} dB by {frequency[-1]:.4g} Hz")
+        return None
     after = below[0]
     before = after - 1
     share = (level_db[before] - target) / (level_db[before] - level_db[after])
-    return float(frequency[before] * (frequency[after] / frequency[before]) ** share)
+    if logarithmic:
+        return float(position[before] * (position[after] / position[before]) ** share)
+    return float(position[before] + share * (position[after] - position[before]))
+
+
+def corner_frequency(frequency, level_db, drop):
+    """The first frequency at which a level falls drop dB below its first value, interpolated on a log axis."""
+    found = first_drop(frequency, level_db, drop)
+    if found is None:
+        raise SpectrumError(f"the level does not fall {drop:g} dB by {np.max(frequency):.4g} Hz")
+    return found
+
+
+def largest_vce(wave):
+    """The largest collector-emitter voltage of any npn13G2 over the window, and the device that has it."""
+    taken = window(wave)
+    found = [(float(np.max(difference(taken, collector, emitter))), name) for name, collector, emitter in DEVICES]
+    return max(found)
 
 
 def supply_current(wave):
@@ -136,10 +192,60 @@ def supply_current(wave):
     return -float(np.mean(taken["i(vvcc)"])) * 1e3
 
 
+def compression(folder):
+    """Input P1dB in dBm, or None if the gain never fell 1 dB, and the largest VCE at the largest drive.
+
+    The deck stops at the first power 1 dB or more below the first, so the files run from -30 dBm
+    without a gap. A sweep that ends sooner than that, and before -5 dBm, is an incomplete run."""
+    powers, gains = [], []
+    for power in POWERS:
+        path = Path(folder) / f"compression_{power}.txt"
+        if not path.exists():
+            break
+        print(f"spectrum: reading {path.name}", file=sys.stderr)
+        wave = read_wave(path)
+        powers.append(power)
+        gains.append(conversion_point(wave, COMPRESSION_RF_GHZ)[0])
+    if not powers:
+        raise SpectrumError(f"{Path(folder) / f'compression_{POWERS[0]}.txt'}: no such waveform file")
+    point = first_drop(powers, gains, COMPRESSION, logarithmic=False) if len(powers) > 1 else None
+    if point is None and powers[-1] != POWERS[-1]:
+        raise SpectrumError(f"the sweep ends at {powers[-1]} dBm, before -5 dBm, with the gain "
+                            f"{gains[0] - gains[-1]:.3g} dB down, not {COMPRESSION:g}")
+    if point is None:
+        print(f"spectrum: the gain fell {gains[0] - gains[-1]:.3g} dB by {powers[-1]} dBm, less than "
+              f"{COMPRESSION:g} dB, so no ip1db_dbm is printed", file=sys.stderr)
+    vce, device = largest_vce(wave)
+    print(f"spectrum: the largest VCE at {powers[-1]} dBm is on {device}", file=sys.stderr)
+    return point, vce
+
+
+def if_bandwidth(folder):
+    """The IF at which the gain first falls 3 dB below its value at the first IF point, in GHz, and
+    whether that is only a floor because the sweep ended first."""
+    gains = []
+    for if_ghz in IF_POINTS:
+        path = Path(folder) / f"ifbw_{if_ghz:g}.txt"
+        print(f"spectrum: reading {path.name}", file=sys.stderr)
+        gain, _ = conversion_point(read_wave(path), SWEEP_LO_GHZ - if_ghz, if_ghz, IF_SWEEP_WINDOW)
+        gains.append(gain)
+    corner = first_drop(IF_POINTS, gains, BANDWIDTH_DROP)
+    if corner is None:
+        print(f"spectrum: the IF gain falls only {gains[0] - min(gains):.3g} dB by {IF_POINTS[-1]} GHz, so "
+              f"if_bw_ghz = {IF_POINTS[-1]} is a floor, not a corner", file=sys.stderr)
+        return float(IF_POINTS[-1]), True
+    return corner, False
+
+
 def measure(bench, folder):
     """The figures of one bench run as (name, value) pairs, in print order."""
-    if bench not in PLANS:
-        raise SpectrumError(f"no bench {bench!r}; there are {', '.join(PLANS)}")
+    if bench not in BENCHES:
+        raise SpectrumError(f"no bench {bench!r}; there are {', '.join(BENCHES)}")
+    if bench == "compression":
+        point, vce = compression(folder)
+        return ([] if point is None else [("ip1db_dbm", point)]) + [("vce_max_v", vce)]
+    if bench == "ifbw":
+        return [("if_bw_ghz", if_bandwidth(folder)[0])]
     plan = PLANS[bench]
     figures = []
     for rf_ghz in plan.rf_ghz:
@@ -149,6 +255,9 @@ def measure(bench, folder):
         if bench == "conversion":
             gain, feedthrough = conversion_point(wave, rf_ghz)
             figures += [("gain_db", gain), ("rf_feedthrough_dbc", feedthrough)]
+        elif bench == "leakage":
+            leakage, feedthrough = leakage_point(wave, rf_ghz)
+            figures += [("lo_leakage_dbc", leakage), ("rf_feedthrough_dbc", feedthrough)]
         else:
             figures.append(("idd_ma", supply_current(wave)))
     return figures

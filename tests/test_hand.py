@@ -1,5 +1,6 @@
 # Hand model tests
 
+import dataclasses
 import math
 import re
 import subprocess
@@ -253,3 +254,41 @@ def test_no_crossing_fails():
 def test_garbled_response_fails(frequency, level):
     with pytest.raises(spectrum.SpectrumError):
         spectrum.corner_frequency(np.array(frequency), np.array(level), 3.0)
+
+
+# Compression and imbalance leakage by hand
+
+def test_pair_output_slope_and_clip():
+    print("checking the degenerated pair's small-signal slope and its clip at the quad current")
+    tail, quad, degeneration, split, temperature = 0.9e-3, 0.8e-3, 70.0, 0.95, 300.0
+    vt = hand.thermal_voltage(temperature)
+    slope = hand.pair_output(np.array([1e-5]), tail, quad, degeneration, split, temperature)[0] / 1e-5
+    assert slope == pytest.approx(split / (vt / tail + degeneration), rel=1e-3)
+    large = hand.pair_output(np.array([5.0, -5.0]), tail, quad, degeneration, split, temperature)
+    assert large == pytest.approx([split * tail + quad, -(split * tail + quad)], rel=1e-3)
+
+
+def test_compression_point_by_hand():
+    """A 1 dB drop of the pair's fundamental, worked back to available power through the drive ratio."""
+    result = hand.compression(hand.load(SIZING), hand.corner("slow_hot"))
+    emf = result.pair_drive / result.drive_ratio
+    assert result.ip1db_dbm == pytest.approx(10 * math.log10(emf ** 2 / 400 / 1e-3), abs=1e-9)
+    assert 0.9 < result.drive_ratio < 1.0
+    print(f"hand P1dB at slow_hot: {result.ip1db_dbm:.2f} dBm from {result.pair_drive:.3f} V at the pair")
+
+
+def test_imbalance_leakage_by_hand():
+    print("8 uA into 500 ohm at DC with no capacitance, over a 0.1 V IF tone")
+    result = hand.estimate(hand.load(SIZING), hand.corner("tt"), wiring=0.0)
+    flat = dataclasses.replace(result, load=500.0, if_capacitance=0.0)
+    expected = 20 * math.log10(4 / math.pi * 8e-6 * 500 / 0.1)
+    assert hand.imbalance_leakage(flat, 8e-6, 23e9, 0.1) == pytest.approx(expected, abs=1e-9)
+    rolled = dataclasses.replace(flat, if_capacitance=1 / (2 * math.pi * 23e9 * 500))
+    assert hand.imbalance_leakage(rolled, 8e-6, 23e9, 0.1) == pytest.approx(expected - 10 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("imbalance, tone", [(0.0, 0.1), (8e-6, 0.0), (-8e-6, 0.1)])
+def test_imbalance_leakage_refuses_empty_input(imbalance, tone):
+    result = hand.estimate(hand.load(SIZING), hand.corner("tt"), wiring=0.0)
+    with pytest.raises(hand.HandError, match="positive"):
+        hand.imbalance_leakage(result, imbalance, 23e9, tone)

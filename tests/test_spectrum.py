@@ -173,3 +173,255 @@ def test_agrees_with_ngspice_fourier(tmp_path):
         # ngspice gives the phase of a sine, and tone that of a cosine.
         turned = (math.degrees(np.angle(found)) + 90 - phase + 180) % 360 - 180
         assert abs(turned) < 1.0
+
+
+# Leakage bench
+
+def leakage_wave(rf_ghz, lo_amplitude=0.002, rf_amplitude=0.0005):
+    """Pins of a mixer with an LO tone and an RF tone at its IF pins beside a 0.2 V IF tone."""
+    columns = mixer_wave(rf_ghz, feed_amplitude=rf_amplitude)
+    leak = lo_amplitude * np.cos(2 * np.pi * (rf_ghz + 3) * 1e9 * TIME + 0.3)
+    columns["v(if_p)"] = columns["v(if_p)"] + leak / 2
+    columns["v(if_n)"] = columns["v(if_n)"] - leak / 2
+    return columns
+
+
+def test_leakage_reads_the_lo_and_the_rf_tone_apart(tmp_path):
+    print("reading -40 dBc of LO and -52 dBc of RF at the IF pins, then the two swapped")
+    wave = spectrum.read_wave(write_wave(tmp_path / "leakage_20.txt", leakage_wave(20)))
+    leakage, feedthrough = spectrum.leakage_point(wave, 20)
+    assert leakage == pytest.approx(-40.0, abs=1e-6)
+    assert feedthrough == pytest.approx(20 * math.log10(0.0025), abs=1e-6)
+    swapped = spectrum.read_wave(write_wave(tmp_path / "leakage_32.txt",
+                                            leakage_wave(32, lo_amplitude=0.0005, rf_amplitude=0.002)))
+    leakage, feedthrough = spectrum.leakage_point(swapped, 32)
+    assert leakage == pytest.approx(20 * math.log10(0.0025), abs=1e-6)
+    assert feedthrough == pytest.approx(-40.0, abs=1e-6)
+
+
+def test_measure_prints_every_leakage_point(tmp_path):
+    for rf in spectrum.PLANS["leakage"].rf_ghz:
+        write_wave(tmp_path / f"leakage_{rf}.txt", leakage_wave(rf))
+    names = [name for name, _ in spectrum.measure("leakage", tmp_path)]
+    assert names.count("lo_leakage_dbc") == 3 and names.count("rf_feedthrough_dbc") == 3
+
+
+def test_missing_leakage_point_fails(tmp_path):
+    for rf in spectrum.PLANS["leakage"].rf_ghz[:2]:
+        write_wave(tmp_path / f"leakage_{rf}.txt", leakage_wave(rf))
+    with pytest.raises(spectrum.SpectrumError, match="leakage_44.txt"):
+        spectrum.measure("leakage", tmp_path)
+
+
+# Compression bench
+
+def compression_wave(gain_db, power, bumps=None):
+    """Pins and inner nodes of one sweep step with the given gain. Every VCE sits at 1 V, and bumps maps
+    a node to the peak of a swing added to it."""
+    rf_amplitude = 0.02 * 10 ** ((power + 30) / 20)
+    columns = mixer_wave(30, if_amplitude=rf_amplitude * 10 ** (gain_db / 20), rf_amplitude=rf_amplitude)
+    del columns["i(vvcc)"]
+    columns["v(if_p)"] = columns["v(if_p)"] - 0.1
+    columns["v(if_n)"] = columns["v(if_n)"] - 0.1
+    nodes = {"v(xdut.e1)": 0.6, "v(xdut.e2)": 0.6, "v(xdut.c1)": 1.6, "v(xdut.c2)": 1.6}
+    columns.update({name: np.full_like(TIME, value) for name, value in nodes.items()})
+    for name, peak in (bumps or {}).items():
+        columns[name] = columns[name] + peak * np.cos(2 * np.pi * 3e9 * TIME) ** 2
+    return columns
+
+
+def write_sweep(folder, drops, bumps=None):
+    """Sweep files from -30 dBm, one for each gain drop in dB, with the node bumps on the last."""
+    for step, drop in enumerate(drops):
+        power = -30 + step
+        last = step == len(drops) - 1
+        write_wave(folder / f"compression_{power}.txt", compression_wave(10 - drop, power, bumps if last else None))
+
+
+def test_compression_interpolates_between_the_straddling_powers(tmp_path):
+    print("a gain 0.8 dB down at -10 dBm and 1.4 dB down at -9 dBm puts the 1 dB point at -9.667 dBm")
+    write_sweep(tmp_path, [0] * 20 + [0.8, 1.4])
+    point, _ = spectrum.compression(tmp_path)
+    assert point == pytest.approx(-10 + 0.2 / 0.6, abs=1e-6)
+
+
+def test_compression_just_under_one_db_at_the_last_power_prints_none(tmp_path, capsys):
+    print("a gain 0.99 dB down at -5 dBm gives no ip1db_dbm, and still gives vce_max_v")
+    write_sweep(tmp_path, [0] * 25 + [0.99])
+    figures = spectrum.measure("compression", tmp_path)
+    assert [name for name, _ in figures] == ["vce_max_v"]
+    assert "less than 1 dB" in capsys.readouterr().err
+
+
+def test_compression_just_past_one_db_at_the_last_power(tmp_path):
+    write_sweep(tmp_path, [0] * 25 + [1.01])
+    point, _ = spectrum.compression(tmp_path)
+    assert point == pytest.approx(-6 + 1 / 1.01, abs=1e-6)
+
+
+def test_compression_takes_the_first_crossing(tmp_path):
+    print("a gain that falls 1.2 dB at -20 dBm, recovers, then falls again gives the first crossing")
+    write_sweep(tmp_path, [0] * 9 + [0.6, 1.2, 0.5, 1.5])
+    point, _ = spectrum.compression(tmp_path)
+    assert point == pytest.approx(-21 + 0.4 / 0.6, abs=1e-6)
+
+
+def still_nodes(bumps):
+    """Nodes that hold every VCE at exactly 1 V, with a swing of the given peak added to some of them."""
+    nodes = {"v(if_p)": 2.6, "v(if_n)": 2.6, "v(xdut.c1)": 1.6, "v(xdut.c2)": 1.6, "v(xdut.e1)": 0.6,
+             "v(xdut.e2)": 0.6}
+    wave = {"time": TIME, **{name: np.full_like(TIME, value) for name, value in nodes.items()}}
+    for name, peak in bumps.items():
+        wave[name] = wave[name] + peak * np.cos(2 * np.pi * 3e9 * TIME) ** 2
+    return wave
+
+
+@pytest.mark.parametrize("bumps, expected, devices", [
+    ({"v(xdut.e1)": -0.45, "v(xdut.c2)": -0.30}, 1.45, {"Q1"}),
+    ({"v(xdut.e1)": -0.30, "v(xdut.c2)": -0.45}, 1.45, {"Q5", "Q6"}),
+    ({"v(xdut.e2)": -0.52, "v(if_p)": 0.51}, 1.52, {"Q2"}),
+    ({"v(xdut.e2)": -0.51, "v(if_p)": 0.52}, 1.52, {"Q3", "Q6"}),
+])
+def test_largest_vce_in_either_order(bumps, expected, devices):
+    print(f"swings {bumps} must give {expected} V on one of {sorted(devices)}")
+    vce, device = spectrum.largest_vce(still_nodes(bumps))
+    assert vce == pytest.approx(expected, abs=1e-9)
+    assert device in devices
+
+
+def test_largest_vce_reads_the_largest_drive_only(tmp_path):
+    print("a VCE of 1.9 V on the first step must not count, since only the largest drive's window does")
+    write_sweep(tmp_path, [0] * 3 + [1.5])
+    write_wave(tmp_path / "compression_-30.txt", compression_wave(10, -30, {"v(xdut.e1)": -0.9}))
+    assert spectrum.compression(tmp_path)[1] < 1.1
+
+
+def test_compression_sweep_with_a_gap_fails(tmp_path):
+    print("a sweep whose -19 dBm file is missing ends at -20 dBm with no 1 dB drop")
+    write_sweep(tmp_path, [0] * 13)
+    (tmp_path / "compression_-19.txt").unlink()
+    with pytest.raises(spectrum.SpectrumError, match="ends at -20 dBm"):
+        spectrum.compression(tmp_path)
+
+
+def test_compression_without_files_fails(tmp_path):
+    with pytest.raises(spectrum.SpectrumError, match="compression_-30.txt"):
+        spectrum.compression(tmp_path)
+
+
+def test_compression_without_an_emitter_vector_fails(tmp_path):
+    write_sweep(tmp_path, [0, 1.5])
+    columns = compression_wave(8.5, -29)
+    del columns["v(xdut.e2)"]
+    write_wave(tmp_path / "compression_-29.txt", columns)
+    with pytest.raises(spectrum.SpectrumError, match="e2"):
+        spectrum.compression(tmp_path)
+
+
+def test_garbled_compression_file_fails(tmp_path):
+    write_sweep(tmp_path, [0, 0.5, 1.5])
+    path = tmp_path / "compression_-29.txt"
+    path.write_text(path.read_text().replace("e-", "q-", 1))
+    with pytest.raises(spectrum.SpectrumError, match="not a number"):
+        spectrum.compression(tmp_path)
+
+
+# IF bandwidth bench
+
+SWEEP_TIME = np.arange(12001) * spectrum.STEP
+
+
+def ifbw_wave(if_ghz, gain_db):
+    rf_ghz = spectrum.SWEEP_LO_GHZ - if_ghz
+    radio = 0.01 * np.cos(2 * np.pi * rf_ghz * 1e9 * SWEEP_TIME)
+    intermediate = 0.01 * 10 ** (gain_db / 20) * np.cos(2 * np.pi * if_ghz * 1e9 * SWEEP_TIME + 1.0)
+    return {"v(if_p)": 2.6 + intermediate / 2, "v(if_n)": 2.6 - intermediate / 2,
+            "v(rf_p)": radio / 2, "v(rf_n)": -radio / 2}
+
+
+def write_ifbw(folder, response):
+    """Sweep files whose gain in dB at each IF point is response(IF in GHz)."""
+    for if_ghz in spectrum.IF_POINTS:
+        write_wave(folder / f"ifbw_{if_ghz:g}.txt", ifbw_wave(if_ghz, response(if_ghz)), time=SWEEP_TIME)
+
+
+def pole(corner_ghz):
+    return lambda if_ghz: 10 - 10 * math.log10(1 + (if_ghz / corner_ghz) ** 2)
+
+
+def test_if_bandwidth_of_a_single_pole(tmp_path):
+    print("a pole at 9 GHz, measured from the 1 GHz point, must read near 9.1 GHz")
+    write_ifbw(tmp_path, pole(9))
+    corner, floor = spectrum.if_bandwidth(tmp_path)
+    exact = 9 * math.sqrt(2 * (1 + (1 / 9) ** 2) - 1)
+    assert not floor
+    assert corner == pytest.approx(exact, rel=0.01)
+
+
+def test_if_bandwidth_without_a_crossing_prints_the_floor(tmp_path, capsys):
+    print("a gain only 2.99 dB down at 27 GHz gives the 27 GHz floor and says so")
+    write_ifbw(tmp_path, lambda if_ghz: 10 - 2.99 * (if_ghz - 1) / 26)
+    assert spectrum.measure("ifbw", tmp_path) == [("if_bw_ghz", 27.0)]
+    assert "is a floor" in capsys.readouterr().err
+
+
+def test_if_bandwidth_just_past_three_db_at_the_last_point(tmp_path):
+    write_ifbw(tmp_path, lambda if_ghz: 10 - 3.01 * (if_ghz - 1) / 26)
+    corner, floor = spectrum.if_bandwidth(tmp_path)
+    drop_at_24 = 3.01 * 23 / 26
+    assert not floor
+    assert corner == pytest.approx(24 * (27 / 24) ** ((3 - drop_at_24) / (3.01 - drop_at_24)), rel=1e-6)
+
+
+def test_if_bandwidth_takes_the_first_crossing(tmp_path):
+    print("a 3.5 dB notch at 5 GHz comes before a pole at 12 GHz, so the corner lies below 5 GHz")
+    write_ifbw(tmp_path, lambda if_ghz: pole(12)(if_ghz) - (3.5 if if_ghz == 5 else 0))
+    early, _ = spectrum.if_bandwidth(tmp_path)
+    write_ifbw(tmp_path, pole(12))
+    late, _ = spectrum.if_bandwidth(tmp_path)
+    assert 4 < early < 5 < 11 < late
+
+
+def test_if_bandwidth_with_a_missing_point_fails(tmp_path):
+    write_ifbw(tmp_path, pole(9))
+    (tmp_path / "ifbw_8.5.txt").unlink()
+    with pytest.raises(spectrum.SpectrumError, match="ifbw_8.5.txt"):
+        spectrum.if_bandwidth(tmp_path)
+
+
+def test_if_bandwidth_with_a_short_window_fails(tmp_path):
+    print("a sweep file of 2 ns holds no 2 ns window after 1 ns of settling")
+    write_ifbw(tmp_path, pole(9))
+    write_wave(tmp_path / "ifbw_1.txt", {name: values[:8001] for name, values in ifbw_wave(1, 10).items()})
+    with pytest.raises(spectrum.SpectrumError, match="ends at"):
+        spectrum.if_bandwidth(tmp_path)
+
+
+# Decks against the measurement
+
+def deck_list(name, variable):
+    text = (CASES.parent.parent / "benches" / name).read_text()
+    return re.search(rf"^foreach {variable} (.*)$", text, flags=re.M).group(1).split()
+
+
+def test_decks_write_the_points_that_spectrum_reads():
+    assert deck_list("conversion.sp", "rf") == [str(rf) for rf in spectrum.PLANS["conversion"].rf_ghz]
+    assert deck_list("leakage.sp", "rf") == [str(rf) for rf in spectrum.PLANS["leakage"].rf_ghz]
+    assert deck_list("compression.sp", "power") == [str(power) for power in spectrum.POWERS]
+    assert deck_list("ifbw.sp", "fif") == [f"{point:g}" for point in spectrum.IF_POINTS]
+    assert 23.5 not in spectrum.IF_POINTS
+
+
+# Drops on a linear and a log axis
+
+def test_first_drop_on_a_linear_axis():
+    assert spectrum.first_drop([-12, -11, -10], [5, 4.5, 3.5], 1, logarithmic=False) == pytest.approx(-10.5)
+
+
+def test_first_drop_never_reached_is_none():
+    assert spectrum.first_drop([1, 2, 3], [5, 4.5, 4.01], 1) is None
+
+
+def test_first_drop_needs_rising_positions():
+    with pytest.raises(spectrum.SpectrumError, match="rising"):
+        spectrum.first_drop([-10, -11, -12], [5, 4, 3], 1, logarithmic=False)

@@ -45,15 +45,74 @@ that everything that failed is on the list of open items, `signoff/pending`, whi
 The benches are plain ngspice decks in `benches/`. Each drives the mixer from a 50 ohm differential RF source and a
 50 ohm differential LO source at -10 dBm, loads each IF pin with 10 fF, and writes its waveforms after 1 ns of
 settling. `pewit/spectrum.py` runs after each deck as signoff's `post` script and takes the FFT over a window of
-exactly 1 ns, which holds whole periods of every tone on the 1 GHz grid.
+exactly 1 ns, which holds whole periods of every tone on the 1 GHz grid. The IF sweep keeps a 2 ns window, because
+its tones sit on a 0.5 GHz grid.
 
 | Bench | Stimulus | Prints |
 |---|---|---|
 | conversion | RF 20, 24, ... 44 GHz at -30 dBm, LO = RF + 3 GHz | `gain_db` and `rf_feedthrough_dbc` at each point |
+| compression | RF 30 GHz, LO 33 GHz, RF from -30 dBm in 1 dB steps, to -5 dBm at most | `ip1db_dbm`, `vce_max_v` |
 | supply | RF 30 GHz at -30 dBm with the LO on | `idd_ma` |
+| ifbw | LO fixed at 47 GHz, RF = LO - IF, IF from 1 to 27 GHz | `if_bw_ghz` |
+| leakage | LO 23, 35 and 47 GHz, RF 3 GHz below at -30 dBm | `lo_leakage_dbc` and `rf_feedthrough_dbc` at each point |
+
+The gain is the differential IF amplitude at 3 GHz over the differential RF amplitude at the RF pins. The leakage
+is the differential IF-pin amplitude at the LO frequency over the IF tone, and the feedthrough is the same at the RF
+frequency.
+
+The compression deck works out the gain of each step itself and stops at the first step that is 1 dB or more below
+the gain at -30 dBm. `ip1db_dbm` is then interpolated between the two powers that straddle the 1 dB drop. If the
+gain has not fallen 1 dB by -5 dBm, no `ip1db_dbm` is printed, so signoff fails the row. `vce_max_v` is the largest
+collector-emitter voltage of Q1 to Q6 over the window of the largest drive, read at the device terminals.
+
+The IF sweep runs on 26 points of the 0.5 GHz grid, 0.5 GHz apart from 5 to 10 GHz, where the IF corner lies at the
+three CI corners, and further apart above. 23.5 GHz is left out, because its RF would fall on the IF. `if_bw_ghz` is
+the IF at which the gain first falls 3 dB below its value at 1 GHz, interpolated on a log axis. If the gain has not
+fallen 3 dB by 27 GHz, the bench prints 27, which is a floor, and says so on its log.
+
+The leakage deck sets no seed. signoff runs it on 40 fixed-seed mismatch samples at tt, and each sample keeps its
+mismatch at all three LO points. The row holds only if every sample is at or under -35 dBc at every point.
+
+A waveform file that is missing, cut short, garbled or without a vector that the bench needs stops
+`pewit/spectrum.py` with one line that names it, and signoff then fails the bench's rows. So does a compression sweep
+that ends before -5 dBm without a 1 dB drop.
 
 To run one bench on the schematic while you design, use `make sim BENCH=conversion`. It calls `signoff sim` at the
-three CI corners and prints each figure. This is not a sign-off.
+three CI corners and prints each figure. This is not a sign-off. signoff runs every simulation with the KLU solver
+(`[spice]` in `signoff/mixer.toml`), which is about three times as fast as the default on the extracted netlist.
+
+### Second simulations
+
+`tests/test_benches.py` runs the compression, IF bandwidth and leakage benches on the schematic of the committed
+sizing and holds each figure against a second source. It is part of `make test`.
+
+| Figure | Second source | Allowed | Found |
+|---|---|---|---|
+| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -10.63 against -10.63 dBm, 0.006 dB apart |
+| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -10.63 against -10.10 dBm, 0.52 dB apart |
+| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.2685 against 1.2686 V |
+| `if_bw_ghz` at slow_hot | `.ac` of the IF node with the quad frozen in one switching state | ratio 1.15 | 9.49 against 9.41 GHz, ratio 1.009 |
+| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF node's impedance at the LO over the IF tone | 2 dB | 1.2 to 1.5 dB under the formula at LO 23, 35 and 47 GHz |
+
+The Found column comes from `make test` on 2026-12-22. The hand formula for a DC imbalance reads high, in part
+because the quad does not switch as a square wave at these LO frequencies. The hand model's switching factor there
+is 0.93, which accounts for 0.6 dB of the gap. A swapped LO and RF tone would read the RF feedthrough, near -60 dBc,
+in place of the planted leakage.
+
+### Leakage over 200 samples
+
+`make mc` runs the leakage bench on 200 mismatch samples of the extracted layout through `signoff sim`, outside CI,
+and writes `build/mc/leakage.md` with the worst, the median and the count of samples over -35 dBc at each LO point.
+It took 11 minutes on 8 cores. signoff sim reports the row as missed with a non-zero status, so `make mc` goes on
+to the report, which fails unless every sample gave a value at every LO point.
+
+The first run of `make mc`, on 2026-12-22 with the sizing and layout of the first figures below, gave these figures.
+
+| LO | Worst | Median | Samples over -35 dBc |
+|---|---|---|---|
+| 23 GHz | -13.7 dBc | -16.0 dBc | 200 of 200 |
+| 35 GHz | -12.8 dBc | -14.5 dBc | 200 of 200 |
+| 47 GHz | -12.0 dBc | -13.6 dBc | 200 of 200 |
 
 ## Hand model
 
@@ -70,6 +129,7 @@ python -m pewit.hand design/mixer.toml --corner slow_cold --rf-ghz 44
 | Operating point | The reference and sink currents from a square law for sg13_hv_nmos with RSR and RS, each npn13G2's VBE from the kit's VBIC saturation currents at its self-heated temperature, the base currents through the two dividers, the bleed current (vcc - c1) / RBL, and the quad current as the rest of the tail |
 | VCE | Transconductor c1 - e1 and quad if_p - c1, at DC |
 | Conversion gain | (2/pi) gm RL / (1 + gm RE), with RE including each HBT's emitter resistance and half of CE's reactance at the RF, times five named losses: the transconductor's base resistance and capacitance, CRF against the base input with its Miller capacitance, the RF current lost at c1, switching by a finite LO, and the IF roll-off at 3 GHz |
+| Input P1dB | The degenerated pair v = VT ln((I0 + i) / (I0 - i)) + 2 RE i, with the RF current reaching the quad clipped where the quad's side current would fall below zero. The drive at the pair is the source EMF times the source, CRF and base-loss dividers of the gain estimate, and the P1dB is where the fundamental has fallen 1 dB |
 | IF pole | RL times the IF node capacitance: two quad collectors to base and substrate, a third of rsil's own capacitance, 7.6 fF of wiring from the last extraction, and the 10 fF load |
 | Dissipation | vdd times the supply current |
 
@@ -139,21 +199,28 @@ so the short stubs at the transistors are counted as capacitance only.
 These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-22, on the
 extracted netlist with wire resistance. The verdict was SIGNOFF OPEN, with the open rows of `signoff/pending`.
 
-| Corner | Gain at 20 GHz | Gain at 44 GHz | Supply current |
-|---|---|---|---|
-| tt | 9.46 dB | 8.09 dB | 1.93 mA |
-| slow_hot | 9.06 dB | 7.02 dB | 1.58 mA |
-| fast_cold | 9.27 dB | 8.42 dB | 2.33 mA |
+| Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
+|---|---|---|---|---|---|---|
+| tt | 9.46 dB | 8.09 dB | -8.50 dBm | 1.93 mA | 9.06 GHz | 1.34 V |
+| slow_hot | 9.06 dB | 7.02 dB | -8.87 dBm | 1.58 mA | 6.97 GHz | 1.22 V |
+| fast_cold | 9.27 dB | 8.42 dB | -7.98 dBm | 2.33 mA | 12.38 GHz | 1.52 V |
+| Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
-The drawn area is 86.20 um by 112.20 um, or 9672 um2, guard ring included. The conversion gain limit is 5 dB, the
-supply limit 3 mA and the area limit 48000 um2. Input P1dB, IF bandwidth, LO leakage and the largest VCE are not
-measured yet, because their benches are not written.
+The drawn area is 86.20 um by 112.20 um, or 9672 um2, guard ring included, against a limit of 48000 um2. The thin
+margins are the IF corner at slow_hot and the largest VCE at fast_cold, which is on the quad.
+
+The LO leakage misses its row. In the same run the worst of the 40 samples was -12.3 dBc (sample 23), and all 120
+values, 40 samples at three LO points, lay between -18.6 and -12.3 dBc against a limit of -35 dBc. Most of it is
+not mismatch. `signoff sim signoff/mixer.toml leakage --samples 0 --corner tt` on the same layout, with no mismatch,
+gave -16.5, -14.7 and -13.8 dBc at LO 23, 35 and 47 GHz, while the schematic gives -66 to -78 dBc without mismatch.
+The layout itself therefore unbalances the two quad pairs. The row stays on the pending list with its figure until
+the leakage study.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, layout |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing |
 | `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
