@@ -24,9 +24,9 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The lo_leakage row, which runs the leakage bench on 40 mismatch samples at tt in every signoff run, and
        ``make mc`` with 200 samples outside CI. The run that the README names gave -12.3 dBc at the worst sample
        on the extracted layout, so the row is open in ``signoff/pending``. The same layout with no mismatch read
-       -16.5 to -13.8 dBc, so the layout's own imbalance now dominates. The planted 8 uA imbalance in
-       ``tests/test_benches.py`` agrees with (4/pi) x imbalance x the IF impedance within 2 dB at all three LO
-       points.
+       -16.5 to -13.8 dBc in the ``signoff sim`` run that the README names, so the layout's own imbalance now
+       dominates. In ``make test`` on 2026-12-22 a planted 8 uA imbalance in ``tests/test_benches.py`` read 1.2
+       to 1.5 dB under (4/pi) x imbalance x the IF impedance at the three LO points, against an allowed 2 dB.
    * - 2
      - The replica rule gave 0.38 to 2.97 mA per side for Nx of 1 to 4, so the supply row failed at Nx = 4.
      - serious
@@ -60,14 +60,15 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        response 2.99 dB down at 27 GHz that prints the floor and says so, one 3.01 dB down that crosses just
        inside, a notch that comes before the pole, and a missing point that fails. ``tests/test_benches.py``
        holds the bench at slow_hot against ``.ac`` of the frozen IF node within a ratio of 1.15. The if_bandwidth
-       row is met at the three CI corners on the extracted layout, with 6.97 GHz at slow_hot.
+       row is met at the three CI corners on the extracted layout, with 6.97 GHz at slow_hot in the run that the
+       README names.
    * - 6
      - At fast_cold the transconductor or the quad went above 1.6 V of VCE, and signoff judges no device voltage.
      - moderate
      - The LO common mode is bounded by the VCE budget, and the hbt_vce row holds ``vce_max_v`` to 1.6 V.
-     - The hbt_vce row at every CI corner, from ``vce_max_v`` of the compression bench. On the extracted layout it
-       read 1.34, 1.22 and 1.52 V at tt, slow_hot and fast_cold, on the quad at fast_cold. ``tests/test_benches.py``
-       holds it against ``.meas`` of every device in separate decks within 5 mV.
+     - The hbt_vce row at every CI corner, from ``vce_max_v`` of the compression bench. On the extracted layout, in
+       the run that the README names, it read 1.34, 1.22 and 1.52 V at tt, slow_hot and fast_cold.
+       ``tests/test_benches.py`` holds it against ``.meas`` of every device in separate decks within 5 mV.
    * - 7
      - Opening RBL1 moved the gain by only 0.06 to 0.14 dB, so a gain entry could not catch it.
      - moderate

@@ -278,14 +278,19 @@ def simulate(case, folder):
     figures["gain"] = 10 ** (gain_db / 20)
 
     print(f"agreement: {case.path.name}: IF node with the quad frozen", flush=True)
-    (folder / "mixer.spice").write_text(probed(text, frozen=True))
-    run(folder, "ifnode", ac_deck(conditions, models))
-    frequency, magnitude = read_ac(folder / "ifnode.txt")
-    try:
-        figures["if_pole"] = spectrum.corner_frequency(frequency, 20 * np.log10(magnitude), 3.0)
-    except spectrum.SpectrumError as error:
-        raise AgreementError(f"{case.path.name}: IF node: {error}") from None
+    figures["if_pole"] = frozen_pole(folder, text, conditions)
     return figures
+
+
+def frozen_pole(folder, text, conditions):
+    """The -3 dB corner in Hz of the IF node's impedance, by .ac with the quad frozen in one switching state."""
+    (Path(folder) / "mixer.spice").write_text(probed(text, frozen=True))
+    run(Path(folder), "ifnode", ac_deck(conditions, kit() / "models"))
+    frequency, magnitude = read_ac(Path(folder) / "ifnode.txt")
+    try:
+        return spectrum.corner_frequency(frequency, 20 * np.log10(magnitude), 3.0)
+    except spectrum.SpectrumError as error:
+        raise AgreementError(f"{folder}: IF node: {error}") from None
 
 
 # Comparison

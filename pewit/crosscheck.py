@@ -16,8 +16,6 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import agreement, hand, netlist, spectrum
 from .agreement import AgreementError
 
@@ -184,10 +182,9 @@ def if_bandwidth(folder, sizing, conditions, parts=4):
         raise AgreementError("the IF bandwidth bench printed its floor, so there is no corner to compare")
 
     print(f"crosscheck: IF node .ac with the quad frozen at {conditions.name}", flush=True)
-    ac_folder = prepare(folder / "ac", sizing, agreement.probed(netlist.render(sizing), frozen=True))
-    agreement.run(ac_folder, "ifnode", agreement.ac_deck(conditions, models()))
-    frequency, magnitude = agreement.read_ac(ac_folder / "ifnode.txt")
-    pole = measured(spectrum.corner_frequency, frequency, 20 * np.log10(magnitude), spectrum.BANDWIDTH_DROP)
+    ac_folder = folder / "ac"
+    ac_folder.mkdir(exist_ok=True)
+    pole = agreement.frozen_pole(ac_folder, netlist.render(sizing), conditions)
     return [Check("if_bw_ghz against .ac", corner, pole / 1e9, ".ac  ", POLE_RATIO, ratio=True)]
 
 

@@ -200,14 +200,12 @@ def compression(folder):
     powers, gains = [], []
     for power in POWERS:
         path = Path(folder) / f"compression_{power}.txt"
-        if not path.exists():
+        if powers and not path.exists():
             break
         print(f"spectrum: reading {path.name}", file=sys.stderr)
         wave = read_wave(path)
         powers.append(power)
         gains.append(conversion_point(wave, COMPRESSION_RF_GHZ)[0])
-    if not powers:
-        raise SpectrumError(f"{Path(folder) / f'compression_{POWERS[0]}.txt'}: no such waveform file")
     point = first_drop(powers, gains, COMPRESSION, logarithmic=False) if len(powers) > 1 else None
     if point is None and powers[-1] != POWERS[-1]:
         raise SpectrumError(f"the sweep ends at {powers[-1]} dBm, before -5 dBm, with the gain "

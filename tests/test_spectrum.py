@@ -216,8 +216,8 @@ def test_missing_leakage_point_fails(tmp_path):
 # Compression bench
 
 def compression_wave(gain_db, power, bumps=None):
-    """Pins and inner nodes of one sweep step with the given gain. Every VCE sits at 1 V, and bumps maps
-    a node to the peak of a swing added to it."""
+    """Pins and inner nodes of one sweep step with the given gain. Every VCE sits at 1 V, the quad's with
+    the IF swing on it, and bumps maps a node to the peak of a swing added to it."""
     rf_amplitude = 0.02 * 10 ** ((power + 30) / 20)
     columns = mixer_wave(30, if_amplitude=rf_amplitude * 10 ** (gain_db / 20), rf_amplitude=rf_amplitude)
     del columns["i(vvcc)"]

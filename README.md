@@ -79,7 +79,8 @@ that ends before -5 dBm without a 1 dB drop.
 
 To run one bench on the schematic while you design, use `make sim BENCH=conversion`. It calls `signoff sim` at the
 three CI corners and prints each figure. This is not a sign-off. signoff runs every simulation with the KLU solver
-(`[spice]` in `signoff/mixer.toml`), which is about three times as fast as the default on the extracted netlist.
+(`[spice]` in `signoff/mixer.toml`). In a timing run on 2026-12-22, one 2 ns transient of the extracted netlist took
+8 s with it against 26 s with the default solver, with the same gain to six digits.
 
 ### Second simulations
 
@@ -96,8 +97,8 @@ sizing and holds each figure against a second source. It is part of `make test`.
 
 The Found column comes from `make test` on 2026-12-22. The hand formula for a DC imbalance reads high, in part
 because the quad does not switch as a square wave at these LO frequencies. The hand model's switching factor there
-is 0.93, which accounts for 0.6 dB of the gap. A swapped LO and RF tone would read the RF feedthrough, near -60 dBc,
-in place of the planted leakage.
+is 0.93, which accounts for 0.6 dB of the gap. A swapped LO and RF tone would read the RF feedthrough, -60 to -72 dBc
+in the same runs, in place of the planted leakage.
 
 ### Leakage over 200 samples
 
@@ -210,11 +211,12 @@ The drawn area is 86.20 um by 112.20 um, or 9672 um2, guard ring included, again
 margins are the IF corner at slow_hot and the largest VCE at fast_cold, which is on the quad.
 
 The LO leakage misses its row. In the same run the worst of the 40 samples was -12.3 dBc (sample 23), and all 120
-values, 40 samples at three LO points, lay between -18.6 and -12.3 dBc against a limit of -35 dBc. Most of it is
-not mismatch. `signoff sim signoff/mixer.toml leakage --samples 0 --corner tt` on the same layout, with no mismatch,
-gave -16.5, -14.7 and -13.8 dBc at LO 23, 35 and 47 GHz, while the schematic gives -66 to -78 dBc without mismatch.
-The layout itself therefore unbalances the two quad pairs. The row stays on the pending list with its figure until
-the leakage study.
+values, 40 samples at three LO points, lay between -18.6 and -12.3 dBc against a limit of -35 dBc. Most of it is not
+mismatch. `signoff sim signoff/mixer.toml leakage --samples 0 --corner tt` on the same layout, with no mismatch,
+gave -16.5, -14.7 and -13.8 dBc at LO 23, 35 and 47 GHz on 2026-12-22. On the schematic, `signoff sim
+signoff/mixer.toml leakage --schematic --samples 0` gave -66 to -78 dBc at every corner of the specification on the
+same day. The layout itself therefore unbalances the two quad pairs. The row stays on the pending list with its
+figure until the leakage study.
 
 ## Repository
 
