@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff test sim hand hand-check mc clean
+.PHONY: all venv netlist layout signoff test sim hand hand-check mc leakage-parts clean
 
 all: signoff
 
@@ -62,6 +62,11 @@ mc: $(NETLIST) $(GDS)
 	rm -f $(MC_VALUES)
 	-signoff sim signoff/mixer.toml leakage --samples $(MC_SAMPLES)
 	$(PYTHON) -m pewit.montecarlo $(MC_VALUES) --samples $(MC_SAMPLES) -o build/mc/leakage.md
+
+# Find which device groups and which layout parasitics cause the LO leakage of the first sizing, outside CI.
+# It reads that sizing's netlists from build/study/landed (see doc/leakage_study.rst) and writes under build/study/parts.
+leakage-parts: $(VENV)/.done
+	$(PYTHON) -m pewit.leakage_parts
 
 clean:
 	rm -rf build

@@ -44,8 +44,8 @@ foreach power -30 -29 -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -1
   alterparam rf_emf = $&emf
   reset
   tran 0.25p 2n 0 0.25p
-  linearize v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2)
-  wrdata compression_{$power}.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2)
+  linearize v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.k_p) v(xdut.k_n) v(xdut.ld_p) v(xdut.ld_n) v(xdut.nf)
+  wrdata compression_{$power}.txt v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.c1) v(xdut.c2) v(xdut.e1) v(xdut.e2) v(xdut.k_p) v(xdut.k_n) v(xdut.ld_p) v(xdut.ld_n) v(xdut.nf)
 
   * Take the IF and RF tones over the 1 ns window after 1 ns of settling
   let t = time[4000,7999]

@@ -2,9 +2,11 @@ Design review
 =============
 
 This table keeps the project's design review of the mixer plan. The first nine rows are the findings of the review
-that came before any design work. Rows 10 and 11 are cases from a second reading of the plan. Each row gives the case
-that failed, how serious it is, the fix that the plan now carries, and the test or run that covers it. Where that test
-or run does not exist yet, the row says so, and ``signoff/pending`` holds the missing part.
+that came before any design work. Rows 10 and 11 are cases from a second reading of the plan, and rows 12 to 18 come
+from a fresh review of the output stage that the leakage study added, given only the specification and the changed
+plan. Each row gives the case that failed, how serious it is, the fix that the plan now carries, and the test or run
+that covers it. Where that test or run does not exist yet, the row says so, and ``signoff/pending`` holds the missing
+part.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +22,14 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        each side's current follows its own VBE and every npn13G2 has a 10% area spread.
      - serious
      - Each side's current comes from its own degenerated sg13_hv_nmos sink, and the sides meet only through CE. The
-       netlist is built this way. The rest of the gap is closed by the recorded means of the leakage plan.
+       netlist is built this way. The rest of the gap was closed in the leakage study, by output cascodes with
+       emitter shunts, a follower filter after the loads, two units per quad device and a quad block drawn so
+       that each LO net couples alike to both IF nets.
      - The lo_leakage row, which runs the leakage bench on 40 mismatch samples at tt in every signoff run, and
-       ``make mc`` with 200 samples outside CI. The run that the README names gave -12.3 dBc at the worst sample
-       on the extracted layout, so the row is open in ``signoff/pending``. The same layout with no mismatch read
-       -16.5 to -13.8 dBc in the ``signoff sim`` run that the README names, so the layout's own imbalance now
-       dominates. In ``make test`` on 2026-12-22 a planted 8 uA imbalance in ``tests/test_benches.py`` read 1.2
-       to 1.5 dB under (4/pi) x imbalance x the IF impedance at the three LO points, against an allowed 2 dB.
+       ``make mc`` with 200 samples outside CI. The run that the README names gave -36.9 dBc at the worst sample on
+       the extracted layout, so the row is met. ``doc/leakage_study.rst`` gives the 200-sample figure. In ``make
+       test`` on 2026-12-22 a planted 8 uA imbalance in ``tests/test_benches.py`` read 0.9 to 1.0 dB under (4/pi)
+       x imbalance x the IF chain's transimpedance at the three LO points, against an allowed 2 dB.
    * - 2
      - The replica rule gave 0.38 to 2.97 mA per side for Nx of 1 to 4, so the supply row failed at Nx = 4.
      - serious
@@ -39,19 +42,19 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - A sizing that met 26 ps of RL C at tt fell to 4.6 GHz of IF bandwidth at slow_hot, where rsil is 1.35 times
        its typical value.
      - serious
-     - RL C is budgeted at slow_hot. The hand model carries rsil's sheet corners and temperature coefficient, and
-       the sizing file states its IF pole at slow_hot, 6.7 GHz with the last extraction's wiring.
-     - The hand pole against ``.ac`` with the quad frozen in one switching state, in ``make hand-check``. On
-       2026-12-22 it agreed within 2.7% in all six cases, which include the committed sizing at slow_hot (1.9%).
-       The if_bandwidth row at slow_hot, measured by the ifbw bench, read 6.97 GHz on the extracted layout in the
-       run that the README names.
+     - The IF corner is budgeted at slow_hot. The hand model carries rsil's sheet corners and temperature
+       coefficient, and since the leakage study it works out the corner of the whole IF chain.
+     - The hand corner against ``.ac`` of the IF chain with the quad frozen in one switching state, in ``make
+       hand-check``. On 2026-12-22 it agreed within 10.3% in all six cases, which include the committed sizing at
+       slow_hot (1.5%). The if_bandwidth row at slow_hot, measured by the ifbw bench, read 6.32 GHz on the extracted
+       layout in the run that the README names.
    * - 4
      - A resistor-referenced bias reads 1.32 times its typical current at fast_cold, so 2.18 mA became 2.87 mA.
      - serious
      - The supply current is budgeted under 2.25 mA at tt, and the tail range stops at 1.0 mA per side.
-     - The supply_current row at fast_cold, measured by the supply bench in every signoff run (2.33 mA on the
-       extracted layout in the run that the README names). The hand model gives 2.45 mA there for the schematic,
-       and its fast_cold case in ``make hand-check`` agreed with ngspice within 0.2%.
+     - The supply_current row at fast_cold, measured by the supply bench in every signoff run (2.66 mA on the
+       extracted layout in the run that the README names). The hand model gives 3.00 mA there for the schematic,
+       and its fast_cold case in ``make hand-check`` agreed with ngspice within 0.1%.
    * - 5
      - The IF sweep ended at 15 GHz and printed nothing for a corner near 16 GHz, and its RF left the band.
      - serious
@@ -59,15 +62,16 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The ifbw bench's own tests in ``tests/test_spectrum.py``, with a pole that crosses inside the sweep, a
        response 2.99 dB down at 27 GHz that prints the floor and says so, one 3.01 dB down that crosses just
        inside, a notch that comes before the pole, and a missing point that fails. ``tests/test_benches.py``
-       holds the bench at slow_hot against ``.ac`` of the frozen IF node within a ratio of 1.15. The if_bandwidth
-       row is met at the three CI corners on the extracted layout, with 6.97 GHz at slow_hot in the run that the
+       holds the bench at slow_hot against ``.ac`` of the frozen IF chain within a ratio of 1.15. The if_bandwidth
+       row is met at the three CI corners on the extracted layout, with 6.32 GHz at slow_hot in the run that the
        README names.
    * - 6
      - At fast_cold the transconductor or the quad went above 1.6 V of VCE, and signoff judges no device voltage.
      - moderate
      - The LO common mode is bounded by the VCE budget, and the hbt_vce row holds ``vce_max_v`` to 1.6 V.
-     - The hbt_vce row at every CI corner, from ``vce_max_v`` of the compression bench. On the extracted layout, in
-       the run that the README names, it read 1.34, 1.22 and 1.52 V at tt, slow_hot and fast_cold.
+     - The hbt_vce row at every CI corner, from ``vce_max_v`` of the compression bench over Q1 to Q10. On the
+       extracted layout, in the run that the README names, it read 1.07, 1.01 and 1.12 V at tt, slow_hot and
+       fast_cold.
        ``tests/test_benches.py`` holds it against ``.meas`` of every device in separate decks within 5 mV.
    * - 7
      - Opening RBL1 moved the gain by only 0.06 to 0.14 dB, so a gain entry could not catch it.
@@ -101,6 +105,66 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        no trim pin or stored setting, cannot reach. A search at each LO point could also pick a different value at
        23, 35 and 47 GHz.
      - serious
-     - A trim, if the leakage study comes to it, is built from kit devices with control pins and discrete codes.
-       The bench drives only those pins, and holds one code per sample at all three LO frequencies.
-     - The leakage study. Not yet written. Its rule stands in the pending row for the leakage study.
+     - A trim, if one is ever tried, is built from kit devices with control pins and discrete codes. The bench
+       drives only those pins, and holds one code per sample at all three LO frequencies.
+     - The leakage study, ``doc/leakage_study.rst``, which met the row without a trim. Its runs showed that the
+       quad's part is not a DC imbalance, and that the best DC trim of the quad's worst sample left -27.6 dBc, so a
+       trim was never the means of choice. No trim exists in the design.
+   * - 12
+     - Review of the output stage. With the plan's first sizing of the cascodes and the follower filter, a sketch
+       drew 3.37 mA at fast_cold (2.45 mA of tails, 0.15 of reference, 0.39 of followers, 0.35 of dividers). Cutting
+       the mirror until fast_cold read 3.02 mA took the P1dB at slow_hot from -12.0 to -12.8 dBm. The current
+       budget had no line for the followers or the new divider.
+     - serious
+     - Every branch counts in the current at fast_cold, each divider draws about 50 uA or less, the bleed share
+       stays low because the quad current sets the P1dB, and RE sits at 45 ohm.
+     - The supply_current and input_p1db rows at the three CI corners. On the extracted layout in the run that the
+       README names, the supply current was 2.66 mA at fast_cold and the P1dB -11.60 dBm at slow_hot.
+   * - 13
+     - Review of the output stage. In the IF sweep at slow_hot the sketch's corner was 6.35 GHz with RFE at
+       10 kohm, 6.15 GHz at 12.5 kohm and 5.95 GHz at 15 kohm, because RL lies in series with RFA and the follower's
+       output impedance is inductive at low current. The CK pole was near 18 GHz at tt and 11 GHz at slow_hot, not
+       35 GHz.
+     - serious
+     - The filter is sized on the whole IF chain at slow_hot, with RL inside its first resistor and the extracted
+       wiring on each node, and the hand model's IF pole is now the -3 dB corner of that chain.
+     - The if_bandwidth row at slow_hot. ``make hand-check`` holds the hand chain against ``.ac`` of the frozen
+       quad with the current driven into k_p and k_n. The extracted layout read 6.32 GHz at slow_hot in the run that
+       the README names, after two attempts of the leakage study resized the chain for its wiring.
+   * - 14
+     - Review of the output stage. With the LO bias at 0.74 vcc and the cascode base at 0.86 vcc, the quad sat at
+       0.36 V of VCE at slow_hot and slow_cold and fell to 0.21 V during compression, so the quad saturated.
+     - serious
+     - The LO bias is 0.66 vcc, so that the quad and the cascodes share the headroom.
+     - The compression bench on the schematic of the study's first attempt at slow_hot, which read the quad's
+       VCE between 0.42 and 0.62 V at -11 dBm and between 0.50 and 0.58 V at -30 dBm, and the cascodes' between
+       0.69 and 1.08 V. No row judges a least VCE, so this is a run and not a gate.
+   * - 15
+     - Review of the output stage. The followers Q9 and Q10 carried the largest VCE at fast_cold, 1.57 V at
+       -10 dBm and 1.66 V at -5 dBm, since their VCE is the load drop plus VBE plus the IF swing.
+     - moderate
+     - RFC, one resistor shared by both follower collectors, drops about 0.27 V.
+     - The hbt_vce row, whose ``vce_max_v`` now covers Q1 to Q10. The extracted layout read at most 1.12 V, at
+       fast_cold, in the run that the README names.
+   * - 16
+     - Review of the output stage. The sketch held the leakage row at tt with only 3.7 dB to spare (-39.3 dBc at the
+       worst of 40 samples at LO 23 GHz), which extraction could take.
+     - moderate
+     - The quad block is drawn so that each LO net couples alike to k_p and k_n, and the row is judged on the
+       extracted layout.
+     - The lo_leakage row on the extracted layout, and ``make mc``. The extracted layout read -36.9 dBc at the worst of
+       40 samples in the run that the README names.
+   * - 17
+     - Review of the output stage. The filter's Q is about 0.77 even with an ideal follower, and its LO rejection at
+       23 GHz is 11.6 dB at tt but 6.5 dB at fast_cold.
+     - moderate
+     - The sizing file and the study describe the filter by the measured response of the whole IF chain, not by
+       its Q. The specification judges the leakage row at tt only, so the lower rejection at fast_cold is not a
+       miss of any row.
+     - The study, which records the frozen-quad response of the extracted chain at tt and slow_hot.
+   * - 18
+     - Review of the output stage. The plan said that the bleed supplies most of the tail current, which would pull
+       the P1dB well under its row.
+     - moderate
+     - The bleed share stays low, about 0.15 at tt in the committed sizing.
+     - The input_p1db row at the three CI corners.

@@ -3,8 +3,9 @@
 """Runs ngspice on a sizing at one corner and holds the hand model's figures against it.
 
 Each case gets its own run folder with three decks: an operating point, one point of the conversion
-bench at 20 GHz RF, and an .ac run of the IF node with the quad frozen in one switching state. The
-rendered netlist is used as it is, with zero-volt probes added in the run folder's copy only.
+bench at 20 GHz RF, and an .ac run of the IF chain with the quad frozen in one switching state, driven by
+a differential current at the cascode emitters k_p and k_n. The rendered netlist is used as it is, with
+zero-volt probes, the freeze and the drive added in the run folder's copy only.
 """
 
 import math
@@ -28,14 +29,21 @@ RATIO = 1.2
 
 RF_GHZ = 20
 FREEZE_VOLTS = 0.4
+
+# Sweep of the frozen .ac in Hz, from where the IF chain is flat to past the highest LO
+AC_START = 1e8
+AC_STOP = 1e11
 RUN_SECONDS = 900
 FIGURES = (
     ("tail_current", "A"),
     ("bleed_current", "A"),
     ("load_current", "A"),
+    ("follower_current", "A"),
     ("supply_current", "A"),
     ("transconductor_vce", "V"),
     ("quad_vce", "V"),
+    ("cascode_vce", "V"),
+    ("follower_vce", "V"),
     ("gain", ""),
     ("if_pole", "Hz"),
 )
@@ -75,9 +83,12 @@ def predict(case):
         tail_current=op.tail_current,
         bleed_current=op.bleed_current,
         load_current=op.load_current,
+        follower_current=op.follower_current,
         supply_current=op.supply_current,
         transconductor_vce=op.transconductor.vce,
         quad_vce=op.quad.vce,
+        cascode_vce=op.cascode.vce,
+        follower_vce=op.follower.vce,
         gain=result.gain,
         if_pole=result.if_pole,
     )
@@ -85,12 +96,20 @@ def predict(case):
 
 # Decks
 
-def probed(text, frozen=False):
-    """The rendered netlist with current probes on RS1, RBL1, RL1 and, if frozen, the quad held in one state."""
+def inside(text, lines):
+    """The netlist with lines added at the end of the mixer subcircuit."""
+    if "\n.ends mixer" not in text:
+        raise AgreementError("the rendered netlist has no .ends mixer line")
+    return text.replace("\n.ends mixer", "\n" + "\n".join(lines) + "\n.ends mixer")
+
+
+def probed(text):
+    """The rendered netlist with current probes on RS1, RBL1, RL1 and RFE1."""
     swaps = [
         (r"^(xrs1(?:_1)?) s1 ", r"\1 s1_probe ", "vprobe_tail s1 s1_probe 0"),
         (r"^(xrbl1(?:_1)?) vcc ", r"\1 vcc_bleed ", "vprobe_bleed vcc vcc_bleed 0"),
         (r"^(xrl1(?:_1)?) vcc ", r"\1 vcc_load ", "vprobe_load vcc vcc_load 0"),
+        (r"^(xrfe1(?:_1)?) if_p ", r"\1 if_p_bias ", "vprobe_follower if_p if_p_bias 0"),
     ]
     extra = []
     for pattern, replacement, probe in swaps:
@@ -98,9 +117,30 @@ def probed(text, frozen=False):
         if count != 1:
             raise AgreementError(f"the rendered netlist has no single line for {probe.split()[0]}")
         extra.append(probe)
-    if frozen:
-        extra.append(f"vfreeze lb_p lb_n {FREEZE_VOLTS}")
-    return text.replace("\n.ends mixer", "\n" + "\n".join(extra) + "\n.ends mixer")
+    return inside(text, extra)
+
+
+def frozen(text):
+    """The rendered netlist with the quad held in one state and 0.5 A of AC driven into k_p and out of k_n.
+
+    The drive stands for the quad's differential collector current, so v(if_p) - v(if_n) reads the
+    transimpedance of one side of the IF chain. lb_p stays at the LO divider's bias and lb_n goes
+    FREEZE_VOLTS below it. Holding the two bases symmetrically about the divider would lift c1 by nearly
+    half of FREEZE_VOLTS, so the bleed would take less current and the cascodes would carry more than at
+    the operating point, whose 1/gm sets the pole at k."""
+    for node in ("k_p", "k_n"):
+        if not re.search(rf"^x\S+ (?:\S+ )*{node} ", text, flags=re.M):
+            raise AgreementError(f"the rendered netlist has no instance on node {node}")
+    for name in ("xrlo1", "xrlo2"):
+        text, count = re.subn(rf"^({name}(?:_1)?) nl ", r"\1 nl_freeze ", text, flags=re.M)
+        if count != 1:
+            raise AgreementError(f"the rendered netlist has no single line for {name}")
+    return inside(text, [
+        f"vfreeze_common nl nl_freeze {FREEZE_VOLTS / 2:g}",
+        f"vfreeze lb_p lb_n {FREEZE_VOLTS:g}",
+        "idrivep gnd k_p dc 0 ac 0.5",
+        "idriven k_n gnd dc 0 ac 0.5",
+    ])
 
 
 def libraries(conditions, models):
@@ -140,8 +180,12 @@ def op_deck(conditions, models):
         "print i(v.xdut.vprobe_bleed)",
         "print i(v.xdut.vprobe_load)",
         "print -i(vvcc)",
-        "print v(xdut.c1)",
+        "print i(v.xdut.vprobe_follower)",
         "print v(xdut.e1)",
+        "print v(xdut.c1)",
+        "print v(xdut.k_p)",
+        "print v(xdut.ld_p)",
+        "print v(xdut.nf)",
         "print v(if_p)",
         ".endc",
     ])
@@ -150,14 +194,12 @@ def op_deck(conditions, models):
 
 def ac_deck(conditions, models):
     body = "\n".join([
-        "iifp 0 if_p dc 0 ac 0.5",
-        "iifn if_n 0 dc 0 ac 0.5",
         ".control",
-        "ac dec 100 100meg 100g",
-        "wrdata ifnode.txt v(if_p)-v(if_n)",
+        f"ac dec 100 {AC_START:g} {AC_STOP:g}",
+        "wrdata ifchain.txt v(if_p)-v(if_n)",
         ".endc",
     ])
-    return bench_deck(conditions, models, "* Mixer IF node with the quad frozen", body)
+    return bench_deck(conditions, models, "* Mixer IF chain with the quad frozen", body)
 
 
 def project_deck(bench, conditions, models, replacements=()):
@@ -258,14 +300,18 @@ def simulate(case, folder):
     print(f"agreement: {case.path.name}: operating point", flush=True)
     (folder / "mixer.spice").write_text(probed(text))
     output = run(folder, "op", op_deck(conditions, models))
-    c1, e1, if_p = (printed(output, f"v({node})") for node in ("xdut.c1", "xdut.e1", "if_p"))
+    e1, c1, k, ld, nf, pin = (printed(output, f"v({node})") for node in (
+        "xdut.e1", "xdut.c1", "xdut.k_p", "xdut.ld_p", "xdut.nf", "if_p"))
     figures = dict(
         tail_current=printed(output, "i(v.xdut.vprobe_tail)"),
         bleed_current=printed(output, "i(v.xdut.vprobe_bleed)"),
         load_current=printed(output, "i(v.xdut.vprobe_load)"),
+        follower_current=printed(output, "i(v.xdut.vprobe_follower)"),
         supply_current=printed(output, "-i(vvcc)"),
         transconductor_vce=c1 - e1,
-        quad_vce=if_p - c1,
+        quad_vce=k - c1,
+        cascode_vce=ld - k,
+        follower_vce=nf - pin,
     )
 
     print(f"agreement: {case.path.name}: conversion at {RF_GHZ} GHz", flush=True)
@@ -277,20 +323,37 @@ def simulate(case, folder):
         raise AgreementError(f"{case.path.name}: {error}") from None
     figures["gain"] = 10 ** (gain_db / 20)
 
-    print(f"agreement: {case.path.name}: IF node with the quad frozen", flush=True)
+    print(f"agreement: {case.path.name}: IF chain with the quad frozen", flush=True)
     figures["if_pole"] = frozen_pole(folder, text, conditions)
     return figures
 
 
+def frozen_response(folder, text, conditions):
+    """Frequency and magnitude in ohm of the IF chain's transimpedance, by .ac with the quad frozen."""
+    folder = Path(folder)
+    (folder / "mixer.spice").write_text(frozen(text))
+    run(folder, "ifchain", ac_deck(conditions, kit() / "models"))
+    frequency, magnitude = read_ac(folder / "ifchain.txt")
+    if not np.all(magnitude > 0):
+        raise AgreementError(f"{folder}: the IF chain's transimpedance reaches zero")
+    return frequency, magnitude
+
+
 def frozen_pole(folder, text, conditions):
-    """The -3 dB corner in Hz of the IF node's impedance, by .ac with the quad frozen in one switching state."""
-    (Path(folder) / "mixer.spice").write_text(probed(text, frozen=True))
-    run(Path(folder), "ifnode", ac_deck(conditions, kit() / "models"))
-    frequency, magnitude = read_ac(Path(folder) / "ifnode.txt")
+    """The -3 dB corner in Hz of the IF chain against its value at the sweep's first, lowest, frequency."""
+    frequency, magnitude = frozen_response(folder, text, conditions)
     try:
         return spectrum.corner_frequency(frequency, 20 * np.log10(magnitude), 3.0)
     except spectrum.SpectrumError as error:
-        raise AgreementError(f"{folder}: IF node: {error}") from None
+        raise AgreementError(f"{folder}: IF chain: {error}") from None
+
+
+def transimpedance_at(frequency, magnitude, points):
+    """The swept transimpedance at each of points in Hz, interpolated on log axes inside the sweep."""
+    points = np.atleast_1d(np.asarray(points, dtype=float))
+    if np.any(points < frequency[0]) or np.any(points > frequency[-1]):
+        raise AgreementError(f"a point of {points / 1e9} GHz lies outside the .ac sweep")
+    return np.exp(np.interp(np.log(points), np.log(frequency), np.log(magnitude)))
 
 
 # Comparison

@@ -5,7 +5,7 @@ a second simulation or a hand formula.
 
 The benches run as signoff runs them, with the case's corner written into a copy of the deck. The second
 simulations are a sweep of separate decks measured by ngspice's .four and .meas, an .ac run of the IF
-node with the quad frozen in one switching state, and the hand model.
+chain with the quad frozen in one switching state, and the hand model.
 """
 
 import math
@@ -181,7 +181,7 @@ def if_bandwidth(folder, sizing, conditions, parts=4):
     if floor:
         raise AgreementError("the IF bandwidth bench printed its floor, so there is no corner to compare")
 
-    print(f"crosscheck: IF node .ac with the quad frozen at {conditions.name}", flush=True)
+    print(f"crosscheck: IF chain .ac with the quad frozen at {conditions.name}", flush=True)
     ac_folder = folder / "ac"
     ac_folder.mkdir(exist_ok=True)
     pole = agreement.frozen_pole(ac_folder, netlist.render(sizing), conditions)
@@ -198,18 +198,27 @@ def planted(text, imbalance):
 
 
 def leakage(folder, sizing, conditions, imbalance):
-    """The leakage bench with a planted imbalance against (4/pi) x imbalance x |Z_IF(f_LO)| over the IF tone."""
-    bench_folder = prepare(folder, sizing, planted(netlist.render(sizing), imbalance))
+    """The leakage bench with a planted imbalance against (4/pi) x imbalance x |Z_IF(f_LO)| over the IF tone.
+
+    Z_IF is the transimpedance from the quad's collector current to the IF pins, read at each LO frequency
+    from the frozen .ac of the unplanted netlist."""
+    folder = Path(folder)
+    bench_folder = prepare(folder / "bench", sizing, planted(netlist.render(sizing), imbalance))
     print(f"crosscheck: leakage bench at {conditions.name} with {imbalance * 1e6:g} uA planted at c1", flush=True)
     agreement.run(bench_folder, "leakage", agreement.project_deck(BENCHES / "leakage.sp", conditions, models()))
-    estimate = hand.estimate(hand.load(sizing), conditions, wiring=0.0)
+
+    print(f"crosscheck: IF chain .ac with the quad frozen at {conditions.name}", flush=True)
+    ac_folder = folder / "ac"
+    ac_folder.mkdir(parents=True, exist_ok=True)
+    frequency, magnitude = agreement.frozen_response(ac_folder, netlist.render(sizing), conditions)
     checks = []
     for rf_ghz in spectrum.PLANS["leakage"].rf_ghz:
+        lo_ghz = rf_ghz + spectrum.IF_GHZ
         wave = measured(spectrum.read_wave, bench_folder / f"leakage_{rf_ghz}.txt")
         found, _ = measured(spectrum.leakage_point, wave, rf_ghz)
         intermediate, _ = measured(spectrum.pin_differences, wave)
         if_tone = abs(measured(spectrum.tone, intermediate, spectrum.IF_GHZ * 1e9))
-        expected = hand.imbalance_leakage(estimate, imbalance, (rf_ghz + spectrum.IF_GHZ) * 1e9, if_tone)
-        checks.append(Check(f"lo_leakage_dbc at LO {rf_ghz + spectrum.IF_GHZ} GHz", found, expected, "hand ",
-                            LEAKAGE_DB))
+        impedance = agreement.transimpedance_at(frequency, magnitude, lo_ghz * 1e9)[0]
+        expected = hand.imbalance_leakage(impedance, imbalance, if_tone)
+        checks.append(Check(f"lo_leakage_dbc at LO {lo_ghz} GHz", found, expected, "hand ", LEAKAGE_DB))
     return checks

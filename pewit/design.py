@@ -120,6 +120,14 @@ FIELDS = {
     "lo_feed": ("ohms", "width"),
     "load": ("ohms", "width"),
     "coupling": ("rf_femtofarads", "lo_femtofarads"),
+    "cascode": ("nx", "units"),
+    "cascode_shunt": ("femtofarads",),
+    "cascode_divider": ("top_ohms", "bottom_ohms", "width"),
+    "cascode_bypass": ("femtofarads",),
+    "filter": ("first_ohms", "second_ohms", "width", "feedback_femtofarads", "ground_femtofarads"),
+    "follower": ("nx", "units"),
+    "follower_bias": ("ohms", "width"),
+    "follower_collector": ("ohms", "width"),
 }
 COUNTS = {"nx", "units", "fingers"}
 
@@ -147,7 +155,7 @@ def read(path):
                 raise SizingError(f"{path}: field {field} is {value}, and must be positive")
             if name in COUNTS and value != int(value):
                 raise SizingError(f"{path}: field {field} is {value}, and must be a whole count")
-    if not 1 <= table["transconductor"]["nx"] <= 10 or not 1 <= table["quad"]["nx"] <= 10:
+    if not all(1 <= table[group]["nx"] <= 10 for group in ("transconductor", "quad", "cascode", "follower")):
         raise SizingError(f"{path}: npn13G2 Nx must lie from 1 to 10")
     return table
 
@@ -176,6 +184,18 @@ class Mixer:
     rl: Resistor
     crf: Capacitor
     clo: Capacitor
+    q_cascode: Transistor
+    ck: Capacitor
+    rc_top: Resistor
+    rc_bottom: Resistor
+    cc: Capacitor
+    rfa: Resistor
+    rfb: Resistor
+    cfa: Capacitor
+    cfb: Capacitor
+    q_follower: Transistor
+    rfe: Resistor
+    rfc: Resistor
 
     @property
     def ratio(self):
@@ -213,4 +233,16 @@ def load(path):
         rl=resistor("rsil", t["load"]["ohms"], t["load"]["width"]),
         crf=capacitor(t["coupling"]["rf_femtofarads"]),
         clo=capacitor(t["coupling"]["lo_femtofarads"]),
+        q_cascode=Transistor(int(t["cascode"]["nx"]), int(t["cascode"]["units"])),
+        ck=capacitor(t["cascode_shunt"]["femtofarads"]),
+        rc_top=resistor("rppd", t["cascode_divider"]["top_ohms"], t["cascode_divider"]["width"]),
+        rc_bottom=resistor("rppd", t["cascode_divider"]["bottom_ohms"], t["cascode_divider"]["width"]),
+        cc=capacitor(t["cascode_bypass"]["femtofarads"]),
+        rfa=resistor("rppd", t["filter"]["first_ohms"], t["filter"]["width"]),
+        rfb=resistor("rppd", t["filter"]["second_ohms"], t["filter"]["width"]),
+        cfa=capacitor(t["filter"]["feedback_femtofarads"]),
+        cfb=capacitor(t["filter"]["ground_femtofarads"]),
+        q_follower=Transistor(int(t["follower"]["nx"]), int(t["follower"]["units"])),
+        rfe=resistor("rppd", t["follower_bias"]["ohms"], t["follower_bias"]["width"]),
+        rfc=resistor("rppd", t["follower_collector"]["ohms"], t["follower_collector"]["width"]),
     )

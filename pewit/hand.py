@@ -1,12 +1,14 @@
 # Mixer hand model
 
-"""Operating point, gain, IF pole and dissipation of the mixer by hand calculation.
+"""Operating point, gain, IF corner and dissipation of the mixer by hand calculation.
 
 Every quantity inside is in SI units: ohm, farad, ampere, volt, metre, hertz and kelvin. The sizing file
 states its own units, and pewit.design reads it. Device widths are turned into metres here, and resistor
 sizes enter only as the kit's ratios of length to width. The device constants below are the kit's own
 model parameters, except the sg13_hv_nmos square law, which was fitted to the kit model in ngspice and is
-checked against it by tests/test_hand.py.
+checked against it by tests/test_hand.py. The IF chain, from the quad's collector current through the
+cascode, the load and the Sallen-Key filter to the follower's output, is one side of the differential
+circuit as a nodal matrix of hybrid-pi stages, solved at each frequency.
 """
 
 import argparse
@@ -32,7 +34,11 @@ SOURCE_LEG = 25.0
 LOAD_CAPACITANCE = 10e-15
 IF_FREQUENCY = 3e9
 
-# IF wiring of the last extraction, the larger of if_p and if_n in signoff's rc netlist of 2026-12-22
+# Reference frequency of the IF chain's corner, where the chain is flat
+CHAIN_START = 1e8
+
+# IF wiring of the last extraction, the larger of if_p and if_n in signoff's rc netlist of 2026-12-22.
+# That layout predates the cascodes, so the figure stands on the load nodes ld_p and ld_n until the next one.
 IF_WIRING = 7.6e-15
 
 # Resistor sheets in ohm per square at each corner, and temperature coefficients per kelvin
@@ -59,7 +65,7 @@ NPN = dict(
     re=7.13, xre=-0.42, rbx=6.93, rbi=22.0, xrb=0.90, rth=3.26e3,
     cje=8.418e-15, cbeo=8.0e-16, pe=0.92, me=0.12, fc=0.8,
     cbco=2.36e-15, cjc=1.53e-15, cjep=3.56e-15, pc=0.558, mc=0.12,
-    cjcp=4.56e-15, ps=0.46, ms=0.23, tf=2.08e-13,
+    cjcp=4.56e-15, ps=0.46, ms=0.23, tf=2.08e-13, ikf=9.0e-3,
 )
 
 # npn13G2 corner factors of the kit's cornerHBT library
@@ -189,13 +195,18 @@ class Hbt:
     def thermal_resistance(self):
         return NPN["rth"] * (4 / self.nx) ** 0.9
 
+    def knee(self):
+        """Knee current of high injection."""
+        return NPN["ikf"] * self.nx * 0.25
+
     def bias(self, emitter_current, temperature):
-        """Internal VBE, collector and base current for an emitter current."""
+        """Internal VBE, collector and base current for an emitter current, with high injection in the collector."""
         collector, ideal, leak = self.saturation_currents(temperature)
         vt = thermal_voltage(temperature)
 
         def currents(vbe):
-            ic = collector[0] * math.exp(vbe / (collector[1] * vt))
+            forward = collector[0] * math.exp(vbe / (collector[1] * vt))
+            ic = 2 * forward / (1 + math.sqrt(1 + 4 * forward / self.knee()))
             ib = ideal[0] * math.exp(vbe / (ideal[1] * vt)) + leak[0] * math.exp(vbe / (leak[1] * vt))
             return ic, ib
 
@@ -206,6 +217,12 @@ class Hbt:
             low, high = (middle, high) if ic + ib < emitter_current else (low, middle)
         ic, ib = currents(0.5 * (low + high))
         return 0.5 * (low + high), ic, ib
+
+    def transconductance(self, collector_current, temperature):
+        """Small-signal gm at a collector current. With the knee, ic = is exp(vbe / nf VT) / qb and qb = 1 + ic / ikf,
+        so gm falls by (1 + x) / (1 + 2 x) at x = ic / ikf."""
+        x = collector_current / self.knee()
+        return collector_current / (NPN["nf"] * thermal_voltage(temperature)) * (1 + x) / (1 + 2 * x)
 
     def collector_capacitance(self, vcb, vcs):
         """Capacitance at the collector to the base, at vcb of reverse bias, and to the substrate, at vcs."""
@@ -270,13 +287,16 @@ def nmos_gate(current, vds, vsb, width, length, conditions):
 
 @dataclass(frozen=True)
 class OperatingPoint:
-    """DC state of the mixer with no LO and no RF. Currents are per side unless named otherwise."""
+    """DC state of the mixer with no LO and no RF. Currents are per side unless named otherwise.
+
+    load_current is the current in RL, the cascode's collector current with the follower's base current."""
 
     reference_current: float
     tail_current: float
     bleed_current: float
     quad_current: float
     load_current: float
+    follower_current: float
     supply_current: float
     dissipation: float
     sink_vds: float
@@ -284,6 +304,8 @@ class OperatingPoint:
     nodes: dict
     transconductor: Device
     quad: Device
+    cascode: Device
+    follower: Device
 
     @property
     def bleed_share(self):
@@ -291,11 +313,28 @@ class OperatingPoint:
 
     @property
     def vce(self):
-        return {"transconductor": self.transconductor.vce, "quad": self.quad.vce}
+        return {"transconductor": self.transconductor.vce, "quad": self.quad.vce, "cascode": self.cascode.vce,
+                "follower": self.follower.vce}
 
     @property
     def vce_max(self):
         return max(self.vce.values())
+
+    @property
+    def collector_drop(self):
+        """Drop across RFC, which carries both followers."""
+        return self.nodes["vcc"] - self.nodes["nf"]
+
+
+def thevenin(vdd, top, bottom):
+    """Open-circuit voltage and source resistance of a divider on vdd."""
+    return vdd * bottom / (top + bottom), top * bottom / (top + bottom)
+
+
+def outer_vbe(device, bias, temperature):
+    """VBE at the terminals, from the internal VBE and the currents through RE and RB."""
+    vbe, ic, ib = bias
+    return vbe + (ic + ib) * device.emitter_resistance(temperature) + ib * device.base_resistance(temperature)
 
 
 def operating_point(mixer, conditions):
@@ -303,17 +342,19 @@ def operating_point(mixer, conditions):
     vdd = conditions.vdd
     hot = conditions.temperature
     r = {name: resistance(getattr(mixer, name), conditions) for name in (
-        "re", "rs", "rsr", "rref", "rbl", "rb_top", "rb_bottom", "rb", "rd_top", "rd_bottom", "rlo", "rl")}
+        "re", "rs", "rsr", "rref", "rbl", "rb_top", "rb_bottom", "rb", "rd_top", "rd_bottom", "rlo", "rl",
+        "rc_top", "rc_bottom", "rfa", "rfb", "rfe", "rfc")}
     rf_device = Hbt(mixer.q_rf.nx, conditions.hbt)
     lo_device = Hbt(mixer.q_lo.nx, conditions.hbt)
+    cascode_device = Hbt(mixer.q_cascode.nx, conditions.hbt)
+    follower_device = Hbt(mixer.q_follower.nx, conditions.hbt)
     sink_w, sink_l = mixer.sink.w * 1e-6, mixer.sink.l * 1e-6
     reference_w = mixer.reference.w * 1e-6
 
-    # Reduce both dividers to their Thevenin sources
-    divider = vdd * r["rb_bottom"] / (r["rb_top"] + r["rb_bottom"])
-    divider_r = r["rb_top"] * r["rb_bottom"] / (r["rb_top"] + r["rb_bottom"])
-    lo_divider = vdd * r["rd_bottom"] / (r["rd_top"] + r["rd_bottom"])
-    lo_divider_r = r["rd_top"] * r["rd_bottom"] / (r["rd_top"] + r["rd_bottom"])
+    # Reduce the three dividers to their Thevenin sources
+    divider, divider_r = thevenin(vdd, r["rb_top"], r["rb_bottom"])
+    lo_divider, lo_divider_r = thevenin(vdd, r["rd_top"], r["rd_bottom"])
+    cascode_divider, cascode_divider_r = thevenin(vdd, r["rc_top"], r["rc_bottom"])
 
     # Solve the reference diode and its degeneration
     low, high = 0.0, vdd / r["rref"]
@@ -329,10 +370,24 @@ def operating_point(mixer, conditions):
     reference = 0.5 * (low + high)
     gate = vgs + reference * r["rsr"]
 
-    # Iterate the two stages to a fixed point, each device at its self-heated temperature
+    def follow(load_collector, temperature):
+        """Follower emitter current, its bias, and the load, filter and IF nodes for a cascode collector current."""
+        units = mixer.q_follower.units
+        low, high = 0.0, vdd / r["rfe"]
+        for _ in range(80):
+            current = 0.5 * (low + high)
+            bias = follower_device.bias(max(current, 1e-12) / units, temperature)
+            base = bias[2] * units
+            ld = vdd - r["rl"] * (load_collector + base)
+            fb = ld - base * (r["rfa"] + r["rfb"])
+            pin = fb - outer_vbe(follower_device, bias, temperature)
+            low, high = (current, high) if pin / r["rfe"] > current else (low, current)
+        return current, bias, ld, fb, pin
+
+    # Iterate the stages to a fixed point, each device at its self-heated temperature
     tail = reference * mixer.ratio
     sink_vds = 0.5
-    rf_hot = lo_hot = hot
+    rf_hot = lo_hot = cascode_hot = follower_hot = hot
     quad = 0.8 * tail
     for _ in range(200):
 
@@ -341,36 +396,53 @@ def operating_point(mixer, conditions):
         tail_new = tail + 0.2 * (gate - vgs - tail * r["rs"]) / r["rs"]
 
         # Bias the transconductor from the base divider
-        rf_vbe, rf_ic, rf_ib = rf_device.bias(tail / mixer.q_rf.units, rf_hot)
-        rf_vbe_outer = rf_vbe + (rf_ic + rf_ib) * rf_device.emitter_resistance(rf_hot) \
-            + rf_ib * rf_device.base_resistance(rf_hot)
+        rf_bias = rf_device.bias(tail / mixer.q_rf.units, rf_hot)
+        rf_vbe, rf_ic, rf_ib = rf_bias
         base_current = rf_ib * mixer.q_rf.units
         nb = divider - 2 * base_current * divider_r
         b1 = nb - base_current * r["rb"]
-        e1 = b1 - rf_vbe_outer
+        rf_outer = outer_vbe(rf_device, rf_bias, rf_hot)
+        e1 = b1 - rf_outer
         x1 = e1 - tail * r["re"]
         s1 = tail * r["rs"]
         sink_vds = x1 - s1
 
         # Bias the quad from the LO divider and share the transconductor current with the bleed
-        lo_vbe, lo_ic, lo_ib = lo_device.bias(max(quad, 1e-9) / 2 / mixer.q_lo.units, lo_hot)
-        lo_vbe_outer = lo_vbe + (lo_ic + lo_ib) * lo_device.emitter_resistance(lo_hot) \
-            + lo_ib * lo_device.base_resistance(lo_hot)
+        lo_bias = lo_device.bias(max(quad, 1e-9) / 2 / mixer.q_lo.units, lo_hot)
+        lo_vbe, lo_ic, lo_ib = lo_bias
         quad_base = 4 * lo_ib * mixer.q_lo.units
         nl = lo_divider - quad_base * lo_divider_r
         lb = nl - quad_base / 2 * r["rlo"]
-        c1 = lb - lo_vbe_outer
+        lo_outer = outer_vbe(lo_device, lo_bias, lo_hot)
+        c1 = lb - lo_outer
         bleed = (vdd - c1) / r["rbl"]
         collector = rf_ic * mixer.q_rf.units
         quad = quad + 0.5 * (collector - bleed - quad)
         quad_collector = 2 * lo_ic * mixer.q_lo.units
-        if_node = vdd - r["rl"] * quad_collector
+
+        # Take the quad's collector current through the cascode, whose base hangs on its own divider
+        cascode_bias = cascode_device.bias(quad_collector / mixer.q_cascode.units, cascode_hot)
+        cascode_vbe, cascode_ic, cascode_ib = cascode_bias
+        nc = cascode_divider - 2 * cascode_ib * mixer.q_cascode.units * cascode_divider_r
+        cascode_outer = outer_vbe(cascode_device, cascode_bias, cascode_hot)
+        k = nc - cascode_outer
+        load_collector = cascode_ic * mixer.q_cascode.units
+
+        # Drive the follower from the load node through the filter resistors
+        follower_current, follower_bias, ld, fb, pin = follow(load_collector, follower_hot)
+        follower_vbe, follower_ic, follower_ib = follower_bias
+        follower_outer = outer_vbe(follower_device, follower_bias, follower_hot)
+        nf = vdd - r["rfc"] * 2 * follower_ic * mixer.q_follower.units
 
         # Heat each device by its own dissipation
-        rf_vce, lo_vce = c1 - e1, if_node - c1
+        rf_vce, lo_vce, cascode_vce, follower_vce = c1 - e1, k - c1, ld - k, nf - pin
+        temperatures = (rf_hot, lo_hot, cascode_hot, follower_hot)
         rf_hot = hot + rf_device.thermal_resistance() * rf_ic * rf_vce
         lo_hot = hot + lo_device.thermal_resistance() * lo_ic * lo_vce
-        if abs(tail_new - tail) < 1e-12 and abs(collector - bleed - quad) < 1e-12:
+        cascode_hot = hot + cascode_device.thermal_resistance() * cascode_ic * cascode_vce
+        follower_hot = hot + follower_device.thermal_resistance() * follower_ic * follower_vce
+        settled = max(abs(a - b) for a, b in zip(temperatures, (rf_hot, lo_hot, cascode_hot, follower_hot)))
+        if abs(tail_new - tail) < 1e-12 and abs(collector - bleed - quad) < 1e-12 and settled < 1e-6:
             tail = tail_new
             break
         tail = tail_new
@@ -380,21 +452,27 @@ def operating_point(mixer, conditions):
         raise HandError(f"bleed.ohms of {mixer.rbl.ohms:g} ohm draws {bleed * 1e3:.3g} mA at {conditions.name}, "
                         f"all of the {collector * 1e3:.3g} mA transconductor current, so the quad carries none")
 
-    supply = 2 * (bleed + quad_collector) + reference + (vdd - nb) / r["rb_top"] + (vdd - nl) / r["rd_top"]
-    nodes = dict(nb=nb, b1=b1, e1=e1, x1=x1, s1=s1, g=gate, nl=nl, lb=lb, c1=c1, if_p=if_node)
+    load_current = load_collector + follower_ib * mixer.q_follower.units
+    dividers = (vdd - nb) / r["rb_top"] + (vdd - nl) / r["rd_top"] + (vdd - nc) / r["rc_top"]
+    supply = 2 * (bleed + load_current) + reference + dividers + (vdd - nf) / r["rfc"]
+    nodes = dict(vcc=vdd, nb=nb, b1=b1, e1=e1, x1=x1, s1=s1, g=gate, nl=nl, lb=lb, c1=c1, nc=nc, k_p=k, ld_p=ld,
+                 fb_p=fb, if_p=pin, nf=nf)
     return OperatingPoint(
         reference_current=reference,
         tail_current=tail,
         bleed_current=bleed,
         quad_current=quad,
-        load_current=quad_collector,
+        load_current=load_current,
+        follower_current=follower_current,
         supply_current=supply,
         dissipation=vdd * supply,
         sink_vds=sink_vds,
         sink_overdrive=overdrive,
         nodes=nodes,
-        transconductor=Device(rf_ic, rf_ib, rf_vbe_outer, rf_vbe, rf_vce, rf_hot),
-        quad=Device(lo_ic, lo_ib, lo_vbe_outer, lo_vbe, lo_vce, lo_hot),
+        transconductor=Device(rf_ic, rf_ib, rf_outer, rf_vbe, rf_vce, rf_hot),
+        quad=Device(lo_ic, lo_ib, lo_outer, lo_vbe, lo_vce, lo_hot),
+        cascode=Device(cascode_ic, cascode_ib, cascode_outer, cascode_vbe, cascode_vce, cascode_hot),
+        follower=Device(follower_ic, follower_ib, follower_outer, follower_vbe, follower_vce, follower_hot),
     )
 
 
@@ -414,11 +492,149 @@ def switching_factor(amplitude, pair_current, series_resistance, temperature, po
     return float(fundamental / (4 / math.pi))
 
 
+# IF chain
+
+@dataclass(frozen=True)
+class Stage:
+    """Hybrid pi of one npn13G2 group at its bias, with every unit of the group in parallel."""
+
+    gm: float
+    pi_conductance: float
+    pi_capacitance: float
+    base_resistance: float
+    emitter_resistance: float
+    mu_capacitance: float
+    substrate_capacitance: float
+
+
+def stage(device, bias, units, vcb, vcs):
+    """The small-signal stage of a group of units from its operating point and its collector bias."""
+    vt = thermal_voltage(bias.temperature)
+    mu, substrate = device.collector_capacitance(vcb, vcs)
+    return Stage(
+        gm=units * device.transconductance(bias.collector_current, bias.temperature),
+        pi_conductance=units * bias.base_current / (NPN["nei"] * vt),
+        pi_capacitance=units * device.emitter_capacitance(bias.junction, bias.collector_current, bias.temperature),
+        base_resistance=device.base_resistance(bias.temperature) / units,
+        emitter_resistance=device.emitter_resistance(bias.temperature) / units,
+        mu_capacitance=units * mu,
+        substrate_capacitance=units * substrate,
+    )
+
+
+@dataclass(frozen=True)
+class IfChain:
+    """One side of the IF path, from the quad's collector current at k to the IF pin.
+
+    In the differential mode vcc, nc and nf are AC ground. The quad current enters the cascode emitter
+    against CK and the quad's collector capacitance at k. The cascode collector drives RL and the load node
+    capacitance at ld, and the Sallen-Key low-pass RFA, RFB, CFA and CFB with the follower drives the pin,
+    where RFE, its parasitic and the bench's load sit."""
+
+    k_capacitance: float
+    cascode: Stage
+    load: float
+    load_capacitance: float
+    first: float
+    second: float
+    feedback: float
+    ground: float
+    middle_capacitance: float
+    follower: Stage
+    bias: float
+    pin_capacitance: float
+
+    # Nodes of the half circuit, with the internal emitter and base of the cascode and the follower
+    K, CASCODE_EMITTER, CASCODE_BASE, LD, FA, FB, FOLLOWER_BASE, FOLLOWER_EMITTER, PIN = range(9)
+
+    def solve(self, frequency):
+        """Node voltages for 1 A into k at each frequency, one row per frequency."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        s = 2j * np.pi * frequency
+        matrix = np.zeros((len(frequency), 9, 9), dtype=complex)
+
+        def admittance(a, b, value):
+            matrix[:, a, a] += value
+            if b is not None:
+                matrix[:, b, b] += value
+                matrix[:, a, b] -= value
+                matrix[:, b, a] -= value
+
+        def transconductance(collector, base, emitter, gm):
+            if collector is not None:
+                matrix[:, collector, base] += gm
+                matrix[:, collector, emitter] -= gm
+            matrix[:, emitter, base] -= gm
+            matrix[:, emitter, emitter] += gm
+
+        cascode, follower = self.cascode, self.follower
+
+        # Stamp the cascode, with its base at AC ground
+        admittance(self.K, None, s * self.k_capacitance)
+        admittance(self.K, self.CASCODE_EMITTER, 1 / cascode.emitter_resistance)
+        admittance(self.CASCODE_BASE, self.CASCODE_EMITTER, cascode.pi_conductance + s * cascode.pi_capacitance)
+        admittance(self.CASCODE_BASE, None, 1 / cascode.base_resistance)
+        admittance(self.LD, self.CASCODE_BASE, s * cascode.mu_capacitance)
+        transconductance(self.LD, self.CASCODE_BASE, self.CASCODE_EMITTER, cascode.gm)
+
+        # Stamp the load node and the filter
+        admittance(self.LD, None, 1 / self.load + s * (self.load_capacitance + cascode.substrate_capacitance))
+        admittance(self.LD, self.FA, 1 / self.first)
+        admittance(self.FA, None, s * self.middle_capacitance)
+        admittance(self.FA, self.FB, 1 / self.second)
+        admittance(self.FA, self.PIN, s * self.feedback)
+        admittance(self.FB, None, s * self.ground)
+
+        # Stamp the follower, with its collector at AC ground
+        admittance(self.FB, self.FOLLOWER_BASE, 1 / follower.base_resistance)
+        admittance(self.FOLLOWER_BASE, self.FOLLOWER_EMITTER, follower.pi_conductance + s * follower.pi_capacitance)
+        admittance(self.FOLLOWER_BASE, None, s * follower.mu_capacitance)
+        transconductance(None, self.FOLLOWER_BASE, self.FOLLOWER_EMITTER, follower.gm)
+        admittance(self.FOLLOWER_EMITTER, self.PIN, 1 / follower.emitter_resistance)
+        admittance(self.PIN, None, 1 / self.bias + s * self.pin_capacitance)
+
+        current = np.zeros((len(frequency), 9, 1), dtype=complex)
+        current[:, self.K, 0] = 1.0
+        return np.linalg.solve(matrix, current)[:, :, 0]
+
+    def transimpedance(self, frequency):
+        """IF pin voltage over the quad's collector current at k, in ohm."""
+        return self.solve(frequency)[:, self.PIN]
+
+    def parts(self, frequency):
+        """For 1 A into k at one frequency, the current into the cascode's emitter, its alpha, and the pin voltage."""
+        v = self.solve(frequency)[0]
+        emitter = (v[self.K] - v[self.CASCODE_EMITTER]) / self.cascode.emitter_resistance
+        transport = self.cascode.gm * (v[self.CASCODE_EMITTER] - v[self.CASCODE_BASE])
+        return dict(shunt=emitter, alpha=transport / emitter, pin=v[self.PIN])
+
+    def follower_gain(self):
+        """The follower's gain into RFE at DC."""
+        v = self.solve(0.0)[0]
+        return (v[self.PIN] / v[self.FB]).real
+
+    def corner(self, drop=3.0, start=CHAIN_START, stop=1e12):
+        """The first frequency at which the transimpedance falls drop dB below its value at start."""
+        frequency = np.logspace(math.log10(start), math.log10(stop), 601)
+        level = 20 * np.log10(np.abs(self.transimpedance(frequency)))
+        target = level[0] - drop
+        below = np.nonzero(level <= target)[0]
+        if len(below) == 0:
+            raise HandError(f"the IF chain does not fall {drop:g} dB by {stop:.3g} Hz")
+        low, high = frequency[below[0] - 1], frequency[below[0]]
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            found = 20 * math.log10(abs(self.transimpedance(middle)[0]))
+            low, high = (middle, high) if found > target else (low, middle)
+        return math.sqrt(low * high)
+
+
 @dataclass(frozen=True)
 class Estimate:
     """The hand model's figures for one sizing at one corner.
 
-    gain_ideal is the bare formula (2/pi) gm RL / (1 + gm RE). gain multiplies it by the named losses."""
+    gain_ideal is the bare formula (2/pi) gm RL / (1 + gm RE). gain multiplies it by the named losses.
+    if_pole is the -3 dB corner of the IF chain from the quad's collector current to the IF pins."""
 
     conditions: Conditions
     op: OperatingPoint
@@ -428,7 +644,7 @@ class Estimate:
     gain_ideal: float
     losses: dict
     lo_amplitude: float
-    if_capacitance: float
+    chain: IfChain
     if_pole: float
     rf_frequency: float
     details: dict
@@ -442,8 +658,38 @@ class Estimate:
         return 20 * math.log10(self.gain)
 
 
+def if_chain(mixer, conditions, op, wiring=IF_WIRING):
+    """The IF chain of a sized mixer at its operating point, with wiring added on each load node."""
+    cap = CMIM_FACTOR[conditions.cap]
+    nodes = op.nodes
+    lo_device = Hbt(mixer.q_lo.nx, conditions.hbt)
+    quad_units = 2 * mixer.q_lo.units
+    quad = stage(lo_device, op.quad, quad_units, nodes["k_p"] - nodes["lb"], nodes["k_p"])
+    cascode = stage(Hbt(mixer.q_cascode.nx, conditions.hbt), op.cascode, mixer.q_cascode.units,
+                    nodes["ld_p"] - nodes["nc"], nodes["ld_p"])
+    follower = stage(Hbt(mixer.q_follower.nx, conditions.hbt), op.follower, mixer.q_follower.units,
+                     nodes["nf"] - nodes["fb_p"], nodes["nf"])
+
+    # Take a third of a grounded resistor's own capacitance at its live end, and half of a series one's at each end
+    first_parasitic, second_parasitic = resistor_capacitance(mixer.rfa) / 2, resistor_capacitance(mixer.rfb) / 2
+    return IfChain(
+        k_capacitance=design.capacitance(mixer.ck.side) * cap + quad.mu_capacitance + quad.substrate_capacitance,
+        cascode=cascode,
+        load=resistance(mixer.rl, conditions),
+        load_capacitance=resistor_capacitance(mixer.rl) / 3 + first_parasitic + wiring,
+        first=resistance(mixer.rfa, conditions),
+        second=resistance(mixer.rfb, conditions),
+        feedback=design.capacitance(mixer.cfa.side) * cap,
+        ground=design.capacitance(mixer.cfb.side) * cap + second_parasitic,
+        middle_capacitance=first_parasitic + second_parasitic,
+        follower=follower,
+        bias=resistance(mixer.rfe, conditions),
+        pin_capacitance=resistor_capacitance(mixer.rfe) / 3 + LOAD_CAPACITANCE,
+    )
+
+
 def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
-    """Operating point, conversion gain at one RF frequency, and the IF pole, with wiring added on each IF node."""
+    """Operating point, conversion gain at one RF frequency, and the IF corner, with wiring added on each load node."""
     op = operating_point(mixer, conditions)
     rf_device = Hbt(mixer.q_rf.nx, conditions.hbt)
     lo_device = Hbt(mixer.q_lo.nx, conditions.hbt)
@@ -455,7 +701,7 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
     omega = 2 * math.pi * rf_frequency
 
     # Take the bare formula, RE with the HBT emitter resistance and half of CE's reactance
-    gm = rf.collector_current * units / thermal_voltage(rf.temperature)
+    gm = rf_device.transconductance(rf.collector_current, rf.temperature) * units
     bridge = design.capacitance(mixer.ce.side) * cap
     degeneration = resistance(mixer.re, conditions) + rf_device.emitter_resistance(rf.temperature) / units \
         + 1 / (1j * omega * 2 * bridge)
@@ -469,7 +715,7 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
     transconductance = gm / denominator
 
     # Split the RF current at c1 between the quad, the bleed resistor and the node's capacitance
-    quad_z = thermal_voltage(lo.temperature) / (quad_units * lo.collector_current) \
+    quad_z = 1 / (quad_units * lo_device.transconductance(lo.collector_current, lo.temperature)) \
         + lo_device.emitter_resistance(lo.temperature) / mixer.q_lo.units
     mu, substrate = rf_device.collector_capacitance(op.nodes["c1"] - op.nodes["b1"], op.nodes["c1"])
     c1_capacitance = units * (mu + substrate) + resistor_capacitance(mixer.rbl) / 3 + quad_units * quad_pi
@@ -487,24 +733,25 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
     base_z = 1 / (1 / resistance(mixer.rlo, conditions) + 1j * lo_omega * quad_units * quad_pi)
     clo = 1 / (1j * lo_omega * design.capacitance(mixer.clo.side) * cap)
     lo_amplitude = LO_EMF * abs(base_z / (base_z + SOURCE_LEG + clo))
-    balance = lo.collector_current / thermal_voltage(lo.temperature)
+    balance = lo_device.transconductance(lo.collector_current, lo.temperature)
     pi_at_lo = lo.base_current / thermal_voltage(lo.temperature) + 1j * lo_omega * quad_pi
     series = lo_device.emitter_resistance(lo.temperature) \
         + lo_device.base_resistance(lo.temperature) * abs(pi_at_lo) / balance
     switching = switching_factor(lo_amplitude, op.quad_current, series / mixer.q_lo.units, lo.temperature)
 
-    # Sum the IF node capacitance: two quad collectors, a third of the load's own, wiring and the load
-    mu, substrate = lo_device.collector_capacitance(op.nodes["if_p"] - op.nodes["lb"], op.nodes["if_p"])
-    collectors = quad_units * (mu + substrate)
-    rsil = resistor_capacitance(mixer.rl) / 3
-    if_capacitance = collectors + rsil + wiring + LOAD_CAPACITANCE
-    if_pole = 1 / (2 * math.pi * load * if_capacitance)
+    # Take the IF current through the cascode, the load node, the filter and the follower at the IF
+    chain = if_chain(mixer, conditions, op, wiring)
+    parts = chain.parts(IF_FREQUENCY)
+    shunt, alpha, follower = float(abs(parts["shunt"])), float(abs(parts["alpha"])), float(chain.follower_gain())
     losses = dict(
         transconductor=abs(transconductance / (gm / (1 + gm * degeneration))),
         input=abs(divider),
         c1_split=abs(split),
         switching=switching,
-        if_rolloff=1 / abs(1 + 1j * IF_FREQUENCY / if_pole),
+        cascode_shunt=shunt,
+        cascode_alpha=alpha,
+        follower=follower,
+        if_filter=float(abs(parts["pin"])) / (load * shunt * alpha * follower),
     )
     return Estimate(
         conditions=conditions,
@@ -515,22 +762,20 @@ def estimate(mixer, conditions, rf_frequency=20e9, wiring=IF_WIRING):
         gain_ideal=gain_ideal,
         losses=losses,
         lo_amplitude=lo_amplitude,
-        if_capacitance=if_capacitance,
-        if_pole=if_pole,
+        chain=chain,
+        if_pole=chain.corner(),
         rf_frequency=rf_frequency,
-        details=dict(collectors=collectors, rsil=rsil, wiring=wiring, load=LOAD_CAPACITANCE,
-                     c1_capacitance=c1_capacitance, pin_impedance=input_z + coupling),
+        details=dict(c1_capacitance=c1_capacitance, pin_impedance=input_z + coupling, wiring=wiring),
     )
 
 
-def imbalance_leakage(result, imbalance, lo_frequency, if_tone):
+def imbalance_leakage(impedance, imbalance, if_tone):
     """LO leakage in dBc of an IF tone of if_tone volts, from a DC current difference between the quad pairs.
 
-    The quad switches the difference as a square wave, whose fundamental (4/pi) x imbalance flows into
-    the load RL in parallel with the IF node capacitance."""
-    if not imbalance > 0 or not if_tone > 0:
-        raise HandError("an imbalance leakage needs a positive imbalance and IF tone")
-    impedance = result.load / abs(1 + 2j * math.pi * lo_frequency * result.load * result.if_capacitance)
+    The quad switches the difference as a square wave, whose fundamental (4/pi) x imbalance reaches the IF
+    pins through impedance, the magnitude in ohm of the IF chain's transimpedance at the LO frequency."""
+    if not imbalance > 0 or not if_tone > 0 or not impedance > 0:
+        raise HandError("an imbalance leakage needs a positive imbalance, IF tone and transimpedance")
     return 20 * math.log10(4 / math.pi * imbalance * impedance / if_tone)
 
 
@@ -605,19 +850,27 @@ def load(path):
 def report(result):
     """Lines of a short table for one estimate."""
     op = result.op
+    chain = result.chain
     rows = [
         ("reference current", op.reference_current * 1e3, "mA"),
         ("tail current per side", op.tail_current * 1e3, "mA"),
         ("bleed current per side", op.bleed_current * 1e3, "mA"),
         ("bleed share", op.bleed_share, ""),
         ("quad current per side", op.quad_current * 1e3, "mA"),
+        ("load current per side", op.load_current * 1e3, "mA"),
+        ("follower current per side", op.follower_current * 1e3, "mA"),
         ("supply current", op.supply_current * 1e3, "mA"),
         ("dissipation", op.dissipation * 1e3, "mW"),
         ("transconductor VCE", op.transconductor.vce, "V"),
         ("quad VCE", op.quad.vce, "V"),
+        ("cascode VCE", op.cascode.vce, "V"),
+        ("follower VCE", op.follower.vce, "V"),
         ("sink VDS", op.sink_vds, "V"),
         ("sink overdrive", op.sink_overdrive, "V"),
-        ("IF node", op.nodes["if_p"], "V"),
+        ("cascode base", op.nodes["nc"], "V"),
+        ("load node", op.nodes["ld_p"], "V"),
+        ("IF pin", op.nodes["if_p"], "V"),
+        ("RFC drop", op.collector_drop, "V"),
         ("load RL", result.load, "ohm"),
         ("gm per side", result.gm * 1e3, "mS"),
         ("|RE| with CE", abs(result.degeneration), "ohm"),
@@ -625,8 +878,10 @@ def report(result):
         ("LO at the quad bases", result.lo_amplitude, "V"),
         *((f"loss, {name.replace('_', ' ')}", value, "") for name, value in result.losses.items()),
         (f"gain at {result.rf_frequency / 1e9:g} GHz", result.gain_db, "dB"),
-        ("IF node capacitance", result.if_capacitance * 1e15, "fF"),
-        ("IF pole", result.if_pole / 1e9, "GHz"),
+        ("k node capacitance", chain.k_capacitance * 1e15, "fF"),
+        ("load node capacitance", (chain.load_capacitance + chain.cascode.substrate_capacitance
+                                   + chain.cascode.mu_capacitance) * 1e15, "fF"),
+        ("IF corner", result.if_pole / 1e9, "GHz"),
     ]
     lines = [f"hand model at {result.conditions.name} ({result.conditions.vdd:g} V, {result.conditions.celsius:g} C)"]
     lines += [f"  {name:<26} {value:10.4g} {unit}" for name, value, unit in rows]

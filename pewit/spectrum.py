@@ -29,10 +29,14 @@ BANDWIDTH_DROP = 3.0
 DEVICES = (
     ("Q1", "v(xdut.c1)", "v(xdut.e1)"),
     ("Q2", "v(xdut.c2)", "v(xdut.e2)"),
-    ("Q3", "v(if_p)", "v(xdut.c1)"),
-    ("Q4", "v(if_n)", "v(xdut.c1)"),
-    ("Q5", "v(if_n)", "v(xdut.c2)"),
-    ("Q6", "v(if_p)", "v(xdut.c2)"),
+    ("Q3", "v(xdut.k_p)", "v(xdut.c1)"),
+    ("Q4", "v(xdut.k_n)", "v(xdut.c1)"),
+    ("Q5", "v(xdut.k_n)", "v(xdut.c2)"),
+    ("Q6", "v(xdut.k_p)", "v(xdut.c2)"),
+    ("Q7", "v(xdut.ld_p)", "v(xdut.k_p)"),
+    ("Q8", "v(xdut.ld_n)", "v(xdut.k_n)"),
+    ("Q9", "v(xdut.nf)", "v(if_p)"),
+    ("Q10", "v(xdut.nf)", "v(if_n)"),
 )
 
 

@@ -42,12 +42,13 @@ def test_compression_agrees_with_four_and_hand(results):
 
 
 def test_if_bandwidth_agrees_with_frozen_ac(results):
-    """The IF corner at slow_hot, where it is lowest, against .ac with the quad frozen in one state."""
+    """The IF corner at slow_hot, where it is lowest, against .ac of the IF chain with the quad frozen in one state."""
     assert all(check.holds() for check in results["ifbw"]), disagreements(results["ifbw"])
 
 
 def test_planted_imbalance_agrees_with_hand_formula(results):
-    """8 uA drawn from c1 at tt against (4/pi) x imbalance x |Z_IF(f_LO)| over the IF tone at each LO point."""
+    """8 uA drawn from c1 at tt against (4/pi) x imbalance x |Z_IF(f_LO)| over the IF tone at each LO point,
+    with Z_IF from the quad's collector current to the IF pins by the frozen .ac."""
     assert len(results["leakage"]) == 3
     assert all(check.holds() for check in results["leakage"]), disagreements(results["leakage"])
 

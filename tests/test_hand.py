@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pewit import agreement, design, hand, spectrum
+from pewit import agreement, design, hand, netlist, spectrum
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -142,36 +142,125 @@ def test_gain_without_losses_is_the_bare_formula():
     expected = 2 / math.pi * abs(result.gm / (1 + result.gm * result.degeneration)) * rl
     assert result.gain_ideal == pytest.approx(expected, rel=1e-9)
     assert result.gain == pytest.approx(expected * math.prod(result.losses.values()), rel=1e-9)
-    assert all(0 < loss <= 1 for loss in result.losses.values())
+    assert all(loss > 0 for loss in result.losses.values())
+
+    # Allow the filter above 1, since its Q near 1 lifts it a little below the corner
+    assert all(loss <= 1 for name, loss in result.losses.items() if name != "if_filter")
 
 
-def test_if_pole_is_rl_times_the_node_capacitance():
-    mixer = design.load(SIZING)
-    result = hand.estimate(mixer, hand.corner("slow_hot"))
-    by_hand = 1 / (2 * math.pi * result.load * sum(result.details[name] for name in (
-        "collectors", "rsil", "wiring", "load")))
-    assert result.if_pole == pytest.approx(by_hand, rel=1e-9)
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_if_losses_make_up_the_chain_at_the_if(corner):
+    print(f"multiplying the IF losses at {corner} back into the chain's transimpedance at 3 GHz")
+    result = hand.estimate(hand.load(SIZING), hand.corner(corner))
+    names = ("cascode_shunt", "cascode_alpha", "follower", "if_filter")
+    product = result.load * math.prod(result.losses[name] for name in names)
+    assert product == pytest.approx(abs(result.chain.transimpedance(hand.IF_FREQUENCY)[0]), rel=1e-9)
 
 
-def test_largest_vce_picks_either_device():
+@pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])
+def test_if_corner_is_the_chain_three_db_down(corner):
+    result = hand.estimate(hand.load(SIZING), hand.corner(corner))
+    chain = result.chain
+    low, at_corner = np.abs(chain.transimpedance([hand.CHAIN_START, result.if_pole]))
+    print(f"IF corner at {corner}: {result.if_pole / 1e9:.3f} GHz")
+    assert 20 * math.log10(at_corner / low) == pytest.approx(-3.0, abs=1e-6)
+    frequency = np.logspace(math.log10(hand.CHAIN_START), math.log10(result.if_pole), 200)[:-1]
+    assert np.all(20 * np.log10(np.abs(chain.transimpedance(frequency)) / low) > -3.0)
+
+
+def bare_chain(chain, capacitance):
+    """The chain with every capacitance gone but capacitance on the load node."""
+    cascode = dataclasses.replace(chain.cascode, pi_capacitance=0.0, mu_capacitance=0.0, substrate_capacitance=0.0)
+    follower = dataclasses.replace(chain.follower, pi_capacitance=0.0, mu_capacitance=0.0, substrate_capacitance=0.0)
+    return dataclasses.replace(chain, k_capacitance=0.0, cascode=cascode, load_capacitance=capacitance, feedback=0.0,
+                               ground=0.0, middle_capacitance=0.0, follower=follower, pin_capacitance=0.0)
+
+
+def test_bare_chain_is_one_pole_of_the_loaded_rl():
+    """With one capacitance left, on ld, the corner is that of RL in parallel with the follower's input."""
+    print("reducing the chain at slow_hot to RL, the follower's input resistance and 20 fF")
+    result = hand.estimate(hand.load(SIZING), hand.corner("slow_hot"))
+    chain = bare_chain(result.chain, 20e-15)
+    follower = chain.follower
+    beta = follower.gm / follower.pi_conductance
+    follower_input = follower.base_resistance + 1 / follower.pi_conductance \
+        + (1 + beta) * (follower.emitter_resistance + chain.bias)
+    loaded = 1 / (1 / chain.load + 1 / (chain.first + chain.second + follower_input))
+    pole = 1 / (2 * math.pi * loaded * 20e-15)
+    exact = pole * math.sqrt(10 ** 0.3 * (1 + (hand.CHAIN_START / pole) ** 2) - 1)
+    assert chain.corner() == pytest.approx(exact, rel=1e-6)
+    cascode = chain.cascode
+    alpha = cascode.gm / (cascode.gm + cascode.pi_conductance)
+    gain = (1 + beta) * chain.bias / (chain.first + chain.second + follower_input)
+    low = abs(chain.transimpedance(1.0)[0])
+    assert low == pytest.approx(alpha * loaded * gain, rel=1e-6)
+
+
+def test_shunt_at_k_is_ck_against_the_cascode_input():
+    """Without Cpi and Cmu the current into the cascode is 1 / (1 + j w Ck Zin), Zin being its emitter input."""
+    result = hand.estimate(hand.load(SIZING), hand.corner("tt"))
+    chain = bare_chain(result.chain, 0.0)
+    chain = dataclasses.replace(chain, k_capacitance=result.chain.k_capacitance)
+    cascode = chain.cascode
+    entry = cascode.emitter_resistance + (cascode.base_resistance + 1 / cascode.pi_conductance) \
+        / (1 + cascode.gm / cascode.pi_conductance)
+    shunt = 1 / (1 + 2j * math.pi * hand.IF_FREQUENCY * chain.k_capacitance * entry)
+    print(f"cascode input {entry:.1f} ohm against {chain.k_capacitance * 1e15:.0f} fF at k")
+    assert chain.parts(hand.IF_FREQUENCY)["shunt"] == pytest.approx(shunt, rel=1e-9)
+
+
+@pytest.mark.parametrize("group", ["transconductor", "quad", "cascode", "follower"])
+def test_largest_vce_picks_each_device(group):
     op = hand.operating_point(design.load(SIZING), hand.corner("tt"))
-    for first, second in ((1.2, 0.9), (0.9, 1.2)):
-        swapped = hand.OperatingPoint(**{
+    groups = ("transconductor", "quad", "cascode", "follower")
+    others = [name for name in groups if name != group]
+    for first, second in ((1.2, 1.19), (1.19, 1.2)):
+        values = {name: 0.9 for name in groups}
+        values[group], values[others[0]] = first, second
+        changed = hand.OperatingPoint(**{
             **op.__dict__,
-            "transconductor": hand.Device(**{**op.transconductor.__dict__, "vce": first}),
-            "quad": hand.Device(**{**op.quad.__dict__, "vce": second}),
+            **{name: dataclasses.replace(getattr(op, name), vce=value) for name, value in values.items()},
         })
-        assert swapped.vce_max == 1.2
+        assert changed.vce_max == 1.2
+        assert max(changed.vce, key=changed.vce.get) == (group if first > second else others[0])
+
+
+def test_vce_of_each_device_is_read_between_its_nodes():
+    op = hand.operating_point(design.load(SIZING), hand.corner("slow_hot"))
+    nodes = op.nodes
+    assert op.transconductor.vce == pytest.approx(nodes["c1"] - nodes["e1"], abs=1e-12)
+    assert op.quad.vce == pytest.approx(nodes["k_p"] - nodes["c1"], abs=1e-12)
+    assert op.cascode.vce == pytest.approx(nodes["ld_p"] - nodes["k_p"], abs=1e-12)
+    assert op.follower.vce == pytest.approx(nodes["nf"] - nodes["if_p"], abs=1e-12)
+
+
+def test_cascode_and_follower_bias():
+    """The cascode base hangs on RCT and RCB less both base currents, and RFE and RFC carry the followers."""
+    mixer = design.load(SIZING)
+    conditions = hand.corner("fast_cold")
+    op = hand.operating_point(mixer, conditions)
+    top, bottom = hand.resistance(mixer.rc_top, conditions), hand.resistance(mixer.rc_bottom, conditions)
+    base = 2 * op.cascode.base_current * mixer.q_cascode.units
+    assert (conditions.vdd - op.nodes["nc"]) / top == pytest.approx(op.nodes["nc"] / bottom + base, rel=1e-9)
+    assert op.nodes["nc"] - op.nodes["k_p"] == pytest.approx(op.cascode.vbe, abs=1e-12)
+    assert op.follower_current == pytest.approx(op.nodes["if_p"] / hand.resistance(mixer.rfe, conditions), rel=1e-6)
+    drop = 2 * op.follower.collector_current * mixer.q_follower.units * hand.resistance(mixer.rfc, conditions)
+    assert op.collector_drop == pytest.approx(drop, rel=1e-9)
+    rl = hand.resistance(mixer.rl, conditions)
+    assert op.load_current == pytest.approx((conditions.vdd - op.nodes["ld_p"]) / rl, rel=1e-9)
 
 
 def test_supply_current_adds_up():
     mixer = design.load(SIZING)
     conditions = hand.corner("tt")
     op = hand.operating_point(mixer, conditions)
-    dividers = (conditions.vdd - op.nodes["nb"]) / hand.resistance(mixer.rb_top, conditions) \
-        + (conditions.vdd - op.nodes["nl"]) / hand.resistance(mixer.rd_top, conditions)
+    vdd = conditions.vdd
+    dividers = (vdd - op.nodes["nb"]) / hand.resistance(mixer.rb_top, conditions) \
+        + (vdd - op.nodes["nl"]) / hand.resistance(mixer.rd_top, conditions) \
+        + (vdd - op.nodes["nc"]) / hand.resistance(mixer.rc_top, conditions)
+    followers = (vdd - op.nodes["nf"]) / hand.resistance(mixer.rfc, conditions)
     sides = 2 * (op.bleed_current + op.load_current)
-    assert op.supply_current == pytest.approx(sides + op.reference_current + dividers, rel=1e-9)
+    assert op.supply_current == pytest.approx(sides + op.reference_current + dividers + followers, rel=1e-9)
     assert op.dissipation == pytest.approx(conditions.vdd * op.supply_current, rel=1e-9)
 
 
@@ -215,6 +304,47 @@ def test_missing_figure_fails():
 def test_probes_need_their_resistors():
     with pytest.raises(agreement.AgreementError, match="vprobe_load"):
         agreement.probed("xrs1 s1 gnd gnd rppd\nxrbl1 vcc c1 gnd rppd\n.ends mixer\n")
+    with pytest.raises(agreement.AgreementError, match="vprobe_follower"):
+        agreement.probed("xrs1 s1 gnd gnd rppd\nxrbl1 vcc c1 gnd rppd\nxrl1 vcc ld_p gnd rsil\n.ends mixer\n")
+
+
+def test_probes_sit_on_the_rendered_netlist():
+    text = agreement.probed(netlist.render(SIZING))
+    for probe in ("vprobe_tail s1 s1_probe 0", "vprobe_bleed vcc vcc_bleed 0", "vprobe_load vcc vcc_load 0",
+                  "vprobe_follower if_p if_p_bias 0"):
+        assert probe in text
+    assert re.search(r"^xrfe1(?:_1)? if_p_bias ", text, flags=re.M)
+
+
+def test_frozen_netlist_drives_the_cascode_emitters():
+    print("the frozen copy must drive k_p and k_n inside the subcircuit, with lb_p held at the LO divider")
+    text = agreement.frozen(netlist.render(SIZING))
+    body = text[text.index(".subckt mixer"):text.index(".ends mixer")]
+    for line in ("idrivep gnd k_p dc 0 ac 0.5", "idriven k_n gnd dc 0 ac 0.5", "vfreeze lb_p lb_n 0.4",
+                 "vfreeze_common nl nl_freeze 0.2"):
+        assert line in body
+    assert re.search(r"^xrlo1 nl_freeze lb_p ", body, flags=re.M)
+    assert re.search(r"^xrlo2 nl_freeze lb_n ", body, flags=re.M)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("xq3_1 c_p lb_p c1 gnd npn13G2 Nx=1\n.ends mixer\n", "k_p"),
+    ("xq3_1 k_p lb_p c1 gnd npn13G2 Nx=1\nxq4_1 k_n lb_n c1 gnd npn13G2 Nx=1\n.ends mixer\n", "xrlo1"),
+    ("xq3_1 k_p lb_p c1 gnd npn13G2 Nx=1\nxq4_1 k_n lb_n c1 gnd npn13G2 Nx=1\nxrlo1 nl lb_p gnd rppd\n"
+     "xrlo2 nl lb_n gnd rppd\n", ".ends mixer"),
+])
+def test_frozen_netlist_needs_its_nodes(text, match):
+    with pytest.raises(agreement.AgreementError, match=match):
+        agreement.frozen(text)
+
+
+def test_swept_transimpedance_is_read_between_points():
+    frequency = np.array([1e9, 1e10, 1e11])
+    magnitude = np.array([500.0, 50.0, 5.0])
+    assert agreement.transimpedance_at(frequency, magnitude, [1e9, 10 ** 9.5, 1e11]) == \
+        pytest.approx([500.0, 500 / 10 ** 0.5, 5.0], rel=1e-9)
+    with pytest.raises(agreement.AgreementError, match="outside"):
+        agreement.transimpedance_at(frequency, magnitude, [2e11])
 
 
 # Corner of a response
@@ -278,17 +408,18 @@ def test_compression_point_by_hand():
 
 
 def test_imbalance_leakage_by_hand():
-    print("8 uA into 500 ohm at DC with no capacitance, over a 0.1 V IF tone")
-    result = hand.estimate(hand.load(SIZING), hand.corner("tt"), wiring=0.0)
-    flat = dataclasses.replace(result, load=500.0, if_capacitance=0.0)
+    print("8 uA into 500 ohm of transimpedance over a 0.1 V IF tone, then into the chain at LO 23 GHz")
     expected = 20 * math.log10(4 / math.pi * 8e-6 * 500 / 0.1)
-    assert hand.imbalance_leakage(flat, 8e-6, 23e9, 0.1) == pytest.approx(expected, abs=1e-9)
-    rolled = dataclasses.replace(flat, if_capacitance=1 / (2 * math.pi * 23e9 * 500))
-    assert hand.imbalance_leakage(rolled, 8e-6, 23e9, 0.1) == pytest.approx(expected - 10 * math.log10(2), abs=1e-9)
-
-
-@pytest.mark.parametrize("imbalance, tone", [(0.0, 0.1), (8e-6, 0.0), (-8e-6, 0.1)])
-def test_imbalance_leakage_refuses_empty_input(imbalance, tone):
+    assert hand.imbalance_leakage(500.0, 8e-6, 0.1) == pytest.approx(expected, abs=1e-9)
     result = hand.estimate(hand.load(SIZING), hand.corner("tt"), wiring=0.0)
+    impedance = abs(result.chain.transimpedance(23e9)[0])
+    assert impedance < abs(result.chain.transimpedance(3e9)[0]) / 10 ** (10 / 20)
+    assert hand.imbalance_leakage(impedance, 8e-6, 0.1) == pytest.approx(expected + 20 * math.log10(impedance / 500),
+                                                                         abs=1e-9)
+
+
+@pytest.mark.parametrize("impedance, imbalance, tone", [(500.0, 0.0, 0.1), (500.0, 8e-6, 0.0), (500.0, -8e-6, 0.1),
+                                                        (0.0, 8e-6, 0.1)])
+def test_imbalance_leakage_refuses_empty_input(impedance, imbalance, tone):
     with pytest.raises(hand.HandError, match="positive"):
-        hand.imbalance_leakage(result, imbalance, 23e9, tone)
+        hand.imbalance_leakage(impedance, imbalance, tone)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from pewit import design, netlist
+from pewit import design, netlist, spectrum
 
 ROOT = Path(__file__).parent.parent
 SIZING = ROOT / "design" / "mixer.toml"
@@ -33,8 +33,59 @@ def test_renders_kit_devices_only():
 def test_units_are_repeated_instances():
     mixer = design.load(SIZING)
     names = [words[0] for words in instances(netlist.render(SIZING))]
-    assert sum(name.startswith("xq1_") for name in names) == mixer.q_rf.units
-    assert sum(name.startswith("xq3_") for name in names) == mixer.q_lo.units
+    for device, group in (("q1", mixer.q_rf), ("q3", mixer.q_lo), ("q7", mixer.q_cascode), ("q8", mixer.q_cascode),
+                          ("q9", mixer.q_follower), ("q10", mixer.q_follower)):
+        print(f"counting {group.units} units of {device.upper()}")
+        assert sum(name.startswith(f"x{device}_") for name in names) == group.units
+
+
+def chain_ends(rows, name):
+    """The two end nets of a resistor, drawn as one instance or as a series chain of segments."""
+    segments = [words for words in rows if re.fullmatch(rf"x{name}(_\d+)?", words[0])]
+    assert segments, f"no instance of {name}"
+    assert all(left[2] == right[1] for left, right in zip(segments, segments[1:]))
+    return segments[0][1], segments[-1][2]
+
+
+def test_cascodes_filter_and_followers_sit_on_their_nets():
+    print("reading the nets of the cascodes, the Sallen-Key filters and the followers")
+    rows = instances(netlist.render(SIZING))
+    terminals = {words[0].split("_")[0]: words[1:4] for words in rows if words[-2] == "npn13G2"}
+    assert terminals["xq3"] == ["k_p", "lb_p", "c1"] and terminals["xq6"] == ["k_p", "lb_n", "c2"]
+    assert terminals["xq4"] == ["k_n", "lb_n", "c1"] and terminals["xq5"] == ["k_n", "lb_p", "c2"]
+    assert terminals["xq7"] == ["ld_p", "nc", "k_p"] and terminals["xq8"] == ["ld_n", "nc", "k_n"]
+    assert terminals["xq9"] == ["nf", "fb_p", "if_p"] and terminals["xq10"] == ["nf", "fb_n", "if_n"]
+    capacitors = {words[0]: words[1:3] for words in rows if words[3] == "cap_cmim"}
+    resistors = {name: chain_ends(rows, name) for name in (
+        "rct", "rcb", "rl1", "rl2", "rfa1", "rfb1", "rfe1", "rfa2", "rfb2", "rfe2", "rfc")}
+    assert capacitors["xck1"] == ["k_p", "gnd"] and capacitors["xck2"] == ["k_n", "gnd"]
+    assert capacitors["xcc"] == ["nc", "gnd"]
+    assert resistors["rct"] == ("vcc", "nc") and resistors["rcb"] == ("nc", "gnd")
+    assert resistors["rfc"] == ("vcc", "nf")
+    for side in ("p", "n"):
+        number = "1" if side == "p" else "2"
+        assert resistors[f"rl{number}"] == ("vcc", f"ld_{side}")
+        assert resistors[f"rfa{number}"] == (f"ld_{side}", f"fa_{side}")
+        assert resistors[f"rfb{number}"] == (f"fa_{side}", f"fb_{side}")
+        assert resistors[f"rfe{number}"] == (f"if_{side}", "gnd")
+        assert capacitors[f"xcfa{number}"] == [f"fa_{side}", f"if_{side}"]
+        assert capacitors[f"xcfb{number}"] == [f"fb_{side}", "gnd"]
+
+
+def net(vector):
+    """The net of a vector that the compression bench writes, such as v(xdut.k_p) or v(if_p)."""
+    return re.fullmatch(r"v\((?:xdut\.)?(\w+)\)", vector)[1]
+
+
+def test_devices_that_spectrum_reads_sit_on_their_nets():
+    """spectrum.DEVICES must name the collector and emitter of every unit of every npn13G2 group."""
+    rows = instances(netlist.render(SIZING))
+    npn = [words for words in rows if words[-2] == "npn13G2"]
+    assert {words[0].split("_")[0] for words in npn} == {f"x{name.lower()}" for name, _, _ in spectrum.DEVICES}
+    for name, collector, emitter in spectrum.DEVICES:
+        print(f"{name}: collector {net(collector)}, emitter {net(emitter)}")
+        units = [words for words in npn if words[0].split("_")[0] == f"x{name.lower()}"]
+        assert units and all((words[1], words[3]) == (net(collector), net(emitter)) for words in units), name
 
 
 def test_long_resistor_is_a_series_chain():

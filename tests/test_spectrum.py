@@ -216,14 +216,15 @@ def test_missing_leakage_point_fails(tmp_path):
 # Compression bench
 
 def compression_wave(gain_db, power, bumps=None):
-    """Pins and inner nodes of one sweep step with the given gain. Every VCE sits at 1 V, the quad's with
-    the IF swing on it, and bumps maps a node to the peak of a swing added to it."""
+    """Pins and inner nodes of one sweep step with the given gain. Every VCE sits at 1 V, the followers'
+    with the IF swing on it, and bumps maps a node to the peak of a swing added to it."""
     rf_amplitude = 0.02 * 10 ** ((power + 30) / 20)
     columns = mixer_wave(30, if_amplitude=rf_amplitude * 10 ** (gain_db / 20), rf_amplitude=rf_amplitude)
     del columns["i(vvcc)"]
-    columns["v(if_p)"] = columns["v(if_p)"] - 0.1
-    columns["v(if_n)"] = columns["v(if_n)"] - 0.1
-    nodes = {"v(xdut.e1)": 0.6, "v(xdut.e2)": 0.6, "v(xdut.c1)": 1.6, "v(xdut.c2)": 1.6}
+    columns["v(if_p)"] = columns["v(if_p)"] - 0.5
+    columns["v(if_n)"] = columns["v(if_n)"] - 0.5
+    nodes = {"v(xdut.e1)": 0.2, "v(xdut.e2)": 0.2, "v(xdut.c1)": 1.2, "v(xdut.c2)": 1.2, "v(xdut.k_p)": 2.2,
+             "v(xdut.k_n)": 2.2, "v(xdut.ld_p)": 3.2, "v(xdut.ld_n)": 3.2, "v(xdut.nf)": 3.2}
     columns.update({name: np.full_like(TIME, value) for name, value in nodes.items()})
     for name, peak in (bumps or {}).items():
         columns[name] = columns[name] + peak * np.cos(2 * np.pi * 3e9 * TIME) ** 2
@@ -268,8 +269,9 @@ def test_compression_takes_the_first_crossing(tmp_path):
 
 def still_nodes(bumps):
     """Nodes that hold every VCE at exactly 1 V, with a swing of the given peak added to some of them."""
-    nodes = {"v(if_p)": 2.6, "v(if_n)": 2.6, "v(xdut.c1)": 1.6, "v(xdut.c2)": 1.6, "v(xdut.e1)": 0.6,
-             "v(xdut.e2)": 0.6}
+    nodes = {"v(xdut.e1)": 0.2, "v(xdut.e2)": 0.2, "v(xdut.c1)": 1.2, "v(xdut.c2)": 1.2, "v(xdut.k_p)": 2.2,
+             "v(xdut.k_n)": 2.2, "v(xdut.ld_p)": 3.2, "v(xdut.ld_n)": 3.2, "v(if_p)": 2.2, "v(if_n)": 2.2,
+             "v(xdut.nf)": 3.2}
     wave = {"time": TIME, **{name: np.full_like(TIME, value) for name, value in nodes.items()}}
     for name, peak in bumps.items():
         wave[name] = wave[name] + peak * np.cos(2 * np.pi * 3e9 * TIME) ** 2
@@ -279,8 +281,20 @@ def still_nodes(bumps):
 @pytest.mark.parametrize("bumps, expected, devices", [
     ({"v(xdut.e1)": -0.45, "v(xdut.c2)": -0.30}, 1.45, {"Q1"}),
     ({"v(xdut.e1)": -0.30, "v(xdut.c2)": -0.45}, 1.45, {"Q5", "Q6"}),
-    ({"v(xdut.e2)": -0.52, "v(if_p)": 0.51}, 1.52, {"Q2"}),
-    ({"v(xdut.e2)": -0.51, "v(if_p)": 0.52}, 1.52, {"Q3", "Q6"}),
+    ({"v(xdut.e2)": -0.52, "v(xdut.k_p)": 0.51}, 1.52, {"Q2"}),
+    ({"v(xdut.e2)": -0.51, "v(xdut.k_p)": 0.52}, 1.52, {"Q3", "Q6"}),
+    ({"v(xdut.ld_p)": 0.52, "v(xdut.ld_n)": 0.51}, 1.52, {"Q7"}),
+    ({"v(xdut.ld_p)": 0.51, "v(xdut.ld_n)": 0.52}, 1.52, {"Q8"}),
+    ({"v(if_p)": -0.52, "v(if_n)": -0.51}, 1.52, {"Q9"}),
+    ({"v(if_p)": -0.51, "v(if_n)": -0.52}, 1.52, {"Q10"}),
+    ({"v(xdut.ld_p)": 0.52, "v(if_n)": -0.51}, 1.52, {"Q7"}),
+    ({"v(xdut.ld_p)": 0.51, "v(if_n)": -0.52}, 1.52, {"Q10"}),
+    ({"v(xdut.k_n)": 0.52, "v(xdut.ld_p)": 0.51}, 1.52, {"Q4", "Q5"}),
+    ({"v(xdut.k_n)": 0.51, "v(xdut.ld_p)": 0.52}, 1.52, {"Q7"}),
+    ({"v(xdut.ld_n)": 0.52, "v(xdut.e1)": -0.51}, 1.52, {"Q8"}),
+    ({"v(xdut.ld_n)": 0.51, "v(xdut.e1)": -0.52}, 1.52, {"Q1"}),
+    ({"v(xdut.nf)": 0.52, "v(xdut.e2)": -0.51}, 1.52, {"Q9", "Q10"}),
+    ({"v(xdut.nf)": 0.51, "v(xdut.e2)": -0.52}, 1.52, {"Q2"}),
 ])
 def test_largest_vce_in_either_order(bumps, expected, devices):
     print(f"swings {bumps} must give {expected} V on one of {sorted(devices)}")
@@ -315,6 +329,17 @@ def test_compression_without_an_emitter_vector_fails(tmp_path):
     del columns["v(xdut.e2)"]
     write_wave(tmp_path / "compression_-29.txt", columns)
     with pytest.raises(spectrum.SpectrumError, match="e2"):
+        spectrum.compression(tmp_path)
+
+
+@pytest.mark.parametrize("vector", ["v(xdut.k_n)", "v(xdut.ld_p)", "v(xdut.nf)"])
+def test_compression_without_a_new_node_fails(tmp_path, vector):
+    print(f"a last step without {vector} can't give the largest VCE")
+    write_sweep(tmp_path, [0, 1.5])
+    columns = compression_wave(8.5, -29)
+    del columns[vector]
+    write_wave(tmp_path / "compression_-29.txt", columns)
+    with pytest.raises(spectrum.SpectrumError, match=re.escape(vector)):
         spectrum.compression(tmp_path)
 
 

@@ -12,7 +12,7 @@ if str(ROOT) not in sys.path:
 
 from pewit import design  # noqa: E402
 from pewit.layout import devices, rules  # noqa: E402
-from pewit.layout.devices import Access, Canvas, Frame  # noqa: E402
+from pewit.layout.devices import Access, Canvas, Frame, Placed  # noqa: E402
 from pewit.layout.router import Grid, RoutingError, beyond, snap  # noqa: E402
 
 # Spacing in um
@@ -22,7 +22,7 @@ RING_CLEARANCE = 3.0
 RING_WIDTH = 0.5
 TAP_SPACING = 8.0
 TIE_GAP = 1.0
-SINK_GAP = 2.0
+SINK_GAP = 3.0
 RESISTOR_GAP = 2.0
 RE_GAP = 1.0
 BASE_CHANNEL = 3.4
@@ -84,11 +84,19 @@ class Mixer:
         return bottom, top, count * pitch / 2
 
     def quad(self, y):
-        units = self.sizing.q_lo.units
-        names = ["dummy"] + ["q3"] * units + ["q6"] * units + ["q5"] * units + ["q4"] * units + ["dummy"]
-        nets = {"q3": ("if_p", "lb_p", "c1"), "q4": ("if_n", "lb_n", "c1"), "q5": ("if_n", "lb_p", "c2"),
-                "q6": ("if_p", "lb_n", "c2"), "dummy": ("gnd", "gnd", "gnd")}
-        return self.npn_row(y, names, self.sizing.q_lo.nx, nets)
+        """Q3 to Q6 as two rows of four with a dummy at each end, hand-routed, and the cascodes Q7 and Q8 above.
+
+        Row A holds Q3 Q6 Q4 Q5 and the row below it, B, holds Q5 Q4 Q6 Q3, flipped so that the bases of both
+        rows face each other across the LO band. Each device's two units then share one centroid, and the block
+        is its own mirror image with k_p and k_n, c1 and c2 swapped and lb_p and lb_n kept. That symmetry gives
+        each LO net the same coupling to k_p as to k_n. y is the bottom of the block. Returns its top.
+        """
+        if self.sizing.q_lo.units != 2 or self.sizing.q_lo.nx != 1 or self.sizing.q_cascode.units != 1:
+            raise SystemExit("layout: the quad block is drawn for two Nx = 1 units per quad device and one cascode unit")
+        block = QuadBlock(self, y)
+        self.band_y = block.band
+        self.c_pin_y = block.low - block.STRAP_OFFSET
+        return block.draw()
 
     def transconductor(self, y):
         units = self.sizing.q_rf.units
@@ -141,6 +149,7 @@ class Mixer:
         y = up(RING_CLEARANCE)
         self.claims = []
         self.drops = []
+        self.hand_pins = []
 
         # Sinks and the mirror reference, above the resistors that degenerate them
         resistor_height = max(part.l for part in (parts.rs, parts.rsr, parts.rref)) + 1.22
@@ -158,6 +167,11 @@ class Mixer:
         tie_x = snap(left_sink.box[0] - TIE_GAP)
         for side in (-1, 1):
             self.add(devices.tie(self.canvas, side * tie_x, left_sink.box[1], left_sink.box[3] - 0.5, side))
+
+        # Tie it between the reference and each sink too, since the wide sinks put the reference out of reach
+        gap_x = snap((reference.box[2] + right_sink.box[0]) / 2)
+        for side in (-1, 1):
+            self.add(devices.tie(self.canvas, side * gap_x, left_sink.box[1], left_sink.box[3] - 0.5, side))
 
         # Hang RS1, RS2 and RSR straight below the source buses, gnd end down
         for sink, part, net, mirror in ((left_sink, parts.rs, "s1", False), (right_sink, parts.rs, "s2", True),
@@ -178,35 +192,42 @@ class Mixer:
 
         # Transconductor row with RE1 and RE2 at its ends
         row_y = up(y + BASE_CHANNEL)
+        self.transconductor_y = row_y
         _, top, _ = self.transconductor(row_y)
         self._degeneration(row_y, re_x, ce)
         y = up(top + BAND_GAP)
 
-        # Quad row
-        row_y = up(y + 3.4)
-        _, top, _ = self.quad(row_y)
-        y = up(top + BAND_GAP)
+        # Quad block and cascodes
+        y = self.quad(up(top + BAND_GAP))
+        y = up(y + BAND_GAP)
 
-        # Loads above the if_p and if_n halves of the quad
-        load_x = snap(devices.npn_pitch(parts.q_lo.nx) * (parts.q_lo.units + 0.5) + devices.chain_width(parts.rl) / 2)
-        self.pair(self.chain(parts.rl), load_x, up(y + 0.6), ("if_p", "vcc"), ("if_n", "vcc"))
+        # Loads above the cascodes
+        load_x = snap(6.0 + devices.chain_width(parts.rl) / 2)
+        loads = self.pair(self.chain(parts.rl), load_x, up(y + 0.6), ("ld_p", "vcc"), ("ld_n", "vcc"))
+        y = up(max(p.box[3] for p in loads) + BAND_GAP)
+
+        # Sallen-Key filters and followers above the loads
+        y = self._filter(y)
         core_top = max(p.box[3] for p in self.placed)
 
-        # Side columns, from the top down
+        # Side columns, each part level with what it feeds, so that c, b and lb run short and apart
         centre_half = max(max(abs(p.box[0]), abs(p.box[2])) for p in self.placed)
         column = up(centre_half + SIDE_GAP)
-        y = core_top
-        cap_side = parts.clo.side
-        y = snap(y - cap_side - rules.MIM_C)
-        self.pair(self.cap(parts.clo), column + 2.5 + cap_side, y, ("lo_p", "lb_p"), ("lo_n", "lb_n"))
-        y = snap(y - BAND_GAP - parts.rlo.l - 1.0)
-        self.pair(self.chain(parts.rlo), column + 3.0, y, ("nl", "lb_p"), ("nl", "lb_n"))
-        y = snap(y - BAND_GAP - parts.crf.side - 2 * rules.MIM_C)
-        self.pair(self.cap(parts.crf), column + 2.5 + parts.crf.side, y, ("rf_p", "b1"), ("rf_n", "b2"))
-        y = snap(y - BAND_GAP - parts.rb.l - 1.0)
-        self.pair(self.chain(parts.rb), column + 3.0, y, ("nb", "b1"), ("nb", "b2"))
-        y = snap(y - BAND_GAP - parts.rbl.l - 1.0)
-        self.pair(self.chain(parts.rbl), column + devices.chain_width(parts.rbl) + 1.0, y, ("vcc", "c1"), ("vcc", "c2"))
+        bleed_width = devices.chain_width(parts.rbl)
+        self.pair(self.chain(parts.rbl), column + bleed_width, snap(self.c_pin_y - parts.rbl.l - 0.6),
+                  ("vcc", "c1"), ("vcc", "c2"))
+        outer = up(column + bleed_width + SIDE_GAP)
+        cap_y = snap(self.transconductor_y - parts.crf.side / 2)
+        self.pair(self.cap(parts.crf), outer + 2.5 + parts.crf.side, cap_y, ("rf_p", "b1"), ("rf_n", "b2"))
+        self.rf_y = snap(cap_y + parts.crf.side / 2)
+        self.pair(self.chain(parts.rb), outer + 3.0, snap(cap_y - rules.MIM_C - BAND_GAP - parts.rb.l - 1.0),
+                  ("nb", "b1"), ("nb", "b2"))
+        lo_y = max(snap(self.band_y - parts.clo.side / 2), up(cap_y + parts.crf.side + 2 * rules.MIM_C + BAND_GAP))
+        self.pair(self.cap(parts.clo), outer + 2.5 + parts.clo.side, lo_y, ("lo_p", "lb_p"), ("lo_n", "lb_n"))
+        self.lo_y = snap(lo_y + parts.clo.side / 2)
+        self.pair(self.chain(parts.rlo), outer + 3.0, up(lo_y + parts.clo.side + rules.MIM_C + BAND_GAP),
+                  ("nl", "lb_p"), ("nl", "lb_n"))
+        y = min(p.box[1] for p in self.placed)
 
         # Dividers below the side columns
         y = snap(y - BAND_GAP - max(parts.rd_top.l, parts.rd_bottom.l, parts.rb_top.l, parts.rb_bottom.l) - 1.0)
@@ -218,7 +239,36 @@ class Mixer:
         self.add(devices.resistor_chain(self.canvas, Frame(snap(x), y), parts.rb_top, "nb", "vcc"))
         self.add(devices.resistor_chain(self.canvas, Frame(snap(x + devices.chain_width(parts.rb_top) + 2.5), y), parts.rb_bottom, "gnd", "nb"))
 
+        # Cascode divider and its bypass at the top, on the axis
+        y = up(max(p.box[3] for p in self.placed) + BAND_GAP)
+        top_width, bottom_width = devices.chain_width(parts.rc_top), devices.chain_width(parts.rc_bottom)
+        x = snap(-(top_width + bottom_width + 2.5) / 2)
+        self.add(devices.resistor_chain(self.canvas, Frame(x, y), parts.rc_top, "nc", "vcc"))
+        self.add(devices.resistor_chain(self.canvas, Frame(snap(x + top_width + 2.5), y), parts.rc_bottom, "gnd", "nc"))
+        height = max(parts.rc_top.l, parts.rc_bottom.l) + 1.22
+        self.add(devices.capacitor(self.canvas, Frame(snap(-parts.cc.side / 2), up(y + height + BAND_GAP)), parts.cc, "nc", "gnd"))
+
         self._finish()
+
+    def _filter(self, y):
+        """Per side, from the axis out: the follower, RFA, RFB, CFA, CFB and RFE, with RFC on the axis. Returns the top."""
+        parts = self.sizing
+        row = up(y + 3.4)
+        first = len(self.placed)
+        self.pair(lambda canvas, frame, *nets: devices.npn(canvas, frame, parts.q_follower.nx, *nets), 6.0, row,
+                  ("nf", "fb_p", "if_p"), ("nf", "fb_n", "if_n"))
+        x = 10.0
+        self.pair(self.chain(parts.rfa), x + parts.rfa.w, y, ("ld_p", "fa_p"), ("ld_n", "fa_n"))
+        x = snap(x + parts.rfa.w + RESISTOR_GAP)
+        self.pair(self.chain(parts.rfb), x + parts.rfb.w, y, ("fa_p", "fb_p"), ("fa_n", "fb_n"))
+        x = snap(x + parts.rfb.w + RESISTOR_GAP + 2.5)
+        self.pair(self.cap(parts.cfa), x + parts.cfa.side, y + rules.MIM_C, ("fa_p", "if_p"), ("fa_n", "if_n"))
+        x = snap(x + parts.cfa.side + 2 * rules.MIM_C + 4.0)
+        self.pair(self.cap(parts.cfb), x + parts.cfb.side, y + rules.MIM_C, ("fb_p", "gnd"), ("fb_n", "gnd"))
+        x = snap(x + parts.cfb.side + 2 * rules.MIM_C + 3.0)
+        self.pair(self.chain(parts.rfe), x + devices.chain_width(parts.rfe), y, ("if_p", "gnd"), ("if_n", "gnd"))
+        self.add(devices.resistor_chain(self.canvas, Frame(snap(-devices.chain_width(parts.rfc) / 2), y), parts.rfc, "nf", "vcc"))
+        return max(p.box[3] for p in self.placed[first:])
 
     # Low-resistance paths drawn by hand
 
@@ -315,8 +365,9 @@ class Mixer:
         strap_nodes = {}
         for net, layer, box in self.claims:
             nodes = grid.claim_box(net, layer, box)
-            if layer == 4:
-                strap_nodes.setdefault(net, []).extend(nodes)
+            strap_nodes.setdefault((net, layer), []).extend(nodes)
+        for net, layer, x, y in self.hand_pins:
+            grid.add_pin(net, layer, x, y)
 
         # Drop the source resistors' gnd heads onto the ring
         ring_inner = ring_bottom + RING_WIDTH / 2
@@ -332,10 +383,10 @@ class Mixer:
         ports = {
             "if_p": (-snap(half / 3), ring_top, 0, 1), "if_n": (snap(half / 3), ring_top, 0, 1),
             "vcc": (0.0, ring_top, 0, 1),
-            "lo_p": (-half, snap(ring_top - (ring_top - ring_bottom) / 4), -1, 0),
-            "lo_n": (half, snap(ring_top - (ring_top - ring_bottom) / 4), 1, 0),
-            "rf_p": (-half, snap((ring_top + ring_bottom) / 2), -1, 0),
-            "rf_n": (half, snap((ring_top + ring_bottom) / 2), 1, 0),
+            "lo_p": (-half, self.lo_y, -1, 0),
+            "lo_n": (half, self.lo_y, 1, 0),
+            "rf_p": (-half, self.rf_y, -1, 0),
+            "rf_n": (half, self.rf_y, 1, 0),
         }
         # Tap the ring for gnd
         taps = []
@@ -356,8 +407,11 @@ class Mixer:
         try:
             for net, partner in (("if_p", "if_n"), ("lo_p", "lo_n"), ("rf_p", "rf_n"), ("b1", "b2")):
                 grid.route(net, partner=partner)
-            grid.route("x1", tree=strap_nodes["x1"], partner="x2")
-            for net in ("lb_p", "lb_n", "c1", "c2", "g", "nb", "nl", "vcc"):
+            grid.route("x1", tree=strap_nodes[("x1", 4)], partner="x2")
+            grid.route("k_p", tree=strap_nodes[("k_p", 3)], partner="k_n")
+            for net, partner in (("ld_p", "ld_n"), ("fa_p", "fa_n"), ("fb_p", "fb_n"), ("c1", "c2")):
+                grid.route(net, partner=partner)
+            for net in ("lb_p", "lb_n", "g", "nb", "nl", "nc", "nf", "vcc"):
                 grid.route(net)
             grid.route("gnd", tree=tap_nodes)
         except RoutingError as error:
@@ -447,6 +501,223 @@ class Mixer:
         self.layout.write(str(path))
         box = self.top.dbbox()
         print(f"layout: wrote {path}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+class QuadBlock:
+    """The two-row quad, its LO band, the k and c straps and the cascodes, drawn by hand for exact symmetry."""
+
+    ROWS = (("q3", "q6", "q4", "q5"), ("q5", "q4", "q6", "q3"))
+    NETS = {"q3": ("k_p", "lb_p", "c1"), "q4": ("k_n", "lb_n", "c1"), "q5": ("k_n", "lb_p", "c2"),
+            "q6": ("k_p", "lb_n", "c2")}
+
+    # Offsets from a row centre in um
+    ROW_SPACING = 6.66
+    STRAP_OFFSET = 4.4
+    CROSS_LOW = 5.5
+    CROSS_HIGH = 6.5
+    CASCODE_OFFSET = 11.0
+    RISER_X = 12.0
+    EMITTER_LANE = 0.45
+    LANE_HALF = 0.17
+    C_RISER_X = 4.0
+
+    def __init__(self, mixer, bottom):
+        self.mixer = mixer
+        self.canvas = mixer.canvas
+        self.pitch = devices.npn_pitch(1)
+        self.columns = [(index - 2.5) * self.pitch for index in range(6)]
+        self.low = up(bottom + 5.75 + 0.5)
+        self.band = up(self.low + self.ROW_SPACING / 2)
+        self.low = self.band - self.ROW_SPACING / 2
+        self.high = self.band + self.ROW_SPACING / 2
+        self.cell = self.canvas.pcell("npn13G2", Nx=1)
+        bars = self.canvas.shapes_of(self.cell, rules.METAL1)
+        self.collector_bar = max(bars, key=lambda b: b[3])
+        self.base_bar = min(bars, key=lambda b: b[1])
+        self.plate = self.canvas.shapes_of(self.cell, rules.METAL2)[0]
+        self.cuts = self.canvas.shapes_of(self.cell, rules.VIA1)
+        box = self.cell.dbbox()
+        self.body = (box.left, box.bottom, box.right, box.top)
+
+    def rect(self, layer, box, net=None):
+        box = outward(box)
+        self.canvas.rect(rules.METALS[layer], box)
+        if net and layer in (3, 4):
+            self.mixer.claim(net, layer, box)
+
+    def cut(self, level, x, y):
+        half = rules.V_A / 2
+        self.canvas.rect(rules.VIAS[level], (x - half, y - half, x + half, y + half))
+
+    def place(self, x, y, flipped):
+        """One npn13G2 centred at (x, y), mirrored in x on the right half and in y in row B."""
+        rotation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
+                    (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[(x > 0, flipped)]
+        self.canvas.top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
+        sign = -1 if flipped else 1
+
+        def flip(box):
+            return (x + box[0], y + min(sign * box[1], sign * box[3]), x + box[2], y + max(sign * box[1], sign * box[3]))
+
+        return flip(self.body), flip(self.collector_bar), flip(self.base_bar), flip(self.plate), [flip(c) for c in self.cuts]
+
+    def draw(self):
+        rows = []
+        for centre, names, flipped in ((self.high, self.ROWS[0], False), (self.low, self.ROWS[1], True)):
+            row = []
+            for index, x in enumerate(self.columns):
+                body, collector, base, plate, cuts = self.place(x, centre, flipped)
+                name = names[index - 1] if 0 < index < 5 else "dummy"
+                row.append((name, x, body, collector, base, plate, cuts))
+            rows.append(row)
+        self.dummies(rows)
+        self.lo_band(rows)
+        self.collectors(rows)
+        self.emitters(rows)
+        top = self.cascodes()
+        boxes = [item[2] for row in rows for item in row]
+        self.mixer.add(Placed((min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), top)))
+        return top
+
+    def dummies(self, rows):
+        """Short each dummy's terminals on Metal1 and leave its collector to the gnd router."""
+        for row, up_side in zip(rows, (1, -1)):
+            for name, x, body, collector, base, plate, cuts in row:
+                if name != "dummy":
+                    continue
+                low = min(collector[1], base[1])
+                high = max(collector[3], base[3])
+                self.rect(1, (x - 0.35, low, x + 0.35, high))
+                y = (collector[1] + collector[3]) / 2
+                self.mixer.add(Placed(body, [Access("gnd", 1, x, y, 0, up_side)]))
+
+    def lo_band(self, rows):
+        """Join each column's two bases across the band, lb_n on Metal1 and lb_p on Metal2 along it."""
+        for column in range(1, 5):
+            x = self.columns[column]
+            upper, lower = rows[0][column][4], rows[1][column][4]
+            self.rect(1, (x - 0.25, lower[1], x + 0.25, upper[3]))
+        inner = self.columns[2]
+        self.rect(1, (inner - 0.25, self.band - 0.7, -inner + 0.25, self.band - 0.3))
+        outer = self.columns[1]
+        feed = -snap(-self.columns[0] + self.pitch / 2 + 1.5)
+        self.rect(2, (feed - 0.2, self.band + 0.3, -outer + 0.3, self.band + 0.7))
+        for x in (outer, -outer):
+            self.cut(1, x, self.band + 0.5)
+
+        # Lead lb_p out to the left on Metal3 and lb_n out to the right
+        self.cut(2, feed, self.band + 0.5)
+        self.rect(3, (feed - 0.2, self.band + 0.3, feed + 0.2, self.band + 0.7), "lb_p")
+        self.cut(1, 0.0, self.band - 0.5)
+        self.rect(2, (-0.2, self.band - 0.7, 0.65, self.band - 0.3))
+        self.cut(2, 0.45, self.band - 0.5)
+        self.rect(3, (0.25, self.band - 0.65, -feed + 0.2, self.band - 0.35), "lb_n")
+        self.mixer.hand_pins += [("lb_p", 3, feed, self.band + 0.5), ("lb_n", 3, -feed, self.band - 0.5)]
+
+    def collectors(self, rows):
+        """Strap the collectors above row A and below row B, and cross k_p and k_n over to the cascodes."""
+        for row, side in zip(rows, (1, -1)):
+            centre = self.high if side > 0 else self.low
+            strap = centre + side * self.STRAP_OFFSET
+            for name, x, body, collector, base, plate, cuts in row:
+                if name == "dummy":
+                    continue
+                edge = collector[1] if side > 0 else collector[3]
+                self.rect(1, (x - 0.3, min(edge, strap - 0.2), x + 0.3, max(edge, strap + 0.2)))
+                self.cut(1, x, strap)
+            for net, sign in (("k_p", -1), ("k_n", 1)):
+                nets = [item for item in row if item[0] != "dummy" and self.NETS[item[0]][0] == net]
+                xs = [item[1] for item in nets]
+                left, right = min(xs) - 0.4, max(xs) + 0.4
+                if side < 0:
+                    left, right = (min(left, -self.RISER_X - 0.25), right) if xs[0] < 0 else (left, max(right, self.RISER_X + 0.25))
+                self.rect(2, (left, strap - 0.25, right, strap + 0.25))
+
+        # Rise from row B's straps outside the block and cross above row A
+        low_strap = self.low - self.STRAP_OFFSET
+        high_strap = self.high + self.STRAP_OFFSET
+        self.k_trees = {}
+        for net, side, cross in (("k_p", 1, self.CROSS_LOW), ("k_n", -1, self.CROSS_HIGH)):
+            riser = side * self.RISER_X
+            level = self.high + cross
+            self.cut(2, riser, low_strap)
+            self.rect(3, (riser - 0.25, low_strap - 0.25, riser + 0.25, low_strap + 0.8), net)
+            self.cut(3, riser, low_strap + 0.55)
+            self.rect(4, (riser - 0.25, low_strap + 0.3, riser + 0.25, level + 0.25), net)
+            drop = -side * self.pitch
+            self.rect(4, (min(riser, drop) - 0.25, level - 0.25, max(riser, drop) + 0.25, level + 0.25), net)
+            self.cut(3, drop, level)
+            self.cut(2, drop, high_strap)
+            self.k_trees[net] = (drop, high_strap, level)
+
+    def emitters(self, rows):
+        """Strap the emitters in two lanes per row, and take c1 and c2 down on Metal5 either side of the axis."""
+        lanes = {}
+        for row, centre, order in ((rows[0], self.high, ("c1", "c2")), (rows[1], self.low, ("c2", "c1"))):
+            for net, lane, layer in ((order[0], 1, 3), (order[1], -1, 4)):
+                y = centre + lane * self.EMITTER_LANE
+                lanes[(net, centre)] = (y, layer)
+                items = [item for item in row if item[0] != "dummy" and self.NETS[item[0]][2] == net]
+                xs = [item[1] for item in items]
+                reach = 1.2 if layer == 3 else 1.5
+                self.rect(layer, (min(xs) - reach, y - self.LANE_HALF, max(xs) + reach, y + self.LANE_HALF), net)
+                for _, x, *_ in items:
+                    for offset in (-0.6, 0.6):
+                        self.cut(2, x + offset, y)
+                    if layer == 4:
+                        self.rect(3, (x - 1.5, y - self.LANE_HALF, x + 1.5, y + self.LANE_HALF), net)
+                        for offset in (-1.3, 1.3):
+                            self.cut(3, x + offset, y)
+        self.c_pins = {}
+        bottom = math.floor((self.low - self.STRAP_OFFSET - 1.25) / rules.GRID) * rules.GRID
+        for net, x in (("c1", -self.C_RISER_X), ("c2", self.C_RISER_X)):
+            ends = []
+            for centre in (self.high, self.low):
+                y, layer = lanes[(net, centre)]
+                if layer == 4:
+                    self.cut(4, x, y)
+                    ends.append(y)
+                else:
+                    step = self.EMITTER_LANE
+                    self.cut(3, x, y)
+                    self.rect(4, (x - 0.25, y - self.LANE_HALF, x + 0.25, y + step + 0.25), net)
+                    self.cut(4, x, y + step)
+                    ends.append(y + step)
+            top = max(ends) + 0.25
+            self.rect(5, (x - 0.25, bottom - 0.25, x + 0.25, top))
+            self.cut(4, x, bottom)
+            pad = rules.VIA_PAD / 2
+            self.rect(4, (x - pad, bottom - pad, x + pad, bottom + pad), net)
+            self.mixer.hand_pins.append((net, 4, x, bottom))
+
+    def cascodes(self):
+        """Q7 and Q8 over the k_p and k_n halves, their bases joined on Metal1 and their emitters fed on Metal3."""
+        centre = up(self.high + self.CASCODE_OFFSET)
+        high_strap = self.high + self.STRAP_OFFSET
+        top = centre
+        for side, net, collector_net in ((-1, "k_p", "ld_p"), (1, "k_n", "ld_n")):
+            x = side * self.pitch
+            body, collector, base, plate, cuts = self.place(x, centre, False)
+            top = max(top, body[3])
+            self.mixer.add(Placed(body, [Access(collector_net, 1, x, (collector[1] + collector[3]) / 2, 0, 1)]))
+            devices.cut_array(self.canvas, rules.VIA2, plate, avoid=cuts)
+            self.rect(3, (plate[0], plate[1], plate[2], plate[3]), net)
+            self.rect(3, (x - 0.25, high_strap - 0.25, x + 0.25, plate[1] + 0.1), net)
+            base_bar = base
+        # Shunt k_p and k_n to gnd beside the cascodes
+        side = self.mixer.sizing.ck.side
+        self.mixer.pair(self.mixer.cap(self.mixer.sizing.ck), self.RISER_X + 2.5 + side, centre - side / 2,
+                        ("k_p", "gnd"), ("k_n", "gnd"))
+        left = -self.pitch - (base_bar[2] - base_bar[0]) / 2
+        self.rect(1, (left, base_bar[1], -left, base_bar[3]))
+        pin = centre - 1.75
+        self.rect(1, (-0.2, pin - 0.2, 0.2, base_bar[1]))
+        self.cut(1, 0.0, pin)
+        self.rect(2, (-0.2, pin - 0.2, 0.65, pin + 0.2))
+        self.cut(2, 0.45, pin)
+        self.rect(3, (0.25, pin - 0.15, 0.65, pin + 0.15), "nc")
+        self.mixer.hand_pins.append(("nc", 3, 0.5, pin))
+        return top
 
 
 def main():

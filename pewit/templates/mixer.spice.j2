@@ -49,10 +49,21 @@ xmr g g sr gnd sg13_hv_nmos w={{ um(m.reference.w) }} l={{ um(m.reference.l) }} 
 {{- res("rbl2", "vcc", "c2", m.rbl) }}
 
 * Switching quad
-{{- npn("q3", "if_p", "lb_p", "c1", m.q_lo) }}
-{{- npn("q4", "if_n", "lb_n", "c1", m.q_lo) }}
-{{- npn("q5", "if_n", "lb_p", "c2", m.q_lo) }}
-{{- npn("q6", "if_p", "lb_n", "c2", m.q_lo) }}
+{{- npn("q3", "k_p", "lb_p", "c1", m.q_lo) }}
+{{- npn("q4", "k_n", "lb_n", "c1", m.q_lo) }}
+{{- npn("q5", "k_n", "lb_p", "c2", m.q_lo) }}
+{{- npn("q6", "k_p", "lb_n", "c2", m.q_lo) }}
+
+* Output cascodes and their emitter shunts
+{{- npn("q7", "ld_p", "nc", "k_p", m.q_cascode) }}
+{{- npn("q8", "ld_n", "nc", "k_n", m.q_cascode) }}
+{{- cap("ck1", "k_p", "gnd", m.ck) }}
+{{- cap("ck2", "k_n", "gnd", m.ck) }}
+
+* Cascode bias
+{{- res("rct", "vcc", "nc", m.rc_top) }}
+{{- res("rcb", "nc", "gnd", m.rc_bottom) }}
+{{- cap("cc", "nc", "gnd", m.cc) }}
 
 * LO bias
 {{- res("rdt", "vcc", "nl", m.rd_top) }}
@@ -61,8 +72,23 @@ xmr g g sr gnd sg13_hv_nmos w={{ um(m.reference.w) }} l={{ um(m.reference.l) }} 
 {{- res("rlo2", "nl", "lb_n", m.rlo) }}
 
 * Loads
-{{- res("rl1", "vcc", "if_p", m.rl) }}
-{{- res("rl2", "vcc", "if_n", m.rl) }}
+{{- res("rl1", "vcc", "ld_p", m.rl) }}
+{{- res("rl2", "vcc", "ld_n", m.rl) }}
+
+* Sallen-Key low-pass and emitter followers
+{{- res("rfa1", "ld_p", "fa_p", m.rfa) }}
+{{- res("rfb1", "fa_p", "fb_p", m.rfb) }}
+{{- cap("cfa1", "fa_p", "if_p", m.cfa) }}
+{{- cap("cfb1", "fb_p", "gnd", m.cfb) }}
+{{- npn("q9", "nf", "fb_p", "if_p", m.q_follower) }}
+{{- res("rfe1", "if_p", "gnd", m.rfe) }}
+{{- res("rfa2", "ld_n", "fa_n", m.rfa) }}
+{{- res("rfb2", "fa_n", "fb_n", m.rfb) }}
+{{- cap("cfa2", "fa_n", "if_n", m.cfa) }}
+{{- cap("cfb2", "fb_n", "gnd", m.cfb) }}
+{{- npn("q10", "nf", "fb_n", "if_n", m.q_follower) }}
+{{- res("rfe2", "if_n", "gnd", m.rfe) }}
+{{- res("rfc", "vcc", "nf", m.rfc) }}
 
 * Coupling
 {{- cap("crf1", "rf_p", "b1", m.crf) }}

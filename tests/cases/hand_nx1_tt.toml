@@ -1,4 +1,6 @@
 # Hand-model case: transconductor Nx = 1 in two units, low bleed share, tt at 27 C
+# The LO divider and the groups from [cascode] on follow the committed sizing, since the first LO bias,
+# 0.78 vcc, would saturate the quad under the cascodes.
 
 [case]
 corner = "tt"
@@ -47,8 +49,8 @@ ohms = 3000
 width = 0.5
 
 [lo_divider]
-top_ohms = 14500
-bottom_ohms = 51500
+top_ohms = 22500
+bottom_ohms = 43500
 width = 0.5
 
 [lo_feed]
@@ -62,3 +64,37 @@ width = 0.5
 [coupling]
 rf_femtofarads = 250
 lo_femtofarads = 250
+
+[cascode]
+nx = 1
+units = 1
+
+[cascode_shunt]
+femtofarads = 150
+
+[cascode_divider]
+top_ohms = 18000
+bottom_ohms = 114000
+width = 0.5
+
+[cascode_bypass]
+femtofarads = 500
+
+[filter]
+first_ohms = 600
+second_ohms = 600
+width = 0.5
+feedback_femtofarads = 20
+ground_femtofarads = 5
+
+[follower]
+nx = 1
+units = 1
+
+[follower_bias]
+ohms = 14000
+width = 0.5
+
+[follower_collector]
+ohms = 1000
+width = 1

@@ -8,15 +8,18 @@ IF. The specification is `signoff/mixer.limits.toml`, a locked copy that the pro
 
 Each side of the transconductor (Q1, Q2) carries its own current, set by a degenerated sg13_hv_nmos sink that
 mirrors a resistor-fed reference. The two sides meet only through the emitter bridge CE, so they share no DC current.
-rppd bleed resistors feed part of the tail current from vcc, the npn13G2 quad switches the RF current at the LO
-frequency, and rsil loads turn it into the IF voltage. Dividers on vcc bias the RF and LO bases, and cmim capacitors
-couple both ports.
+rppd bleed resistors feed part of the tail current from vcc, and the npn13G2 quad switches the RF current at the LO
+frequency. Common-base cascodes Q7 and Q8 carry the quad's current to the rsil loads, with CK1 and CK2 from their
+emitters to gnd. After each load, an emitter follower (Q9, Q10) in a unity-gain Sallen-Key low-pass drives the IF
+pin. The cascode shunts and the filter take away the LO that quad mismatch puts into the IF, while the IF at 3 GHz
+passes, which is how the design meets its LO leakage row (see `doc/leakage_study.rst`). Dividers on vcc bias the RF
+and LO bases and the cascodes, and cmim capacitors couple both ports.
 
 | Port | Direction | Description |
 |---|---|---|
 | rf_p, rf_n | input | RF, AC-coupled on chip |
 | lo_p, lo_n | input | LO, AC-coupled on chip |
-| if_p, if_n | output | IF, DC-coupled |
+| if_p, if_n | output | IF from the emitter followers, DC-coupled |
 | vcc | supply | 3.3 V |
 | gnd | ground | Also the substrate, through the guard ring |
 
@@ -63,7 +66,7 @@ frequency.
 The compression deck works out the gain of each step itself and stops at the first step that is 1 dB or more below
 the gain at -30 dBm. `ip1db_dbm` is then interpolated between the two powers that straddle the 1 dB drop. If the
 gain has not fallen 1 dB by -5 dBm, no `ip1db_dbm` is printed, so signoff fails the row. `vce_max_v` is the largest
-collector-emitter voltage of Q1 to Q6 over the window of the largest drive, read at the device terminals.
+collector-emitter voltage of Q1 to Q10 over the window of the largest drive, read at the device terminals.
 
 The IF sweep runs on 26 points of the 0.5 GHz grid, 0.5 GHz apart from 5 to 10 GHz, where the IF corner lies at the
 three CI corners, and further apart above. 23.5 GHz is left out, because its RF would fall on the IF. `if_bw_ghz` is
@@ -89,31 +92,38 @@ sizing and holds each figure against a second source. It is part of `make test`.
 
 | Figure | Second source | Allowed | Found |
 |---|---|---|---|
-| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -10.63 against -10.63 dBm, 0.006 dB apart |
-| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -10.63 against -10.10 dBm, 0.52 dB apart |
-| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.2685 against 1.2686 V |
-| `if_bw_ghz` at slow_hot | `.ac` of the IF node with the quad frozen in one switching state | ratio 1.15 | 9.49 against 9.41 GHz, ratio 1.009 |
-| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF node's impedance at the LO over the IF tone | 2 dB | 1.2 to 1.5 dB under the formula at LO 23, 35 and 47 GHz |
+| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.45 against -13.45 dBm, 0.007 dB apart |
+| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.45 against -13.65 dBm, 0.21 dB apart |
+| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1133 against 1.1133 V |
+| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 10.73 against 10.44 GHz, ratio 1.027 |
+| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.9 to 1.0 dB under the formula at LO 23, 35 and 47 GHz |
 
-The Found column comes from `make test` on 2026-12-22. The hand formula for a DC imbalance reads high, in part
-because the quad does not switch as a square wave at these LO frequencies. The hand model's switching factor there
-is 0.93, which accounts for 0.6 dB of the gap. A swapped LO and RF tone would read the RF feedthrough, -60 to -72 dBc
-in the same runs, in place of the planted leakage.
+The Found column comes from `make test` on 2026-12-22, on the schematic of the committed sizing. The hand formula
+for a DC imbalance reads high, in part because the quad does not switch as a square wave at these LO frequencies. A
+swapped LO and RF tone would read the RF feedthrough in place of the planted leakage.
 
 ### Leakage over 200 samples
 
 `make mc` runs the leakage bench on 200 mismatch samples of the extracted layout through `signoff sim`, outside CI,
 and writes `build/mc/leakage.md` with the worst, the median and the count of samples over -35 dBc at each LO point.
-It took 11 minutes on 8 cores. signoff sim reports the row as missed with a non-zero status, so `make mc` goes on
-to the report, which fails unless every sample gave a value at every LO point.
+It took 21 minutes on 8 cores. signoff sim exits with a non-zero status whenever a sample misses the row, so `make
+mc` goes on to the report, which fails unless every sample gave a value at every LO point.
 
-The first run of `make mc`, on 2026-12-22 with the sizing and layout of the first figures below, gave these figures.
+The run of `make mc` on 2026-12-22, with the sizing and layout of the figures below, gave these figures.
 
 | LO | Worst | Median | Samples over -35 dBc |
 |---|---|---|---|
-| 23 GHz | -13.7 dBc | -16.0 dBc | 200 of 200 |
-| 35 GHz | -12.8 dBc | -14.5 dBc | 200 of 200 |
-| 47 GHz | -12.0 dBc | -13.6 dBc | 200 of 200 |
+| 23 GHz | -36.9 dBc | -46.0 dBc | 0 of 200 |
+| 35 GHz | -40.6 dBc | -49.9 dBc | 0 of 200 |
+| 47 GHz | -40.5 dBc | -50.4 dBc | 0 of 200 |
+
+### Leakage study
+
+`doc/leakage_study.rst` records where the LO leakage of the first sizing came from and the three attempts that
+brought the design under its row. `make leakage-parts` repeats its parts: it runs `pewit/leakage_parts.py` on the
+first sizing's netlists, with mismatch in one group of devices at a time, the quad's mechanism runs, and the
+extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes.
+The study says how to build the netlists that it reads.
 
 ## Hand model
 
@@ -127,11 +137,11 @@ python -m pewit.hand design/mixer.toml --corner slow_cold --rf-ghz 44
 
 | Figure | How the model works it out |
 |---|---|
-| Operating point | The reference and sink currents from a square law for sg13_hv_nmos with RSR and RS, each npn13G2's VBE from the kit's VBIC saturation currents at its self-heated temperature, the base currents through the two dividers, the bleed current (vcc - c1) / RBL, and the quad current as the rest of the tail |
-| VCE | Transconductor c1 - e1 and quad if_p - c1, at DC |
-| Conversion gain | (2/pi) gm RL / (1 + gm RE), with RE including each HBT's emitter resistance and half of CE's reactance at the RF, times five named losses: the transconductor's base resistance and capacitance, CRF against the base input with its Miller capacitance, the RF current lost at c1, switching by a finite LO, and the IF roll-off at 3 GHz |
+| Operating point | The reference and sink currents from a square law for sg13_hv_nmos with RSR and RS, each npn13G2's VBE from the kit's VBIC saturation currents and knee current at its self-heated temperature, the base currents through the three dividers, the bleed current (vcc - c1) / RBL, the quad current as the rest of the tail, the cascode base from RCT and RCB, and the follower current through RFE |
+| VCE | Transconductor c1 - e1, quad k_p - c1, cascode ld_p - k_p and follower nf - if_p, at DC |
+| Conversion gain | (2/pi) gm RL / (1 + gm RE), with RE including each HBT's emitter resistance and half of CE's reactance at the RF, times five named losses: the transconductor's base resistance and capacitance, CRF against the base input with its Miller capacitance, the RF current lost at c1, switching by a finite LO, and four of the IF chain: the CK shunt against the cascodes' input, the cascodes' alpha, the followers' gain into RFE, and the filter and load node at 3 GHz |
 | Input P1dB | The degenerated pair v = VT ln((I0 + i) / (I0 - i)) + 2 RE i, with the RF current reaching the quad clipped where the quad's side current would fall below zero. The drive at the pair is the source EMF times the source, CRF and base-loss dividers of the gain estimate, and the P1dB is where the fundamental has fallen 1 dB |
-| IF pole | RL times the IF node capacitance: two quad collectors to base and substrate, a third of rsil's own capacitance, 7.6 fF of wiring from the last extraction, and the 10 fF load |
+| IF corner | The -3 dB corner of one side of the IF chain, solved as a nodal matrix of hybrid-pi stages from the quad's collector current at k to the IF pin: CK and the cascode, RL against the load node's capacitance (with 7.6 fF of wiring), the Sallen-Key filter, the follower, RFE and the 10 fF load |
 | Dissipation | vdd times the supply current |
 
 The model reads each corner from the specification's corner table. It carries the rppd and rsil sheet corners with
@@ -146,25 +156,30 @@ takes the whole tail current stops the model with one line that names the field.
 ### Agreement with ngspice
 
 `make hand-check` holds the hand model against ngspice on the five sizings `tests/cases/hand_nx*.toml` and on the
-committed sizing at slow_hot. Together the cases cover transconductor Nx from 1 to 4, bleed shares from 0.12 to 0.66,
+committed sizing at slow_hot. Together the cases cover transconductor Nx from 1 to 4, bleed shares from 0.15 to 0.82,
 -40 C and 85 C, and the slow_hot and fast_cold corners. Each case runs an operating point, the conversion bench at
-20 GHz RF, and an `.ac` run of the IF node with the quad frozen in one switching state (lb_p held 0.4 V above lb_n).
+20 GHz RF, and an `.ac` run of the IF chain with the quad frozen in one switching state (lb_n held 0.4 V below lb_p,
+which stays at the LO bias) and the AC current driven into k_p and out of k_n.
 Every figure must agree within a ratio of 1.2 either way, so that a factor of 2 fails.
 
 | Figure | Ratio of hand to ngspice, least and greatest over the six cases |
 |---|---|
-| Tail current per side | 1.001 to 1.011 |
-| Bleed current | 0.976 to 1.003 |
-| Load current | 1.002 to 1.041 |
-| Supply current | 1.002 to 1.011 |
-| Transconductor VCE | 0.975 to 1.000 |
-| Quad VCE | 0.949 to 1.004 |
-| Conversion gain at 20 GHz | 1.049 to 1.132 |
-| IF pole | 1.004 to 1.027 |
+| Tail current per side | 0.982 to 1.004 |
+| Bleed current | 0.983 to 1.005 |
+| Load current | 0.985 to 1.063 |
+| Follower current | 0.997 to 1.008 |
+| Supply current | 0.989 to 1.003 |
+| Transconductor VCE | 0.967 to 1.005 |
+| Quad VCE | 1.000 to 1.007 |
+| Cascode VCE | 0.966 to 1.010 |
+| Follower VCE | 0.973 to 1.007 |
+| Conversion gain at 20 GHz | 0.947 to 1.074 |
+| IF corner | 1.002 to 1.103 |
 
-These ratios come from `make hand-check` on 2026-12-22. The hand gain sits 0.4 to 1.1 dB above the schematic. Against
-the extracted figures under First figures, at 20 and 44 GHz and the three CI corners, it is 0.7 to 3.6 dB high,
-because the model knows no layout parasitic but the IF wiring. Keep that margin when you screen a sizing by hand.
+These ratios come from `make test` on 2026-12-22, which runs the same check. The hand gain lies within 0.5 dB of
+the schematic's either way. Against the extracted figures under Figures, at 20 GHz, it is 0.7 dB high at tt, 1.7 dB
+high at slow_hot and 0.4 dB low at fast_cold, because the model knows no layout parasitic but the load-node wiring.
+Keep that margin when you screen a sizing by hand.
 
 The fault `hand_rl_half` in `signoff/mixer.toml` applies `tests/faults/hand_rl_half.patch`, which halves RL in the
 rendered netlist only, and signoff's faults check confirms that `make hand-check` then fails.
@@ -173,50 +188,56 @@ rendered netlist only, and signoff's faults check confirms that `make hand-check
 
 `pewit/layout/mixer.py` runs inside KLayout (`make layout`) and draws every device of the netlist with the kit's
 SG13_dev PCells. The centre column holds, from the bottom up, the sink resistors RS1, RSR and RS2 with RREF, the
-sinks MT1, MR and MT2 with substrate ties beside them, the bridge CE, the transconductor row Q1 Q1 Q2 Q2 with RE1
-and RE2 at its ends, the quad row, and the loads RL1 and RL2. The side columns hold the coupling capacitors, the
-base and LO feeds, the bleed resistors and the two dividers. The left half is the p side and the right half is its
-mirror image.
+sinks MT1, MR and MT2 with substrate ties beside and between them, the bridge CE, the transconductor row Q1 Q1 Q2 Q2
+with RE1 and RE2 at its ends, the quad block with the cascodes and CK1 and CK2 above it, the loads RL1 and RL2, the
+filter row with the followers, and at the top the cascode divider and CC. The side columns hold the bleed resistors
+level with the quad block's c pins, the RF coupling and base feeds level with the transconductor, and the LO coupling
+and feeds level with the LO band, so that c, b and lb each run short and apart. The two dividers sit at the bottom.
 
 | Feature | How it is drawn |
 |---|---|
-| Quad | D Q3 Q6 Q5 Q4 D, so that each emitter pair shares its centroid, with a dummy tied to gnd at each end |
-| IF, LO, RF, base and bridge routes | Routed as exact mirror images about the axis |
+| Quad | Two rows of four with a dummy tied to gnd at each end. Row A holds Q3 Q6 Q4 Q5 and row B, below it and flipped, holds Q5 Q4 Q6 Q3, so that each device's two units share one centroid and the bases of both rows face each other across the LO band |
+| Quad routes | Drawn by hand. The block is its own mirror image with k_p and k_n, c1 and c2 swapped and lb_p and lb_n kept, so that each LO net couples alike to k_p and k_n |
+| k and c crossings | k_p and k_n rise outside the block and cross above row A on Metal4 at two heights. c1 and c2 take two emitter lanes per row, on Metal3 and Metal4 in turn, and leave on Metal5 at 4 um either side of the axis |
+| IF, LO, RF, base, bridge, k, load and filter routes | Routed as exact mirror images about the axis |
 | Emitter and bridge paths | e1, e2, x1 and x2 on wide Metal3 and Metal4 straps with via arrays, not by the router |
 | Sink sources | Each source bus meets its resistor on wide Metal2, and the resistor's other end drops onto the ring |
 | Guard ring | A closed ptap ring on Metal1, tied to gnd and labelled gnd |
 | Other nets | A maze router on Metal3 and Metal4 with a 0.25 um grid |
 
+The quad block takes its symmetry from the LO leakage. A mirror image that swaps the p and n nets, as the first
+layout had, makes lb_p couple to if_p as lb_n couples to if_n, and that LO does not cancel. The first layout read
+-16.5 to -13.8 dBc with no mismatch at all. The study in `doc/leakage_study.rst` shows the runs.
+
 The emitter and bridge paths are drawn by hand because every single via adds several ohms in the extracted
-netlist, and RE is only 60 ohm. An uncommitted draft that routed these nets with single vias gave 3.1 to 5.1 dB of
-conversion gain over the three CI corners after the same extraction, against 7.0 to 9.5 dB now.
+netlist, and RE is only 35 ohm. An uncommitted draft that routed these nets with single vias gave 3.1 to 5.1 dB of
+conversion gain over the three CI corners after the same extraction, against 7.0 to 9.5 dB with the straps, in the
+first layout.
 
 Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
 and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
 so the short stubs at the transistors are counted as capacitance only.
 
-## First figures
+## Figures
 
 These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-22, on the
-extracted netlist with wire resistance. The verdict was SIGNOFF OPEN, with the open rows of `signoff/pending`.
+extracted netlist with wire resistance. The verdict was SIGNOFF OPEN, with the open rows of `signoff/pending`, none of
+which is a row of the specification.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
-| tt | 9.46 dB | 8.09 dB | -8.50 dBm | 1.93 mA | 9.06 GHz | 1.34 V |
-| slow_hot | 9.06 dB | 7.02 dB | -8.87 dBm | 1.58 mA | 6.97 GHz | 1.22 V |
-| fast_cold | 9.27 dB | 8.42 dB | -7.98 dBm | 2.33 mA | 12.38 GHz | 1.52 V |
+| tt | 8.86 dB | 7.47 dB | -11.66 dBm | 2.25 mA | 8.27 GHz | 1.07 V |
+| slow_hot | 8.00 dB | 5.67 dB | -11.60 dBm | 1.89 mA | 6.32 GHz | 1.01 V |
+| fast_cold | 9.24 dB | 8.46 dB | -11.95 dBm | 2.66 mA | 10.99 GHz | 1.12 V |
 | Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
-The drawn area is 86.20 um by 112.20 um, or 9672 um2, guard ring included, against a limit of 48000 um2. The thin
-margins are the IF corner at slow_hot and the largest VCE at fast_cold, which is on the quad.
+The drawn area is 137.20 um by 200.70 um, or 27536 um2, guard ring included, against a limit of 48000 um2. It misses
+the stretch row of 20000 um2. The thin margins are the input P1dB at fast_cold, the IF corner at slow_hot and the gain
+at 44 GHz at slow_hot.
 
-The LO leakage misses its row. In the same run the worst of the 40 samples was -12.3 dBc (sample 23), and all 120
-values, 40 samples at three LO points, lay between -18.6 and -12.3 dBc against a limit of -35 dBc. Most of it is not
-mismatch. `signoff sim signoff/mixer.toml leakage --samples 0 --corner tt` on the same layout, with no mismatch,
-gave -16.5, -14.7 and -13.8 dBc at LO 23, 35 and 47 GHz on 2026-12-22. On the schematic, `signoff sim
-signoff/mixer.toml leakage --schematic --samples 0` gave -66 to -78 dBc at every corner of the specification on the
-same day. The layout itself therefore unbalances the two quad pairs. The row stays on the pending list with its
-figure until the leakage study.
+The LO leakage meets its row. In the same run the worst of the 40 samples was -36.9 dBc (sample 4, LO 23 GHz), and
+the medians were -44.4, -48.5 and -49.3 dBc at LO 23, 35 and 47 GHz. `doc/leakage_study.rst` records how the design
+got there, in three attempts, and what 200 samples give.
 
 ## Repository
 
@@ -226,5 +247,5 @@ figure until the leakage study.
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing |
 | `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
-| `doc/` | `design_review.rst`, the project's design review table |
+| `doc/` | `design_review.rst`, the project's design review table, and `leakage_study.rst`, the LO leakage study |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
