@@ -229,8 +229,8 @@ mismatch, ``signoff sim signoff/mixer.toml leakage --samples 0`` on the first dr
 the new quad block removed the layout's own leakage.
 
 **Result.** The leakage row held on the extracted layout with 4.3 dB to spare, but the first drawing missed two
-other rows at slow_hot. The IF corner fell to 4.44 GHz and the gain at 44 GHz to 3.62 dB. The extraction put 4 to
-11 fF of wiring on each node of the IF chain, and the side columns ran c1 beside b1 for most of their height, which
+other rows at slow_hot. The IF corner fell to 4.44 GHz and the gain at 44 GHz to 3.62 dB. The extraction put 3 to
+15 fF of wiring on each node of the IF chain, and the side columns ran c1 beside b1 for most of their height, which
 coupled them by 6.25 fF. The attempt stops here, as not meeting every row.
 
 Attempt 2: the IF chain sized for its wiring
@@ -415,8 +415,8 @@ samples are the 40 of the row, so its worst, -36.9 dBc at sample 4, is the same 
 What the study leaves open
 --------------------------
 
-The design meets the row with little margin, and the margin rests on the whole IF chain: the cascode shunts, the
-load pole and the filter take 18 to 20 dB off the LO at 23 GHz against the IF at 3 GHz, and the IF-corner row at
-slow_hot bounds them. More margin would have to come from the quad's own mismatch, for example four units per quad
-device, which the two-row block does not draw, or from a layout with less wiring on the IF chain, which would give
-the same corner with more rejection.
+The design meets the row with little margin. That margin rests on the whole IF chain, since the cascode shunts, the
+load pole and the filter took about 19 to 20 dB off the LO at 23 GHz against the IF at 3 GHz in the scratch
+frozen-chain runs of the extracted netlists, and the IF-corner row at slow_hot bounds them. More margin would have to
+come from the quad's own mismatch, for example four units per quad device, which the two-row block does not draw, or
+from a layout with less wiring on the IF chain, which would give the same corner with more rejection.

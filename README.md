@@ -210,7 +210,7 @@ layout had, makes lb_p couple to if_p as lb_n couples to if_n, and that LO does 
 -16.5 to -13.8 dBc with no mismatch at all. The study in `doc/leakage_study.rst` shows the runs.
 
 The emitter and bridge paths are drawn by hand because every single via adds several ohms in the extracted
-netlist, and RE is only 35 ohm. An uncommitted draft that routed these nets with single vias gave 3.1 to 5.1 dB of
+netlist, and RE is only 28 ohm. An uncommitted draft that routed these nets with single vias gave 3.1 to 5.1 dB of
 conversion gain over the three CI corners after the same extraction, against 7.0 to 9.5 dB with the straps, in the
 first layout.
 
