@@ -41,7 +41,8 @@ Each command installs what it needs into `.venv`. The Python dependencies are nu
 jinja2 and pytest, all installed from PyPI under those names.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is on the list of open items, `signoff/pending`, which CI prints.
+that everything that failed is on the list of open items, `signoff/pending`, which CI prints. The list also holds the
+project's own rows for what is not built yet, which signoff's verdict does not count.
 
 ## Benches
 
@@ -220,9 +221,10 @@ so the short stubs at the transistors are counted as capacitance only.
 
 ## Figures
 
-These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-22, on the
-extracted netlist with wire resistance. The verdict was SIGNOFF OPEN, with the open rows of `signoff/pending`, none of
-which is a row of the specification.
+These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-23, on the
+extracted netlist with wire resistance. The verdict was SIGNOFF PASS, since every check that signoff makes passed.
+The project's own rows in `signoff/pending`, the benches, views, blocks and optimiser not yet built, are still
+open, so no release is cut.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
