@@ -192,9 +192,7 @@ def if_bandwidth(folder, sizing, conditions, parts=4):
 
 def planted(text, imbalance):
     """The rendered netlist with a DC current of imbalance amperes drawn from c1 to gnd."""
-    if "\n.ends mixer" not in text:
-        raise AgreementError("the rendered netlist has no .ends mixer line")
-    return text.replace("\n.ends mixer", f"\niplant c1 gnd dc {imbalance:.6g}\n.ends mixer")
+    return agreement.inside(text, [f"iplant c1 gnd dc {imbalance:.6g}"])
 
 
 def leakage(folder, sizing, conditions, imbalance):
@@ -220,5 +218,5 @@ def leakage(folder, sizing, conditions, imbalance):
         if_tone = abs(measured(spectrum.tone, intermediate, spectrum.IF_GHZ * 1e9))
         impedance = agreement.transimpedance_at(frequency, magnitude, lo_ghz * 1e9)[0]
         expected = hand.imbalance_leakage(impedance, imbalance, if_tone)
-        checks.append(Check(f"lo_leakage_dbc at LO {lo_ghz} GHz", found, expected, "hand ", LEAKAGE_DB))
+        checks.append(Check(f"lo_leakage_dbc at LO {lo_ghz} GHz", found, expected, "formula", LEAKAGE_DB))
     return checks

@@ -497,10 +497,10 @@ def operating_deck(deck, devices):
 def planted(text, line):
     if not line:
         return text
-    text, count = re.subn(r"^\.ends mixer$", f"{line}\n.ends mixer", text, flags=re.M)
-    if count != 1:
-        raise PartsError("the netlist has no single .ends mixer line to plant before")
-    return text
+    try:
+        return agreement.inside(text, [line])
+    except AgreementError as error:
+        raise PartsError(str(error)) from None
 
 
 def lo_phasor(wave, rf_ghz):

@@ -247,7 +247,7 @@ def test_operating_deck_replaces_the_control_block():
 def test_planting_needs_the_subcircuit_end():
     text = parts.planted(parts.read_netlist(SCHEMATIC), "iplant c1 gnd dc 4u")
     assert "iplant c1 gnd dc 4u\n.ends mixer" in text
-    with pytest.raises(parts.PartsError, match="no single .ends mixer"):
+    with pytest.raises(parts.PartsError, match="no .ends mixer"):
         parts.planted("* empty\n", "iplant c1 gnd dc 4u")
 
 

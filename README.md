@@ -123,7 +123,7 @@ The run of `make mc` on 2026-12-22, with the sizing and layout of the figures be
 `doc/leakage_study.rst` records where the LO leakage of the first sizing came from and the three attempts that
 brought the design under its row. `make leakage-parts` repeats its parts: it runs `pewit/leakage_parts.py` on the
 first sizing's netlists, with mismatch in one group of devices at a time, the quad's mechanism runs, and the
-extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes.
+extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes when it ran on 2026-12-22.
 The study says how to build the netlists that it reads.
 
 ## Hand model
