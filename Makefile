@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff test sim hand hand-check mc leakage-parts clean
+.PHONY: all venv netlist layout signoff test sim hand hand-check mc leakage-parts optimise optimise-smoke clean
 
 all: signoff
 
@@ -67,6 +67,17 @@ mc: $(NETLIST) $(GDS)
 # It reads that sizing's netlists from build/study/landed (see doc/leakage_study.rst) and writes under build/study/parts.
 leakage-parts: $(VENV)/.done
 	$(PYTHON) -m pewit.leakage_parts
+
+# Size the mixer with the optimiser on the schematic, outside CI. The trial log, the Pareto set and the
+# least-area pick go to build/optimise.
+SPACE := design/space.toml
+
+optimise: $(VENV)/.done
+	$(PYTHON) -m pewit.optimise $(SPACE) --out build/optimise
+
+# Take four stage-one candidates end to end at tt and two leakage seeds, outside CI
+optimise-smoke: $(VENV)/.done
+	$(PYTHON) -m pewit.optimise $(SPACE) --smoke 4 --out build/optimise-smoke
 
 clean:
 	rm -rf build

@@ -202,12 +202,15 @@ def ac_deck(conditions, models):
     return bench_deck(conditions, models, "* Mixer IF chain with the quad frozen", body)
 
 
-def project_deck(bench, conditions, models, replacements=()):
-    """A project bench with the case's corner, supply and temperature, and any further line replacements."""
+def project_deck(bench, conditions, models, replacements=(), header=None):
+    """A project bench with the case's corner, supply and temperature, and any further line replacements.
+
+    header, where given, takes the place of the bench's model lines in place of the corner's libraries
+    and temperature."""
     text = Path(bench).read_text()
     replacements = [
         (r"^\.lib cornerHBT\.lib \w+\n\.lib cornerRES\.lib \w+\n\.lib cornerCAP\.lib \w+\n\.lib cornerMOShv\.lib \w+$",
-         libraries(conditions, models) + f"\n.temp {conditions.celsius:g}"),
+         header or libraries(conditions, models) + f"\n.temp {conditions.celsius:g}"),
         (r"^\.include \S+mixer\.spice$", ".include mixer.spice"),
         (r"^\.param vdd=\S+$", f".param vdd={conditions.vdd:g}"),
         *replacements,

@@ -1,5 +1,6 @@
 # Mixer sizing file
 
+import json
 import math
 import tomllib
 from dataclasses import dataclass
@@ -141,6 +142,11 @@ def read(path):
         raise SizingError(f"{path}: no such sizing file") from None
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not TOML: {error}") from None
+    return check(table, path)
+
+
+def check(table, path):
+    """The table of a sizing, with every field present, a number, and positive; path names it in errors."""
     for group, names in FIELDS.items():
         if not isinstance(table.get(group), dict):
             raise SizingError(f"{path}: missing group [{group}]")
@@ -158,6 +164,22 @@ def read(path):
     if not all(1 <= table[group]["nx"] <= 10 for group in ("transconductor", "quad", "cascode", "follower")):
         raise SizingError(f"{path}: npn13G2 Nx must lie from 1 to 10")
     return table
+
+
+def write(table, path, header):
+    """Write a sizing table as a sizing file, with header lines at the top as comments."""
+    lines = [f"# {line}".rstrip() for line in header]
+    if "chosen_by" in table:
+        lines += ["", f"chosen_by = {json.dumps(str(table['chosen_by']))}"]
+    for group, names in FIELDS.items():
+        lines += ["", f"[{group}]"]
+        for name in names:
+            value = table[group][name]
+            lines.append(f"{name} = {int(value)}" if name in COUNTS else f"{name} = {float(value)!r}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 @dataclass(frozen=True)
@@ -204,7 +226,12 @@ class Mixer:
 
 def load(path):
     """Read and size a mixer from its sizing file."""
-    t = read(path)
+    return build(read(path), path)
+
+
+def build(table, path):
+    """Size a mixer from a checked sizing table; path names it in errors."""
+    t = table
     sink = t["sink"]
     fingers = int(sink["fingers"])
     reference_fingers = int(t["reference"]["fingers"])

@@ -37,8 +37,9 @@ make        # venv, netlist, layout, then signoff run signoff/mixer.toml
 make test   # the project's own tests
 ```
 
-Each command installs what it needs into `.venv`. The Python dependencies are numpy, scipy, optuna, pymoo, spicelib,
-jinja2 and pytest, all installed from PyPI under those names.
+Each command installs what it needs into `.venv`. The Python dependencies are numpy, scipy, optuna 5.1.0, pymoo
+0.6.2, jinja2 and pytest, all installed from PyPI under those names. The two optimisers are pinned, because their
+samplers give other points in other versions, and a seeded run must repeat.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items, `signoff/pending`, which CI prints. The list also holds the
@@ -129,7 +130,7 @@ The study says how to build the netlists that it reads.
 ## Hand model
 
 `pewit/hand.py` works the mixer out by hand from a sizing file. It is the first step of the flow, and the
-optimiser will use it to screen candidates before they are simulated. Run it at any corner of the specification.
+optimiser uses it to screen candidates before they are simulated. Run it at any corner of the specification.
 
 ```
 make hand                                                    # tt, slow_hot and fast_cold
@@ -219,12 +220,163 @@ Signoff extracts the layout with Magic, wire resistance included (`parasitics = 
 and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
 so the short stubs at the transistors are counted as capacitance only.
 
+## Optimiser
+
+`make optimise` sizes the mixer for the least drawn area that holds every binding row of the specification. It
+reads the search space in `design/space.toml`, starts from the committed sizing, and writes its trial log, its
+Pareto set and its pick to `build/optimise/`. It runs on the schematic, outside CI. The loop has not yet chosen
+`design/mixer.toml`, which is still the hand sizing, and `signoff/pending` says so.
+
+### Search space
+
+Each variable of the space sets one or more fields of a sizing file of the form of `design/mixer.toml`, and every
+other field keeps the committed value. `pewit/space.py` does the mapping. Where the plan names a current, the hand
+model solves the resistor that sets it at tt.
+
+| Variable | Range | Kind | Sets |
+|---|---|---|---|
+| `transconductor_nx`, `transconductor_units` | 1 to 4 each | integer | Q1, Q2 emitter count and units per side |
+| `quad_nx`, `quad_units` | 1 to 2, 1 to 4 | integer | Q3 to Q6 |
+| `cascode_nx`, `cascode_units` | 1 to 2 each | integer | Q7, Q8 |
+| `tail_current_ma` | 0.3 to 1.0 mA per side | continuous | RREF |
+| `bleed_share` | 0.05 to 0.9 of the tail | continuous | RBL1, RBL2 |
+| `sink_area` | 1 to 16 times 80 um by 0.5 um | logarithmic | MT1, MT2, MR width and length at a fixed W/L |
+| `load_ohms` | 200 to 2500 ohm | logarithmic | RL1, RL2, and the filter capacitors that keep the pole pair |
+| `load_width` | 0.5 to 2 um | continuous | RL1, RL2 width |
+| `degeneration_ohms` | 10 to 150 ohm | logarithmic | RE1, RE2, widened until each is one straight segment |
+| `cascode_shunt_ff` | 2.2 to 300 fF | continuous | CK1, CK2 |
+| `filter_pole_ghz`, `filter_q` | 8 to 20 GHz, 0.5 to 1.2 | continuous | CFA and CFB of the Sallen-Key filter |
+| `follower_current_ma` | 0.05 to 0.3 mA per side | continuous | RFE |
+| `rf_coupling_ff`, `lo_coupling_ff` | 50 to 1000 fF | logarithmic | The RF and LO coupling capacitors |
+| `lo_common_mode` | 0.5 to 0.85 of vcc | continuous | The LO divider, at its committed total |
+
+The plan lets the bleed share and CK start at zero, but the netlist always draws RBL and CK, so the space starts
+them at a small value. The filter and the LO common mode are clipped where the kit or the devices set a bound. A
+pole pair that needs CFB under the kit's least cmim gets the least, which lowers its frequency and Q, and an LO
+common mode is lowered until every VCE by hand stays at or under 1.6 V at fast_cold. The trial log keeps each clipped
+value as drawn.
+
+### Stages
+
+Stage one is Optuna's TPE sampler, seed 1, in batches of four with the constant liar, and its first trial is the
+committed sizing. It minimises the drawn area under one constraint, the worst normalised margin. Stage two is
+pymoo's NSGA-II, seed 1, over the drawn area and the worst normalised margin, with the same constraint. Its first
+population holds stage one's feasible candidates by least area, then its least violating ones. The counts in
+`design/space.toml` are the plan's, 150 TPE candidates, then a population of 16 for 12 generations. A point met
+before takes its earlier figures and is logged as a repeat.
+
+The pick is the least-area candidate over both stages that holds every binding row at every place it is judged at.
+Among equal areas it takes the earlier candidate. A missing or NaN figure makes a candidate infeasible, and a run
+with no feasible candidate ends with an error and no pick. `pewit/rows.py` holds the rows, the judgement and the
+pick.
+
+### Evaluation
+
+`pewit/evaluate.py` takes each candidate through these steps and stops at the first that it misses.
+
+| Step | What runs | The candidate stops when |
+|---|---|---|
+| Map and screen | The mapping, then the hand model at the three CI corners | A hand figure misses its limit by more than the row's screen allowance, or a device's VCE by hand is under 0.3 V |
+| Layout | `pewit/layout/mixer.py` in KLayout on the candidate's sizing file | The generator draws nothing. The area is the box that it reports |
+| tt | conversion, compression, supply, and ifbw in four parts of the IF points | A run fails, `pewit/spectrum.py` prints no figure, or a row misses its required value |
+| slow_hot and fast_cold | The same runs at both corners | The same |
+| Leakage | The leakage deck on the 40 mismatch seeds at tt, in chunks of eight, worst seed of the run so far first | A chunk holds a seed over its required value |
+
+Every run is a fresh `ngspice -b` process in its own folder, with one thread, the candidate's netlist beside it, and
+the deck that `signoff sim` would write: the same model sections, seed, KLU option and temperature. It uses
+`subprocess`, not spicelib. spicelib's ngspice runner adds its own `-D ngbehavior` mode and a raw file of every
+vector to each command line and writes every run to one output folder, and the decks must match signoff's as they
+are. The candidates of a batch share one pool of threads, one per core, so that the runs of all of them keep the
+cores busy. A run that fails or prints a line that can't be read rejects the candidate with the reason in the log.
+ngspice or KLayout missing from PATH, or a run past an hour, stops the whole loop.
+
+The rows are judged on the schematic with a margin for what the layout costs. Each margin is the committed sizing's
+shift from schematic to extracted figure at its least favourable CI corner, from the figures under Figures and
+`signoff sim` runs on the schematic on 2026-12-23, and `design/space.toml` names each one.
+
+| Row | Limit | Required of the schematic | Normalised by | Hand screen allows |
+|---|---|---|---|---|
+| conversion_gain | at least 5 dB | at least 8.0 dB | 1 dB | 1.0 dB below the limit |
+| input_p1db | at least -12.3 dBm | at least -13.8 dBm | 1 dB | 2.5 dB below |
+| supply_current | at most 3 mA | at most 3.15 mA | 0.3 mA | 0.5 mA above |
+| if_bandwidth | at least 6 GHz | at least 10.5 GHz | 0.6 GHz | none |
+| lo_leakage | at most -35 dBc | at most -31 dBc | 1 dB | not screened |
+| core_area | at most 48000 um2 | at most 48000 um2 | 4800 um2 | not screened |
+| hbt_vce | at most 1.6 V | at most 1.7 V | 0.16 V | none |
+
+A run writes these files.
+
+| File | Contents |
+|---|---|
+| `trials.jsonl` | One line per candidate: count, stage, variables, area, verdict, worst margin, figures by place, the reason it stopped, the drawn values and the run times |
+| `candidate_NNNN/` | The sizing file, GDS and run folders of each candidate |
+| `pareto.csv` | NSGA-II's last non-dominated set, area and worst margin first |
+| `pick.toml` | The pick as a sizing file |
+
+### Tests
+
+`make test` runs these proofs of the loop.
+
+| Test | What it holds |
+|---|---|
+| `tests/test_rc_toy.py` | Both stages and the pick on an RC problem whose least area lies on its corner-frequency row, worked in closed form in the test |
+| `tests/test_pick.py` | The rows, the judgement and the pick on unequal lists in both orders, each row just past its required value, a tie, a NaN and a missing figure, and a list with nothing feasible |
+| `tests/test_space.py` | The space file, the unit-cube coding, and the mapping and its clips on the committed sizing |
+| `tests/test_evaluate.py` | The screen, the early stop, the decks and the area reading, and the committed sizing through the evaluator against `signoff sim` on the same netlist and against its GDS |
+
+In `make test` on 2026-12-23, the RC toy's exact minimum is R = 32573.5 ohm and C = 48.860 fF in one unit, 70.147
+um2. The loop picked candidate 333 of 560, with R = 30015.6 ohm and C = 53.578 fF in one unit, 70.734 um2. The test
+allows 2% on the area and 15% on each part. With the row's sense swapped, the same run picks an area more than 20%
+under the minimum, which the test catches, and without the row the least area would be the range's lowest corner.
+The evaluator's supply current at tt equals signoff's within 0.01%, its leakage on seed 2 equals signoff's sample 2
+within 0.01 dB at each LO point and differs from sample 1 by more than 3 dB, and its area equals the GDS box.
+
+### Cost and budget
+
+`make optimise-smoke` takes four stage-one candidates end to end at tt only, with two leakage seeds. Its candidates
+can't be feasible, since the other corners and seeds are not run, and it writes no pick. Its run on 2026-12-23 took
+3 minutes 21 seconds on 8 cores. Candidate 1, the committed sizing, held every row at tt, candidate 2 missed the
+P1dB and the IF corner at tt, and candidates 3 and 4 stopped at the hand screen.
+
+| Step | Processor time per run |
+|---|---|
+| Map and screen, all four candidates | 14 to 17 s |
+| Layout, candidates 1 and 2 | 30 to 34 s |
+| conversion, candidates 1 and 2 | 46 to 61 s |
+| compression, candidates 1 and 2 | 116 to 127 s |
+| supply, candidates 1 and 2 | 6 to 10 s |
+| ifbw, each of four parts, candidates 1 and 2 | 56 to 81 s |
+| leakage, one seed, candidate 1 | 16 to 18 s |
+
+`studies/candidate_cost.py` takes the committed sizing alone through every step, with the three corners and all 40
+seeds. Its run on 2026-12-23 took 419 s of wall time on 8 cores and these processor times. It ran before the
+evaluator logged the screen's time, which the smoke run gives.
+
+| Step | Runs | Processor time |
+|---|---|---|
+| Layout | 1 | 27 s |
+| conversion | 3 | 150 s |
+| compression | 3 | 368 s |
+| supply | 3 | 25 s |
+| ifbw | 12 | 769 s |
+| leakage | 40 | 837 s |
+| All | 62 | 2176 s |
+
+A run takes longer when the cores are busy, so a leakage seed took 16 to 18 s in the smoke run and 20 to 24 s here.
+2 hours on 8 cores hold 57600 processor-seconds. A candidate costs about 15 s if the screen stops it, about 445 s if
+it stops after tt, and about 2190 s if it holds every row. The plan's counts, 150 and 16 by 12, would take 26 hours
+if every candidate held. Suppose that a stage-one candidate costs what the smoke run's four would cost on average in
+a whole run, about 660 s, and that half of stage two's candidates hold while the rest stop after tt, about 1320 s
+each. The plan's counts then take about 12 hours. The budget that fits 2 hours on those terms is 36 TPE candidates
+and a population of 8 for 3 generations, about 55000 processor-seconds. `design/space.toml` keeps the plan's counts
+until the benches are cheaper or the budget is chosen for the sizing run.
+
 ## Figures
 
 These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-23, on the
 extracted netlist with wire resistance. The verdict was SIGNOFF PASS, since every check that signoff makes passed.
-The project's own rows in `signoff/pending`, the benches, views, blocks and optimiser not yet built, are still
-open, so no release is cut.
+The project's own rows in `signoff/pending`, the benches, views and blocks not yet built and the sizing that the
+optimiser has not yet chosen, are still open, so no release is cut.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
@@ -245,9 +397,10 @@ got there, in three attempts, and what 200 samples give.
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout, and the optimiser's space, rows, evaluator and loop |
 | `benches/` | ngspice decks |
-| `design/` | The chosen sizing |
+| `design/` | The chosen sizing and the optimiser's search space |
+| `studies/` | One-off scripts behind figures in this README |
 | `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
 | `doc/` | `design_review.rst`, the project's design review table, and `leakage_study.rst`, the LO leakage study |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
