@@ -5,9 +5,9 @@ This table keeps the project's design review of the mixer plan. The first nine r
 that came before any design work. Rows 10 and 11 are cases from a second reading of the plan, and rows 12 to 18 come
 from a fresh review of the output stage that the leakage study added, given only the specification and the changed
 plan. The figures in their failing cases come from that reviewer's own sketch runs and hand calculations on
-2026-12-22, which the project does not keep. Each row gives the case that failed, how serious it is, the fix that the plan now carries, and the test or run
-that covers it. Where that test or run does not exist yet, the row says so, and ``signoff/pending`` holds the missing
-part.
+2026-12-22, which the project does not keep. Each row gives the case that failed, how serious it is, the fix that
+the plan now carries, and the test or run that covers it. Where that test or run does not exist yet, the row says
+so, and ``signoff/pending`` holds the missing part.
 
 .. list-table::
    :header-rows: 1

@@ -53,6 +53,10 @@ class AgreementError(RuntimeError):
     """A case or a run that can't be compared, with the reason."""
 
 
+class RunFailed(AgreementError):
+    """An ngspice run that exited with an error or printed one."""
+
+
 @dataclass(frozen=True)
 class Case:
     path: Path
@@ -250,17 +254,23 @@ def run(folder, name, deck):
         "",
     ]))
     (folder / f"{name}.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    return batch(folder, name)
+
+
+def batch(folder, name, seconds=RUN_SECONDS):
+    """Run name.sp in folder by ngspice in batch mode with one thread, keep its output in name.out, and
+    return the printed output. A run that fails raises RunFailed, a missing ngspice or a hang AgreementError."""
     try:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_SECONDS, env=environment)
+                              timeout=seconds, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                              stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise AgreementError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise AgreementError(f"{folder / name}.sp ran past {RUN_SECONDS} s") from None
+        raise AgreementError(f"{folder / name}.sp ran past {seconds} s") from None
     (folder / f"{name}.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "error" in done.stdout.lower().replace("errors: 0", ""):
-        raise AgreementError(f"{folder / name}.sp failed; see {name}.out")
+        raise RunFailed(f"{folder / name}.sp failed; see {name}.out")
     return done.stdout
 
 

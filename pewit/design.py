@@ -229,9 +229,8 @@ def load(path):
     return build(read(path), path)
 
 
-def build(table, path):
-    """Size a mixer from a checked sizing table; path names it in errors."""
-    t = table
+def build(t, path):
+    """Size a mixer from a checked sizing table t; path names it in errors."""
     sink = t["sink"]
     fingers = int(sink["fingers"])
     reference_fingers = int(t["reference"]["fingers"])

@@ -188,16 +188,11 @@ def ngspice(folder, name, text, netlist_text):
     (folder / f"{name}.sp").write_text(text)
     began = time.monotonic()
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_SECONDS, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                              stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise EvaluationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise EvaluationError(f"{folder / name}.sp ran past {RUN_SECONDS} s") from None
-    (folder / f"{name}.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "error" in done.stdout.lower().replace("errors: 0", ""):
-        raise Rejected(f"ngspice failed on {folder.name}/{name}.sp, see {name}.out")
+        agreement.batch(folder, name, RUN_SECONDS)
+    except agreement.RunFailed:
+        raise Rejected(f"ngspice failed on {folder.name}/{name}.sp, see {name}.out") from None
+    except agreement.AgreementError as error:
+        raise EvaluationError(str(error)) from None
     return time.monotonic() - began
 
 
@@ -379,9 +374,6 @@ class Evaluator:
             candidate.reason = str(reason)
         return candidate
 
-    def row(self, name):
-        return next((row for row in self.rows if row.name == name), None)
-
     def evaluate(self, candidate, folder, order):
         details = candidate.details
 
@@ -437,6 +429,17 @@ class Evaluator:
         if missed:
             raise Rejected("missed " + "; ".join(missed))
 
+    def collect(self, candidate, runs):
+        """Wait for every (name, place, future) run, log its time, and reject the candidate if any failed."""
+        failures = []
+        for name, place, future in runs:
+            try:
+                candidate.details["times"].append((name, place, future.result()))
+            except Rejected as error:
+                failures.append(f"{place}: {error}")
+        if failures:
+            raise Rejected("; ".join(failures))
+
     def benches(self):
         """The benches, other than the leakage, that the rows need."""
         names = []
@@ -458,22 +461,10 @@ class Evaluator:
 
     def corners(self, candidate, folder, text, corners):
         """Run every bench at these corners side by side and add the rows' figures."""
-        jobs = [(corner, bench, name, deck_text) for corner in corners for bench in self.benches()
-                for name, deck_text in self.runs(corner, bench)]
+        runs = [(name, corner, self.pool.submit(ngspice, folder / corner / name, bench, deck_text, text))
+                for corner in corners for bench in self.benches() for name, deck_text in self.runs(corner, bench)]
+        self.collect(candidate, runs)
 
-        def job(item):
-            corner, bench, name, deck_text = item
-            return self.pool.submit(ngspice, folder / corner / name, bench, deck_text, text)
-
-        futures = [(item, job(item)) for item in jobs]
-        failures = []
-        for (corner, bench, name, _), future in futures:
-            try:
-                candidate.details["times"].append((name, corner, future.result()))
-            except Rejected as error:
-                failures.append(f"{corner}: {error}")
-        if failures:
-            raise Rejected("; ".join(failures))
         for corner in corners:
             for bench in self.benches():
                 bench_folder = folder / corner / bench
@@ -499,16 +490,12 @@ class Evaluator:
 
     def leakage(self, candidate, folder, text, seeds):
         conditions = hand.corner("tt")
-        futures = [(seed, self.pool.submit(ngspice, folder / f"seed_{seed}", LEAKAGE_BENCH,
-                                           deck(LEAKAGE_BENCH, conditions, self.models, seed, self.options), text))
-                   for seed in seeds]
-        failures = []
-        for seed, future in futures:
-            try:
-                candidate.details["times"].append((LEAKAGE_BENCH, seed_place(seed), future.result()))
-            except Rejected as error:
-                failures.append(f"{seed_place(seed)}: {error}")
-        if failures:
-            raise Rejected("; ".join(failures))
+        runs = []
+        for seed in seeds:
+            leakage_deck = deck(LEAKAGE_BENCH, conditions, self.models, seed, self.options)
+            future = self.pool.submit(ngspice, folder / f"seed_{seed}", LEAKAGE_BENCH, leakage_deck, text)
+            runs.append((LEAKAGE_BENCH, seed_place(seed), future))
+        self.collect(candidate, runs)
+
         for seed in seeds:
             self.measure(candidate, LEAKAGE_BENCH, folder / f"seed_{seed}", seed_place(seed))

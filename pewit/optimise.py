@@ -14,6 +14,7 @@ stages and the same pick.
 """
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -28,6 +29,7 @@ from pymoo.core.problem import Problem
 from pymoo.problems.static import StaticProblem
 
 from . import rows, space
+
 
 class LoopError(RuntimeError):
     """A stage that can't go on, with the reason."""
@@ -151,10 +153,11 @@ class Loop:
 
     def initial_population(self, size):
         """Stage one's feasible candidates by least area, then its least-violating ones, as unit-cube rows."""
-        ranked = sorted(self.candidates, key=lambda candidate: (self.objectives(candidate)[2] > 0,
-                                                                self.objectives(candidate)[2],
-                                                                self.objectives(candidate)[0],
-                                                                candidate.count))
+        def rank(candidate):
+            area, _, constraint = self.objectives(candidate)
+            return constraint > 0, constraint, area, candidate.count
+
+        ranked = sorted(self.candidates, key=rank)
         picked, keys = [], set()
         for candidate in ranked:
             if key(candidate.values) not in keys:
@@ -208,8 +211,7 @@ def run(space_, row_list, evaluator, folder, start=None, say=None, smoke=0):
     say = say or announce
     loop = Loop(space_, row_list, evaluator, Path(folder) / "trials.jsonl", say)
     if smoke:
-        space_ = space.Space(space_.path, space_.variables, dict(space_.stages, tpe_trials=smoke), space_.table)
-        loop.space = space_
+        loop.space = dataclasses.replace(space_, stages=dict(space_.stages, tpe_trials=smoke))
         loop.stage_one(start)
         return loop, None
     say(f"optimise: stage one, TPE, {space_.stages['tpe_trials']} candidates in batches of "

@@ -40,7 +40,7 @@ class Row:
         if not self.places:
             raise RowError(f"row {self.name}: no place to judge it at")
         for name, value in (("limit", self.limit), ("margin", self.margin), ("scale", self.scale)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            if not finite(value):
                 raise RowError(f"row {self.name}: {name} is {value!r}, not a finite number")
         if self.scale <= 0:
             raise RowError(f"row {self.name}: scale {self.scale} must be positive")

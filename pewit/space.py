@@ -17,7 +17,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import design, hand
+from . import design, hand, rows
 
 KINDS = ("integer", "continuous", "logarithmic")
 STAGE_COUNTS = ("seed", "tpe_trials", "tpe_batch", "nsga_population", "nsga_generations")
@@ -27,7 +27,8 @@ FIRST_SINK_WIDTH = 80.0
 FIRST_SINK_LENGTH = 0.5
 
 # Capacitance on the filter's ground node beside CFB: the follower's base-collector capacitance (about
-# 2 fF in the hand model) and the 4 fF of wiring that extraction adds to each filter node
+# 2 fF in the hand model) and about 4 fF of wiring. signoff's rc extraction of the committed layout in
+# the clean-clone CI run of 2026-12-23 put 5.3 fF of wiring on fb_p and 3.8 fF on fb_n.
 FILTER_GROUND_FF = 6.0
 
 # Kit's least cmim, 1.14 um square, rounded up to the sizing file's 0.01 fF
@@ -66,7 +67,7 @@ class Variable:
         if self.kind not in KINDS:
             raise SpaceError(f"variable {self.name}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
         for bound in (self.low, self.high):
-            if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound):
+            if not rows.finite(bound):
                 raise SpaceError(f"variable {self.name}: bound {bound!r} is not a finite number")
         if not self.low < self.high:
             raise SpaceError(f"variable {self.name}: low {self.low} is not under high {self.high}")
@@ -119,7 +120,7 @@ class Space:
 
 
 def number(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not rows.finite(value):
         raise SpaceError(f"{where} is {value!r}, not a finite number")
     return value
 
@@ -148,8 +149,7 @@ def read(path):
         if not isinstance(fields, list) or not all(isinstance(item, str) for item in fields):
             raise SpaceError(f"{path}: variable {name}: fields must be a list of names")
         try:
-            variables.append(Variable(name, entry["kind"], number(entry["low"], f"{name}.low"),
-                                      number(entry["high"], f"{name}.high"), tuple(fields)))
+            variables.append(Variable(name, entry["kind"], entry["low"], entry["high"], tuple(fields)))
         except SpaceError as error:
             raise SpaceError(f"{path}: {error}") from None
     names = [variable.name for variable in variables]
@@ -266,9 +266,11 @@ def degeneration_width(ohms, width):
 
 
 def filter_capacitors(pole_ghz, q, load_ohms, first_ohms, second_ohms):
-    """CFA and CFB in fF, CFB possibly under the kit's least or negative, for a unity-gain Sallen-Key pole pair, with RL in series with RFA and
-    FILTER_GROUND_FF beside CFB. Equal-resistor textbook forms, with R1 = RL + RFA and R2 = RFB:
-    C2 = 1 / (w0 Q (R1 + R2)) and C1 = Q (R1 + R2) / (w0 R1 R2)."""
+    """CFA and CFB in fF for a unity-gain Sallen-Key pole pair, with RL in series with RFA and
+    FILTER_GROUND_FF beside CFB. CFB may come out under the kit's least cmim, or negative.
+
+    The textbook forms, with R1 = RL + RFA and R2 = RFB, are C2 = 1 / (w0 Q (R1 + R2)) and
+    C1 = Q (R1 + R2) / (w0 R1 R2)."""
     omega = 2 * math.pi * pole_ghz * 1e9
     first = load_ohms + first_ohms
     ground = 1 / (omega * q * (first + second_ohms)) * 1e15

@@ -130,6 +130,8 @@ def test_small_space_reads(tmp_path):
     ("low = 1\nhigh = 4", "low = 4\nhigh = 4", "low 4 is not under high 4"),
     ("low = 100\n", "low = 0\n", "a logarithmic range needs a positive low bound"),
     ("high = 4", "high = 4.5", "an integer range needs whole bounds"),
+    ("low = 100\n", "low = \"100\"\n", "variable r_ohms: bound '100' is not a finite number"),
+    ("low = 1\n", "low = nan\n", "variable units: bound nan is not a finite number"),
     ("nsga_generations = 3\n", "", "stages.nsga_generations is None, not a count"),
     ("tpe_trials = 10", "tpe_trials = 0", "stages.tpe_trials is 0, not a count"),
     ("name = \"r_ohms\"", "name = \"units\"", "a variable is named twice"),

@@ -124,8 +124,8 @@ The run of `make mc` on 2026-12-22, with the sizing and layout of the figures be
 `doc/leakage_study.rst` records where the LO leakage of the first sizing came from and the three attempts that
 brought the design under its row. `make leakage-parts` repeats its parts: it runs `pewit/leakage_parts.py` on the
 first sizing's netlists, with mismatch in one group of devices at a time, the quad's mechanism runs, and the
-extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes when it ran on 2026-12-22.
-The study says how to build the netlists that it reads.
+extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes
+when it ran on 2026-12-22. The study says how to build the netlists that it reads.
 
 ## Hand model
 
@@ -255,6 +255,11 @@ them at a small value. The filter and the LO common mode are clipped where the k
 pole pair that needs CFB under the kit's least cmim gets the least, which lowers its frequency and Q, and an LO
 common mode is lowered until every VCE by hand stays at or under 1.6 V at fast_cold. The trial log keeps each clipped
 value as drawn.
+
+The layout generator does not yet draw every point of the space. It draws the quad block only for two Nx = 1 units
+per quad device and one cascode unit, so `quad_nx`, `quad_units` and `cascode_units` hold at 1, 2 and 1 in what it
+draws. The space keeps the plan's ranges, and a candidate elsewhere in them stops at the layout step with the
+generator's message in the trial log.
 
 ### Stages
 
