@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout signoff test sim hand hand-check mc leakage-parts optimise optimise-smoke clean
+.PHONY: all venv netlist layout ring-check signoff test sim hand hand-check mc leakage-parts optimise optimise-smoke clean
 
 all: signoff
 
@@ -28,11 +28,17 @@ $(NETLIST): $(SIZING) pewit/netlist.py pewit/design.py pewit/templates/mixer.spi
 
 netlist: $(NETLIST)
 
+# Give KLayout a temporary folder of this tree's own. The kit's PCell library writes, loads and deletes files
+# of fixed names in the temporary folder, so two layouts drawn at once from one folder can break each other.
 $(GDS): $(SIZING) $(LAYOUT_SOURCES)
-	mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pewit/layout/mixer.py -rd sizing=$(SIZING) -rd output=$@
+	mkdir -p $(dir $@) build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pewit/layout/mixer.py -rd sizing=$(SIZING) -rd output=$@
 
 layout: $(GDS)
+
+# Check that the guard ring is closed around the core and labelled gnd
+ring-check: $(GDS) $(VENV)/.done
+	$(PYTHON) -m pewit.layout.guard_ring $(GDS)
 
 signoff: $(NETLIST) $(GDS)
 	signoff run signoff/mixer.toml

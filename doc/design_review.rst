@@ -78,13 +78,23 @@ so, and ``signoff/pending`` holds the missing part.
      - Opening RBL1 moved the gain by only 0.06 to 0.14 dB, so a gain entry could not catch it.
      - moderate
      - The gain entry stays as a listed miss, and a second entry names lo_leakage.
-     - The two bleed_open fault entries. Not yet written.
+     - The two bleed_open fault entries in ``signoff/mixer.toml``, whose patch takes away the Via1 cuts on the c1
+       head of RBL1. In ``signoff run --only faults`` on 2026-12-23 the gain fell by 0.13 to 0.90 dB over the three
+       CI corners, more than the review's sketch gave, and its worst point, 5.54 dB at slow_hot and 44 GHz against
+       5.67 dB clean, still met the 5 dB row. That entry is listed in ``signoff/pending`` with this figure. The
+       leakage entry caught the fault, with all 120 values from -27.8 to -18.0 dBc against the -35 dBc row.
    * - 8
      - A quad device with half its emitter length is caught by DRC rule npn13G2.a, while the model has no
        emitter-length term and signoff's LVS takes every emitter as 0.9 um.
      - serious
      - Three entries (DRC, LVS, lo_leakage), each tried on a copy first. An unconfirmed catch stays pending.
-     - The three quad_half_emitter fault entries. Not yet written.
+     - The three quad_half_emitter fault entries, whose patch draws both units of Q3 with a 0.45 um emitter. All
+       three caught the fault in ``signoff run --only faults`` on 2026-12-23, but not as the finding expected.
+       npn13G2.a reported nothing, because the deck's length filter adds 1 to 0.07 um and so asks for an edge of at
+       least 1.07 um and under 0.9 um. DRC failed on V1.c1, M2.c1, pSD.b, V2.c1 and V2.c, from the PCell's via
+       rows, which stay where a 0.9 um emitter has them, and from the hand-drawn emitter lanes. LVS failed because
+       Magic found no npn13G2 in the two short units, and the extracted netlist then had no Q3, so lo_leakage read
+       -8.9 to 3.1 dBc. No entry needed a 'tool:' row.
    * - 9
      - The sizing loop would take about 16 hours on 2 cores.
      - moderate

@@ -198,7 +198,12 @@ def ngspice(folder, name, text, netlist_text):
 
 def draw(sizing, output):
     """The drawn area in um2 of a sizing, from the layout generator's own report of the cell's box."""
-    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout")
+    # Give each drawing its own temporary folder, since the kit's PCell library writes and deletes files of
+    # fixed names there as it loads, and candidates are drawn side by side
+    scratch = Path(output).parent / "klayout_tmp"
+    scratch.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout",
+                       TMPDIR=str(scratch))
     try:
         done = subprocess.run(["klayout", "-zz", "-r", str(LAYOUT), "-rd", f"sizing={sizing}", "-rd",
                                f"output={output}"], capture_output=True, text=True, timeout=LAYOUT_SECONDS,

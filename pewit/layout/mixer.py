@@ -723,8 +723,15 @@ class QuadBlock:
 def main():
     sizing = globals().get("sizing", "design/mixer.toml")
     output = globals().get("output", "build/gds/mixer.gds")
-    mixer = Mixer(sizing)
-    mixer.build()
+
+    # Print the reason and exit with status 1 on a failed build, since KLayout ends a script that raises
+    # SystemExit with a message silently and with status 0
+    try:
+        mixer = Mixer(sizing)
+        mixer.build()
+    except SystemExit as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)
     mixer.write(output)
 
 

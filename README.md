@@ -38,8 +38,10 @@ make test   # the project's own tests
 ```
 
 Each command installs what it needs into `.venv`. The Python dependencies are numpy, scipy, optuna 5.1.0, pymoo
-0.6.2, jinja2 and pytest, all installed from PyPI under those names. The two optimisers are pinned, because their
-samplers give other points in other versions, and a seeded run must repeat.
+0.6.2, jinja2, klayout 0.30.8 and pytest, all installed from PyPI under those names. The two optimisers are pinned,
+because their samplers give other points in other versions, and a seeded run must repeat. The klayout module is
+pinned to the version of the machine's KLayout, which runs the layout generator, so that the guard-ring check reads
+the GDS with the same database code that wrote it.
 
 Only a run of `signoff run signoff/mixer.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items, `signoff/pending`, which CI prints. The list also holds the
@@ -204,7 +206,7 @@ and feeds level with the LO band, so that c, b and lb each run short and apart. 
 | IF, LO, RF, base, bridge, k, load and filter routes | Routed as exact mirror images about the axis |
 | Emitter and bridge paths | e1, e2, x1 and x2 on wide Metal3 and Metal4 straps with via arrays, not by the router |
 | Sink sources | Each source bus meets its resistor on wide Metal2, and the resistor's other end drops onto the ring |
-| Guard ring | A closed ptap ring on Metal1, tied to gnd and labelled gnd |
+| Guard ring | A closed ptap ring on Activ, pSD, Cont and Metal1, tied to gnd and labelled gnd on Metal1 |
 | Other nets | A maze router on Metal3 and Metal4 with a 0.25 um grid |
 
 The quad block takes its symmetry from the LO leakage. A mirror image that swaps the p and n nets, as the first
@@ -216,9 +218,38 @@ netlist, and RE is only 28 ohm. An uncommitted draft that routed these nets with
 conversion gain over the three CI corners after the same extraction, against 7.0 to 9.5 dB with the straps, in the
 first layout.
 
+If the generator cannot draw a sizing, it prints the reason and exits with status 1.
+
 Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
 and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
 so the short stubs at the transistors are counted as capacitance only.
+
+### Guard-ring check
+
+Extraction cannot see a guard ring that is open or missing, and on the copy of the guard_ring_open fault below DRC
+and LVS both pass. `make ring-check` runs `pewit/layout/guard_ring.py` on `build/gds/mixer.gds`, and `.ci/run` runs it on every fresh layout.
+It reads the GDS with klayout.db, takes every cell instance in the top cell as a device of the core and the shapes
+drawn in the top cell as the ring, and prints one line for each of these checks.
+
+| Check | Passes when |
+|---|---|
+| Activ | One Activ polygon of the top cell is a ring whose holes hold every device |
+| Metal1 | One Metal1 polygon of the top cell is such a ring |
+| pSD | pSD covers the whole Activ ring, so the ring is a ptap |
+| NWell | No NWell, in any cell, lies over the Activ ring |
+| Cont | Each of the four sides has at least one contact inside both rings |
+| label | A gnd text on Metal1 text (8/25) sits on the Metal1 ring |
+
+The check exits with status 1 and names the first device left outside when a ring is open. A missing file, a file
+that is not a GDSII stream, an unreadable stream or a layout with more than one top cell also fail. On the committed
+sizing it found 92 devices inside a ring of 137.00 by 200.50 um with 1346 contacts (`make ring-check` on
+2026-12-23).
+
+`tests/test_guard_ring.py` draws small GDS files and holds the check to each case. A closed ring passes, and its
+printed box and contact counts match the drawing's own arithmetic. A gap of one 5 nm grid step in Activ, pSD or
+Metal1, an nSD implant in place of pSD, a ring on Metal2, a ring in NWell, a device outside the ring or on it, a side
+without contacts, a missing, misnamed or misplaced label, a layout with no device, and empty, text and truncated
+files all fail.
 
 ## Optimiser
 
@@ -379,9 +410,12 @@ until the benches are cheaper or the budget is chosen for the sizing run.
 ## Figures
 
 These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-23, on the
-extracted netlist with wire resistance. The verdict was SIGNOFF PASS, since every check that signoff makes passed.
-The project's own rows in `signoff/pending`, the benches, views and blocks not yet built and the sizing that the
-optimiser has not yet chosen, are still open, so no release is cut.
+extracted netlist with wire resistance. The verdict was SIGNOFF OPEN. Every check passed except the faults check,
+whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
+`signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built and
+the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The whole of `.ci/run`
+took 38 minutes on 8 cores, 25 of them in the faults check, whose two 40-sample leakage entries each run on one
+core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
@@ -392,17 +426,63 @@ optimiser has not yet chosen, are still open, so no release is cut.
 
 The drawn area is 137.20 um by 200.70 um, or 27536 um2, guard ring included, against a limit of 48000 um2. It misses
 the stretch row of 20000 um2. The thin margins are the input P1dB at fast_cold, the IF corner at slow_hot and the gain
-at 44 GHz at slow_hot.
+at 44 GHz at slow_hot. The P1dB at fast_cold also rests on how Magic extracts the emitter nets. Text labels on e1
+and e2, which change no drawn shape, moved it below the row in the runs that the section on planted faults
+describes.
 
 The LO leakage meets its row. In the same run the worst of the 40 samples was -36.9 dBc (sample 4, LO 23 GHz), and
 the medians were -44.4, -48.5 and -49.3 dBc at LO 23, 35 and 47 GHz. `doc/leakage_study.rst` records how the design
 got there, in three attempts, and what 200 samples give.
 
+## Planted faults
+
+Each `[[fault]]` entry in `signoff/mixer.toml` plants one fault in a copy of the project, and signoff's faults check
+passes only if the named check passes on the clean copy and fails on the damaged one. Each fault is a patch in
+`tests/faults/` whose first lines say that it is a deliberate test bug. The layout faults patch the generator, and
+the entry's `make layout` redraws the copy's GDS. A fault with more than one entry is planted once for each.
+
+| Fault | What is planted | Entry | Must fail | Result |
+|---|---|---|---|---|
+| quad_half_emitter | Both units of Q3 drawn with a 0.45 um emitter | quad_half_emitter_drc | drc | Caught by V1.c1, M2.c1, pSD.b, V2.c1 and V2.c. Rule npn13G2.a reports nothing |
+| | | quad_half_emitter_lvs | lvs | Caught. Magic finds no npn13G2 in the two short units |
+| | | quad_half_emitter_leakage | lo_leakage | Caught, -8.9 to 3.1 dBc, since the extracted netlist has no Q3 |
+| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain falls 0.13 to 0.90 dB and its worst point, 5.54 dB, still meets the row |
+| | | bleed_open_leakage | lo_leakage | Caught, -27.8 to -18.0 dBc |
+| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 2.82 to 4.73 mA, over the row at two corners |
+| emitter_degeneration_short | RE1 and RE2 covered with Metal1 | emitter_degeneration_short | input_p1db | Missed. The compression bench cannot run on this copy |
+| | | emitter_degeneration_short_lvs | lvs | Caught. LVS finds RE1 and RE2 missing |
+| rsil_spacing | RL1 and RL2 moved in until their inner segments are 0.15 um apart | rsil_spacing | drc | Caught by Gat.b, the 0.18 um GatPoly space of their heads |
+| guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
+| hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
+
+The results come from the faults check of the `.ci/run` that the Figures section names, and match those of an
+earlier `signoff run signoff/mixer.toml --only faults` on the same day.
+
+The emitter_degeneration_short entry for input_p1db is listed in `signoff/pending` with a 'tool:' reason, and the
+LVS entry stands in for it. When a layout fails LVS, signoff names only the nets that are labelled in the top cell,
+and the compression bench probes nine inner nets for `vce_max_v`, so its run on the damaged copy stops at the first
+missing vector. Labels on those nets let it run, and it then read -15.46 dBm at tt on the damaged copy. The same
+labels on the clean layout, though, moved its input P1dB at fast_cold from -11.95 dBm to between -12.12 and -12.46
+dBm, below the row, depending on where the labels on e1 and e2 sat. A label changes no drawn shape, but it changes how
+Magic's resistance extraction splits the emitter nets. These figures come from `signoff sim` of the compression bench
+on 2026-12-23, and the layout keeps no inner labels.
+
+The bleed_open gain entry stays in `signoff/pending` as a listed miss with its figure. Cutting RBL1 off changes the
+gain by less than the row's margin, and the design is not changed so that the entry catches it. The leakage entry
+catches the same fault, since the two quad pairs then carry unequal current.
+
+The quad_half_emitter entries catch the fault, but not as the plan expected. The kit's maximal deck, which signoff
+runs, reports no npn13G2.a error. In a separate run of that deck on one npn13G2 with a 0.45 um emitter, only V1.c1 and
+M2.c1 fired, from the PCell's own via rows, which stay where a 0.9 um emitter has them. The rule's length filter adds
+1 to 0.07 um, so it asks for an edge of at least 1.07 um and under 0.9 um, which none can be. DRC would therefore
+pass a short emitter drawn without that via error. The LVS and leakage entries catch the fault because Magic does not
+take the two short units as transistors, so the extracted netlist has no Q3.
+
 ## Repository
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout, and the optimiser's space, rows, evaluator and loop |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout and its guard-ring check, and the optimiser's space, rows, evaluator and loop |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
 | `studies/` | One-off scripts behind figures in this README |
