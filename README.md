@@ -227,9 +227,9 @@ so the short stubs at the transistors are counted as capacitance only.
 ### Guard-ring check
 
 Extraction cannot see a guard ring that is open or missing, and on the copy of the guard_ring_open fault below DRC
-and LVS both pass. `make ring-check` runs `pewit/layout/guard_ring.py` on `build/gds/mixer.gds`, and `.ci/run` runs it on every fresh layout.
-It reads the GDS with klayout.db, takes every cell instance in the top cell as a device of the core and the shapes
-drawn in the top cell as the ring, and prints one line for each of these checks.
+and LVS both pass. `make ring-check` runs `pewit/layout/guard_ring.py` on `build/gds/mixer.gds`, and `.ci/run` runs
+it on every fresh layout. It reads the GDS with klayout.db, takes every cell instance in the top cell as a device of
+the core and the shapes drawn in the top cell as the ring, and prints one line for each of these checks.
 
 | Check | Passes when |
 |---|---|
@@ -414,8 +414,8 @@ extracted netlist with wire resistance. The verdict was SIGNOFF OPEN. Every chec
 whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
 `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built and
 the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The whole of `.ci/run`
-took 38 minutes on 8 cores, 25 of them in the faults check, whose two 40-sample leakage entries each run on one
-core.
+took 38 to 43 minutes on 8 cores in the runs of that day, about 25 of them in the faults check, whose two 40-sample
+leakage entries each run on one core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
@@ -427,8 +427,8 @@ core.
 The drawn area is 137.20 um by 200.70 um, or 27536 um2, guard ring included, against a limit of 48000 um2. It misses
 the stretch row of 20000 um2. The thin margins are the input P1dB at fast_cold, the IF corner at slow_hot and the gain
 at 44 GHz at slow_hot. The P1dB at fast_cold also rests on how Magic extracts the emitter nets. Text labels on e1
-and e2, which change no drawn shape, moved it below the row in the runs that the section on planted faults
-describes.
+and e2, which change no drawn shape, moved it by 0.2 to 0.5 dB, and below the row for two of three places of the
+labels, in the runs that the section on planted faults describes.
 
 The LO leakage meets its row. In the same run the worst of the 40 samples was -36.9 dBc (sample 4, LO 23 GHz), and
 the medians were -44.4, -48.5 and -49.3 dBc at LO 23, 35 and 47 GHz. `doc/leakage_study.rst` records how the design
@@ -461,11 +461,23 @@ earlier `signoff run signoff/mixer.toml --only faults` on the same day.
 The emitter_degeneration_short entry for input_p1db is listed in `signoff/pending` with a 'tool:' reason, and the
 LVS entry stands in for it. When a layout fails LVS, signoff names only the nets that are labelled in the top cell,
 and the compression bench probes nine inner nets for `vce_max_v`, so its run on the damaged copy stops at the first
-missing vector. Labels on those nets let it run, and it then read -15.46 dBm at tt on the damaged copy. The same
-labels on the clean layout, though, moved its input P1dB at fast_cold from -11.95 dBm to between -12.12 and -12.46
-dBm, below the row, depending on where the labels on e1 and e2 sat. A label changes no drawn shape, but it changes how
-Magic's resistance extraction splits the emitter nets. These figures come from `signoff sim` of the compression bench
-on 2026-12-23, and the layout keeps no inner labels.
+missing vector. Labels on those nets let it run, and it then read -15.46 dBm at tt on the damaged copy, with the
+labels on e1 and e2 in the middle of the emitter straps. The same labels on the clean layout, though, moved its
+input P1dB at fast_cold from -11.95 dBm to a figure that depends on where the labels on e1 and e2 sit.
+
+| Labels on e1 and e2 | Input P1dB at fast_cold |
+|---|---|
+| None, as the layout is drawn | -11.95 dBm |
+| None, with the other seven nets labelled | -11.96 dBm |
+| On the first emitter plate of Q1 and Q2 | -12.12 dBm |
+| In the middle of the emitter straps | -12.39 dBm |
+| On the top heads of RE1 and RE2 | -12.46 dBm |
+
+A label changes no drawn shape, but it changes how Magic's resistance extraction splits the emitter nets, and the
+row is at least -12.3 dBm. These figures and the one on the damaged copy come from a run of
+`studies/emitter_labels.py` on 2026-12-23, which labels copies of the layout and runs `signoff sim` of the
+compression bench on each. The layout keeps no inner labels, because a signed-off figure should not rest on where a
+label sits.
 
 The bleed_open gain entry stays in `signoff/pending` as a listed miss with its figure. Cutting RBL1 off changes the
 gain by less than the row's margin, and the design is not changed so that the entry catches it. The leakage entry
