@@ -413,9 +413,8 @@ These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a 
 extracted netlist with wire resistance. The verdict was SIGNOFF OPEN. Every check passed except the faults check,
 whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
 `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built and
-the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The whole of `.ci/run`
-took 34 to 43 minutes on 8 cores in the runs of that day, 22 to 26 of them in the faults check, whose two
-40-sample leakage entries each run on one core.
+the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The faults check takes
+the longest part of `.ci/run`, since signoff runs each of its two 40-sample leakage entries on one core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
