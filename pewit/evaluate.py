@@ -196,8 +196,8 @@ def ngspice(folder, name, text, netlist_text):
     return time.monotonic() - began
 
 
-def draw(sizing, output):
-    """The drawn area in um2 of a sizing, from the layout generator's own report of the cell's box."""
+def generate(sizing, output, root=ROOT):
+    """Run the layout generator of a tree on a sizing, and return the finished process."""
     # Give each drawing its own temporary folder, since the kit's PCell library writes and deletes files of
     # fixed names there as it loads, and candidates are drawn side by side
     scratch = Path(output).parent / "klayout_tmp"
@@ -205,13 +205,18 @@ def draw(sizing, output):
     environment = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '')}/ihp-sg13g2/libs.tech/klayout",
                        TMPDIR=str(scratch))
     try:
-        done = subprocess.run(["klayout", "-zz", "-r", str(LAYOUT), "-rd", f"sizing={sizing}", "-rd",
-                               f"output={output}"], capture_output=True, text=True, timeout=LAYOUT_SECONDS,
-                              env=environment, stdin=subprocess.DEVNULL, cwd=ROOT)
+        return subprocess.run(["klayout", "-zz", "-r", str(Path(root) / LAYOUT.relative_to(ROOT)), "-rd",
+                               f"sizing={sizing}", "-rd", f"output={output}"], capture_output=True, text=True,
+                              timeout=LAYOUT_SECONDS, env=environment, stdin=subprocess.DEVNULL, cwd=root)
     except FileNotFoundError:
         raise EvaluationError("klayout is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise EvaluationError(f"the layout of {sizing} ran past {LAYOUT_SECONDS} s") from None
+
+
+def draw(sizing, output):
+    """The drawn area in um2 of a sizing, from the layout generator's own report of the cell's box."""
+    done = generate(sizing, output)
     text = done.stdout + done.stderr
     Path(output).with_suffix(".out").write_text(text)
     return layout_area(text, done.returncode)

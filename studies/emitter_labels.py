@@ -23,6 +23,9 @@ from pathlib import Path
 import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from pewit import evaluate  # noqa: E402
 FOLDER = ROOT / "build" / "studies" / "emitter_labels"
 
 # Label points as (net, metal layer, x, y) in um
@@ -56,13 +59,9 @@ def draw(folder, labels):
     """Draw the committed sizing in the copy and add the labels to its top cell."""
     gds = folder / "build" / "gds" / "mixer.gds"
     gds.parent.mkdir(parents=True)
-    scratch = folder / "build" / "tmp"
-    scratch.mkdir()
-    environment = dict(os.environ, TMPDIR=str(scratch),
-                       KLAYOUT_PATH=f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout")
-    subprocess.run(["klayout", "-zz", "-r", "pewit/layout/mixer.py", "-rd", "sizing=design/mixer.toml",
-                    "-rd", f"output={gds}"], cwd=folder, env=environment, check=True, capture_output=True,
-                   stdin=subprocess.DEVNULL)
+    done = evaluate.generate("design/mixer.toml", gds, root=folder)
+    if done.returncode != 0:
+        raise SystemExit(f"labels: the layout of {folder} failed: {done.stderr.strip()}")
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()

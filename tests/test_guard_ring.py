@@ -1,14 +1,13 @@
 # Guard-ring check tests
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import klayout.db as db
 import pytest
 
-from pewit.layout import guard_ring
+from pewit.layout import guard_ring, rules
 
 NSD = (7, 0)
-METAL2 = (10, 0)
 
 # Ring centre line, width and contact pitch in um
 RING = (0.0, 0.0, 30.0, 20.0)
@@ -24,8 +23,8 @@ class Drawing:
 
     devices: list = field(default_factory=lambda: [(8.0, 8.0), (18.0, 8.0)])
     gaps: tuple = ()
-    implant: tuple = guard_ring.PSD
-    metal: tuple = guard_ring.METAL1
+    implant: tuple = rules.PSD
+    metal: tuple = rules.METAL1
     bare_side: str = ""
     nwell: bool = False
     label: str = "gnd"
@@ -62,14 +61,14 @@ def draw(path, drawing=None):
     top = layout.create_cell("core")
     if drawing.devices:
         device = layout.create_cell("device")
-        device.shapes(layout.layer(*guard_ring.ACTIV)).insert(db.DBox(-1.0, -1.0, 1.0, 1.0))
-        device.shapes(layout.layer(*guard_ring.METAL1)).insert(db.DBox(-0.5, -0.5, 0.5, 0.5))
+        device.shapes(layout.layer(*rules.ACTIV)).insert(db.DBox(-1.0, -1.0, 1.0, 1.0))
+        device.shapes(layout.layer(*rules.METAL1)).insert(db.DBox(-0.5, -0.5, 0.5, 0.5))
     for x, y in drawing.devices:
         top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
 
     # Draw each ring on its layers, then cut the gaps
     for box in drawing.rings:
-        for pair, grow in ((guard_ring.ACTIV, 0.0), (drawing.implant, PSD_MARGIN), (drawing.metal, 0.0)):
+        for pair, grow in ((rules.ACTIV, 0.0), (drawing.implant, PSD_MARGIN), (drawing.metal, 0.0)):
             region = ring_region(box, grow, layout.dbu)
             for gap_layer, width in drawing.gaps:
                 if gap_layer == pair:
@@ -81,10 +80,10 @@ def draw(path, drawing=None):
                 continue
             for x, y in points:
                 half = CONTACT / 2
-                top.shapes(layout.layer(*guard_ring.CONT)).insert(db.DBox(x - half, y - half, x + half, y + half))
+                top.shapes(layout.layer(*rules.CONT)).insert(db.DBox(x - half, y - half, x + half, y + half))
 
     if drawing.nwell:
-        top.shapes(layout.layer(*guard_ring.NWELL)).insert(db.DBox(-2.0, -2.0, 32.0, 22.0))
+        top.shapes(layout.layer(*rules.NWELL)).insert(db.DBox(-2.0, -2.0, 32.0, 22.0))
     if drawing.label:
         x, y = drawing.label_at
         top.shapes(layout.layer(*guard_ring.METAL1_TEXT)).insert(db.DText(drawing.label, x, y))
@@ -152,7 +151,7 @@ def test_bands_take_the_largest_hole(reverse):
 
 # Open, misplaced or mislayered rings
 
-@pytest.mark.parametrize("layer", [guard_ring.ACTIV, guard_ring.PSD, guard_ring.METAL1])
+@pytest.mark.parametrize("layer", [rules.ACTIV, rules.PSD, rules.METAL1])
 def test_gap_of_one_grid_step_fails(tmp_path, layer):
     print(f"a 5 nm gap in {layer}")
     finding = judge(tmp_path, Drawing(gaps=((layer, 0.005),)))
@@ -160,11 +159,11 @@ def test_gap_of_one_grid_step_fails(tmp_path, layer):
 
 
 def test_gap_in_activ_is_named(tmp_path):
-    finding = judge(tmp_path, Drawing(gaps=((guard_ring.ACTIV, 1.0),)))
+    finding = judge(tmp_path, Drawing(gaps=((rules.ACTIV, 1.0),)))
     assert any(fault.startswith("Activ: not closed") for fault in finding.faults)
 
 
-@pytest.mark.parametrize("changes", [{"implant": NSD}, {"metal": METAL2}], ids=["nsd_implant", "metal2"])
+@pytest.mark.parametrize("changes", [{"implant": NSD}, {"metal": rules.METAL2}], ids=["nsd_implant", "metal2"])
 def test_ring_on_a_wrong_layer_fails(tmp_path, changes):
     print(f"ring drawn with {changes}")
     finding = judge(tmp_path, Drawing(**changes))

@@ -13,12 +13,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-PSD = (14, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_TEXT = (8, 25)
-NWELL = (31, 0)
+from .rules import ACTIV, CONT, METAL1, NWELL, PSD, TEXT
+
+METAL1_TEXT = (METAL1[0], TEXT)
 LABEL = "gnd"
 
 # A GDSII stream opens with a six-byte HEADER record

@@ -480,7 +480,8 @@ label sits.
 
 The bleed_open gain entry stays in `signoff/pending` as a listed miss with its figure. Cutting RBL1 off changes the
 gain by less than the row's margin, and the design is not changed so that the entry catches it. The leakage entry
-catches the same fault, since the two quad pairs then carry unequal current.
+catches the same fault, as the plan expects from the unequal currents that the open bleed leaves in the two quad
+pairs.
 
 The quad_half_emitter entries catch the fault, but not as the plan expected. The kit's maximal deck, which signoff
 runs, reports no npn13G2.a error. In a separate run of that deck on one npn13G2 with a 0.45 um emitter, only V1.c1 and
