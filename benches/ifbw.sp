@@ -7,40 +7,66 @@
 
 * Conditions
 .param vdd=3.3
-.param flo_ghz=47 fif_ghz=1
+.param flo_ghz=47 fif1=1
+.param frf_ghz={flo_ghz-fif1}
 .param rf_emf=20m lo_emf=200m
 
-* Supply
-vvcc vcc 0 {vdd}
+.include stimulus.sp
 
-* RF source, 50 ohm differential at -30 dBm available, one IF below the LO
-vrfp rf_sp 0 sin(0 {rf_emf/2} {(flo_ghz-fif_ghz)*1e9})
-vrfn rf_sn 0 sin(0 {-rf_emf/2} {(flo_ghz-fif_ghz)*1e9})
-rrfp rf_sp rf_p 25
-rrfn rf_sn rf_n 25
+* Further RF tones, one IF below the LO each, with the EMF tone_emf
+.param fif2=2 fif3=3 fif4=4 fif5=5
+.param tone_emf2=0 tone_emf3=0 tone_emf4=0 tone_emf5=0
 
-* LO source, 50 ohm differential at -10 dBm available
-vlop lo_sp 0 sin(0 {lo_emf/2} {flo_ghz*1e9})
-vlon lo_sn 0 sin(0 {-lo_emf/2} {flo_ghz*1e9})
-rlop lo_sp lo_p 25
-rlon lo_sn lo_n 25
+* Add each further tone as a Norton current into the RF pins, its EMF over the 25 ohm of each side, so that
+* the source keeps its 50 ohm and the stimulus include stays a single-tone source for the other benches.
+irfp2 0 rf_p sin(0 {tone_emf2/50} {(flo_ghz-fif2)*1e9})
+irfn2 0 rf_n sin(0 {-tone_emf2/50} {(flo_ghz-fif2)*1e9})
+irfp3 0 rf_p sin(0 {tone_emf3/50} {(flo_ghz-fif3)*1e9})
+irfn3 0 rf_n sin(0 {-tone_emf3/50} {(flo_ghz-fif3)*1e9})
+irfp4 0 rf_p sin(0 {tone_emf4/50} {(flo_ghz-fif4)*1e9})
+irfn4 0 rf_n sin(0 {-tone_emf4/50} {(flo_ghz-fif4)*1e9})
+irfp5 0 rf_p sin(0 {tone_emf5/50} {(flo_ghz-fif5)*1e9})
+irfn5 0 rf_n sin(0 {-tone_emf5/50} {(flo_ghz-fif5)*1e9})
 
-* Mixer and IF load
-xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer
-cifp if_p 0 10f
-cifn if_n 0 10f
-
-* Sweep the IF over the 0.5 GHz grid, densest where the corners of the three CI corners lie. Each run
-* settles for 1 ns and keeps a 2 ns window. IF 23.5 GHz is left out, since its RF falls on the IF.
+* Run each group of IF points as one transient, with one RF tone for each point. No second- or
+* third-order product of a group's RF tones lands on one of its IFs or on the LO (pewit/spectrum.py,
+* collisions), and the tones share the -30 dBm of the single-tone benches so that the mixer stays as
+* linear as there. Each run settles for 0.5 ns and keeps a 2 ns window, since the IFs lie on a 0.5 GHz grid.
 .control
 set wr_singlescale
 set wr_vecnames
-foreach fif 1 2 3 4 5 5.5 6 6.5 7 7.5 8 8.5 9 9.5 10 11 12 13 14 15 16 18 20 22 24 27
-  alterparam fif_ghz = $fif
+compose group1 values 1 4 6.5 18 27
+compose group2 values 2 9 9.5 14 22
+compose group3 values 3 8.5 10 15 24
+compose group4 values 5.5 7.5 12 16
+compose group5 values 7 8 11 13
+compose group6 values 5 6 20
+foreach group 1 2 3 4 5 6
+  let tones = group{$group}
+  let count = length(tones)
+  let emf = 0.02 / sqrt(count)
+
+  * Read a group of one point whole, since ngspice can't index a vector of length one
+  if count = 1
+    let place = tones
+  else
+    let place = tones[0]
+  end
+  alterparam fif1 = $&place
+  alterparam rf_emf = $&emf
+  foreach slot 2 3 4 5
+    let level = 0
+    if count >= $slot
+      let level = emf
+      let place = tones[$slot - 1]
+    end
+    alterparam fif{$slot} = $&place
+    alterparam tone_emf{$slot} = $&level
+  end
   reset
-  tran 0.25p 3n 0 0.25p
+  tran 0.5p 2.5n 0 0.5p
   linearize v(if_p) v(if_n) v(rf_p) v(rf_n)
-  wrdata ifbw_{$fif}.txt v(if_p) v(if_n) v(rf_p) v(rf_n)
+  wrdata ifbw_group{$group}.txt v(if_p) v(if_n) v(rf_p) v(rf_n)
   destroy all
 end
 .endc

@@ -206,12 +206,24 @@ def ac_deck(conditions, models):
     return bench_deck(conditions, models, "* Mixer IF chain with the quad frozen", body)
 
 
+def inline(bench, text):
+    """The bench's text with each .include other than the mixer's netlist replaced by the file it names."""
+    def included(match):
+        path = Path(bench).parent / match.group(1)
+        if not path.is_file():
+            raise AgreementError(f"{bench}: there is no file {match.group(1)} to include")
+        return path.read_text().rstrip("\n")
+
+    return re.sub(r"^\.include (?!\S*mixer\.spice$)(\S+)$", included, text, flags=re.M)
+
+
 def project_deck(bench, conditions, models, replacements=(), header=None):
     """A project bench with the case's corner, supply and temperature, and any further line replacements.
 
     header, where given, takes the place of the bench's model lines in place of the corner's libraries
-    and temperature."""
-    text = Path(bench).read_text()
+    and temperature. Every other include of the bench, such as the stimulus, is written into the deck, as
+    signoff writes it, so that the deck runs in a folder of its own."""
+    text = inline(bench, Path(bench).read_text())
     replacements = [
         (r"^\.lib cornerHBT\.lib \w+\n\.lib cornerRES\.lib \w+\n\.lib cornerCAP\.lib \w+\n\.lib cornerMOShv\.lib \w+$",
          header or libraries(conditions, models) + f"\n.temp {conditions.celsius:g}"),

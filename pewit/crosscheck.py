@@ -27,6 +27,7 @@ FOUR_P1DB_DB = 0.2
 HAND_P1DB_DB = 1.5
 VCE_VOLTS = 0.005
 POLE_RATIO = 1.15
+MULTI_TONE_DB = 0.03
 LEAKAGE_DB = 2.0
 
 
@@ -84,13 +85,13 @@ def four_deck(conditions, power):
         (r"^\.control$(?:.|\n)*^\.endc$", ""),
         (r"^\.param rf_emf=\S+ ", f".param rf_emf={0.02 * 10 ** ((power + 30) / 20):.9g} "),
     ])
-    window = "from=1n to=2n"
+    window = "from=0.5n to=1.5n"
     measures = [f".meas tran vce_{name.lower()} max par('{collector}-{emitter}') {window}"
                 for name, collector, emitter in spectrum.DEVICES]
     lines = [
         "* One step of the compression sweep, measured by .four",
         ".options nfreqs=11 fourgridsize=1333",
-        ".tran 0.25p 2n 0 0.25p",
+        ".tran 0.25p 1.5n 0 0.25p",
         ".four 3e9 v(if_p,if_n) v(rf_p,rf_n)",
         *measures,
         ".end",
@@ -135,7 +136,7 @@ def compression(folder, sizing, conditions):
     point, vce = measured(spectrum.compression, bench_folder)
     if point is None:
         raise AgreementError("the compression bench found no 1 dB point, so there is nothing to compare")
-    powers = [power for power in spectrum.POWERS if (bench_folder / f"compression_{power}.txt").exists()]
+    powers, _, _, last = measured(spectrum.compression_sweep, bench_folder)
 
     print(f"crosscheck: .four sweep of {len(powers)} steps", flush=True)
     workers = max(1, min(len(powers), len(os.sched_getaffinity(0))))
@@ -150,23 +151,23 @@ def compression(folder, sizing, conditions):
     return [
         Check("ip1db_dbm against .four", point, four_point, ".four", FOUR_P1DB_DB),
         Check("ip1db_dbm against hand", point, estimate.ip1db_dbm, "hand ", HAND_P1DB_DB),
-        Check("vce_max_v against .meas", vce, steps[-1][1], ".meas", VCE_VOLTS),
+        Check("vce_max_v against .meas", vce, steps[powers.index(last)][1], ".meas", VCE_VOLTS),
     ]
 
 
 # IF bandwidth
 
-def if_bandwidth(folder, sizing, conditions, parts=4):
-    """The IF bandwidth bench, split into parts that run side by side, against the frozen .ac pole."""
+def if_bandwidth(folder, sizing, conditions, parts=3):
+    """The IF bandwidth bench, its groups split into parts that run side by side, against the frozen .ac pole."""
     folder = Path(folder)
-    points = [f"{point:g}" for point in spectrum.IF_POINTS]
-    chunks = [points[start::parts] for start in range(parts)]
+    groups = [str(number) for number in range(1, len(spectrum.IF_GROUPS) + 1)]
+    chunks = [groups[start::parts] for start in range(parts)]
     print(f"crosscheck: IF bandwidth bench at {conditions.name} in {parts} parts", flush=True)
 
     def part(index):
         part_folder = prepare(folder / f"part{index}", sizing)
         deck = agreement.project_deck(BENCHES / "ifbw.sp", conditions, models(),
-                                      [(r"^foreach fif .*$", "foreach fif " + " ".join(chunks[index]))])
+                                      [(r"^foreach group .*$", "foreach group " + " ".join(chunks[index]))])
         agreement.run(part_folder, "ifbw", deck)
         return part_folder
 
@@ -186,6 +187,36 @@ def if_bandwidth(folder, sizing, conditions, parts=4):
     ac_folder.mkdir(exist_ok=True)
     pole = agreement.frozen_pole(ac_folder, netlist.render(sizing), conditions)
     return [Check("if_bw_ghz against .ac", corner, pole / 1e9, ".ac  ", POLE_RATIO, ratio=True)]
+
+
+
+def tone_groups(folder, sizing, conditions, groups, name):
+    """Gains in dB of the IF bandwidth bench run on these groups of IF points in place of its own, as
+    {IF in GHz: gain}."""
+    folder = prepare(Path(folder) / name, sizing)
+    first = 100
+    lines = [f"compose group{first + index} values " + " ".join(f"{point:g}" for point in group)
+             for index, group in enumerate(groups)]
+    numbers = " ".join(str(first + index) for index in range(len(groups)))
+    deck = agreement.project_deck(BENCHES / "ifbw.sp", conditions, models(),
+                                  [(r"^foreach group .*$", "\n".join(lines) + f"\nforeach group {numbers}")])
+    agreement.run(folder, "ifbw", deck)
+    gains = {}
+    for index, group in enumerate(groups):
+        wave = measured(spectrum.read_wave, folder / f"ifbw_group{first + index}.txt")
+        gains.update(measured(spectrum.group_gains, wave, group))
+    return gains
+
+
+def multi_tone(folder, sizing, conditions, group, points):
+    """The gain at some IF points of one multi-tone group against single-tone runs of the same deck."""
+    print(f"crosscheck: IF group {group} at {conditions.name} against single tones at {points}", flush=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        together = pool.submit(tone_groups, folder, sizing, conditions, [group], "group")
+        alone = pool.submit(tone_groups, folder, sizing, conditions, [(point,) for point in points], "single")
+        together, alone = together.result(), alone.result()
+    return [Check(f"gain at IF {point:g} GHz", together[point], alone[point], "alone", MULTI_TONE_DB)
+            for point in points]
 
 
 # Leakage
@@ -214,7 +245,8 @@ def leakage(folder, sizing, conditions, imbalance):
         lo_ghz = rf_ghz + spectrum.IF_GHZ
         wave = measured(spectrum.read_wave, bench_folder / f"leakage_{rf_ghz}.txt")
         found, _ = measured(spectrum.leakage_point, wave, rf_ghz)
-        intermediate, _ = measured(spectrum.pin_differences, wave)
+        intermediate, _ = measured(spectrum.pin_differences, wave, spectrum.WINDOW, spectrum.STEP,
+                                   spectrum.LEAKAGE_SETTLE)
         if_tone = abs(measured(spectrum.tone, intermediate, spectrum.IF_GHZ * 1e9))
         impedance = agreement.transimpedance_at(frequency, magnitude, lo_ghz * 1e9)[0]
         expected = hand.imbalance_leakage(impedance, imbalance, if_tone)

@@ -150,7 +150,7 @@ def header(conditions, models, seed=None, options="klu"):
 
 def deck(bench, conditions, models, seed=None, options="klu", loop=None):
     """A project bench at a corner, with a seed for a mismatch sample and, optionally, its foreach list
-    replaced by loop, such as ("fif", ["1", "5"])."""
+    replaced by loop, such as ("group", ["1", "5"])."""
     replacements = []
     if loop:
         variable, points = loop
@@ -460,14 +460,14 @@ class Evaluator:
         return names
 
     def runs(self, corner, bench):
-        """The run folders and decks of one bench at one corner, the IF sweep split into parts."""
+        """The run folders and decks of one bench at one corner, the IF sweep's groups split into parts."""
         conditions = hand.corner(corner)
         if bench != "ifbw":
             return [(bench, deck(bench, conditions, self.models, options=self.options))]
-        points = [f"{point:g}" for point in spectrum.IF_POINTS]
-        parts = self.settings.ifbw_parts
+        groups = [str(number) for number in range(1, len(spectrum.IF_GROUPS) + 1)]
+        parts = min(self.settings.ifbw_parts, len(groups))
         return [(f"ifbw_part{index}", deck(bench, conditions, self.models, options=self.options,
-                                           loop=("fif", points[index::parts]))) for index in range(parts)]
+                                           loop=("group", groups[index::parts]))) for index in range(parts)]
 
     def corners(self, candidate, folder, text, corners):
         """Run every bench at these corners side by side and add the rows' figures."""
@@ -480,7 +480,7 @@ class Evaluator:
                 bench_folder = folder / corner / bench
                 if bench == "ifbw":
                     bench_folder.mkdir(exist_ok=True)
-                    for part in range(self.settings.ifbw_parts):
+                    for part in range(min(self.settings.ifbw_parts, len(spectrum.IF_GROUPS))):
                         for path in (folder / corner / f"ifbw_part{part}").glob("ifbw_*.txt"):
                             shutil.copy(path, bench_folder / path.name)
                 self.measure(candidate, bench, bench_folder, corner)

@@ -1,5 +1,6 @@
 # Bench spectra
 
+import itertools
 import math
 import os
 import sys
@@ -8,22 +9,37 @@ from pathlib import Path
 
 import numpy as np
 
-SETTLE = 1e-9
+SETTLE = 0.5e-9
+LEAKAGE_SETTLE = 1e-9
 WINDOW = 1e-9
 IF_SWEEP_WINDOW = 2e-9
-STEP = 0.25e-12
+STEP = 0.5e-12
 IF_GHZ = 3
 COHERENCE = 1e-6
 
-# Compression sweep in dBm of available RF power, and its 1 dB drop
+# Compression sweep in dBm of available RF power, and its 1 dB drop. The sweep strides 4 dB while the gain
+# is less than 0.25 dB down, 2 dB while it is less than 0.5 dB down, then 1 dB, on the 1 dB grid from -30 dBm.
 COMPRESSION_RF_GHZ = 30
-POWERS = tuple(range(-30, -4))
+COMPRESSION_STEP = 0.25e-12
+FIRST_POWER = -30
+LAST_POWER = -5
+STRIDES = ((0.25, 4), (0.5, 2), (math.inf, 1))
 COMPRESSION = 1.0
 
-# IF sweep in GHz with the LO fixed, and its -3 dB drop from the first point
+# IF sweep in GHz with the LO fixed, and its -3 dB drop from the first point. Each group of IF points runs
+# as one transient with one RF tone for each.
 SWEEP_LO_GHZ = 47
-IF_POINTS = (1, 2, 3, 4, 5, 5.5, 6, 6.5, 7, 7.5, 8, 8.5, 9, 9.5, 10, 11, 12, 13, 14, 15, 16, 18, 20, 22, 24, 27)
+IF_GROUPS = (
+    (1, 4, 6.5, 18, 27),
+    (2, 9, 9.5, 14, 22),
+    (3, 8.5, 10, 15, 24),
+    (5.5, 7.5, 12, 16),
+    (7, 8, 11, 13),
+    (5, 6, 20),
+)
+IF_POINTS = tuple(sorted(point for group in IF_GROUPS for point in group))
 BANDWIDTH_DROP = 3.0
+PRODUCT_ORDER = 3
 
 # Collector and emitter vectors of each npn13G2 group, as the compression bench writes them
 DEVICES = (
@@ -124,24 +140,62 @@ def difference(wave, positive, negative):
     return wave[positive] - wave[negative]
 
 
-def pin_differences(wave, length=WINDOW):
+def pin_differences(wave, length=WINDOW, step=STEP, start=SETTLE):
     """Differential IF and RF pin voltages over the window."""
-    taken = window(wave, length=length)
+    taken = window(wave, start, length, step)
     return difference(taken, "v(if_p)", "v(if_n)"), difference(taken, "v(rf_p)", "v(rf_n)")
 
 
-def conversion_point(wave, rf_ghz, if_ghz=IF_GHZ, length=WINDOW):
+def conversion_point(wave, rf_ghz, if_ghz=IF_GHZ, length=WINDOW, step=STEP):
     """Gain in dB and RF feedthrough in dBc at one RF point."""
-    intermediate, radio = pin_differences(wave, length)
-    output = abs(tone(intermediate, if_ghz * 1e9))
-    gain = decibels(output / abs(tone(radio, rf_ghz * 1e9)))
-    feedthrough = decibels(abs(tone(intermediate, rf_ghz * 1e9)) / output)
+    intermediate, radio = pin_differences(wave, length, step)
+    output = abs(tone(intermediate, if_ghz * 1e9, step))
+    gain = decibels(output / abs(tone(radio, rf_ghz * 1e9, step)))
+    feedthrough = decibels(abs(tone(intermediate, rf_ghz * 1e9, step)) / output)
     return gain, feedthrough
+
+
+def group_gains(wave, if_ghz, lo_ghz=SWEEP_LO_GHZ):
+    """Gain in dB at each IF of one multi-tone run, each RF tone one IF below the LO, as {IF in GHz: gain}."""
+    intermediate, radio = pin_differences(wave, IF_SWEEP_WINDOW)
+    return {point: decibels(abs(tone(intermediate, point * 1e9)) / abs(tone(radio, (lo_ghz - point) * 1e9)))
+            for point in if_ghz}
+
+
+def collisions(if_ghz, lo_ghz=SWEEP_LO_GHZ, order=PRODUCT_ORDER):
+    """The products of two to order RF tones, each tone one IF below the LO, that land on a measured IF or
+    on the LO, as (product, where it lands) pairs.
+
+    A product at p lands on the IF a at the IF pins if p = a, or through the LO if p = LO - a or LO + a.
+    LO - a is also the RF tone of a at the RF pins. A product at p = LO lands on the LO."""
+    radios = [lo_ghz - point for point in if_ghz]
+    targets = {}
+    for point in if_ghz:
+        for place, words in ((point, "directly"), (lo_ghz - point, "through the LO"), (lo_ghz + point, "through the LO")):
+            targets[round(place, 6)] = f"the IF {point:g} GHz {words}"
+    targets[round(lo_ghz, 6)] = "the LO"
+    found = set()
+    for count in range(2, order + 1):
+        for chosen in itertools.combinations_with_replacement(range(len(radios)), count):
+            for signs in itertools.product((1, -1), repeat=count):
+                weights = {}
+                for index, sign in zip(chosen, signs):
+                    weights[index] = weights.get(index, 0) + sign
+                weights = {index: weight for index, weight in weights.items() if weight}
+                product = round(sum(weight * radios[index] for index, weight in weights.items()), 6)
+
+                # Skip the tones themselves and the negative image of each product
+                if product <= 0 or (len(weights) == 1 and abs(next(iter(weights.values()))) == 1):
+                    continue
+                if product in targets:
+                    name = " ".join(f"{weight:+d} x {radios[index]:g}" for index, weight in sorted(weights.items()))
+                    found.add((f"{name} GHz", targets[product]))
+    return sorted(found)
 
 
 def leakage_point(wave, rf_ghz):
     """LO leakage and RF feedthrough at the IF pins in dBc of the IF tone, with the LO one IF above the RF."""
-    intermediate, _ = pin_differences(wave)
+    intermediate, _ = pin_differences(wave, start=LEAKAGE_SETTLE)
     output = abs(tone(intermediate, IF_GHZ * 1e9))
     leakage = decibels(abs(tone(intermediate, (rf_ghz + IF_GHZ) * 1e9)) / output)
     feedthrough = decibels(abs(tone(intermediate, rf_ghz * 1e9)) / output)
@@ -181,9 +235,9 @@ def corner_frequency(frequency, level_db, drop):
     return found
 
 
-def largest_vce(wave):
+def largest_vce(wave, step=COMPRESSION_STEP):
     """The largest collector-emitter voltage of any npn13G2 over the window, and the device that has it."""
-    taken = window(wave)
+    taken = window(wave, step=step)
     found = [(float(np.max(difference(taken, collector, emitter))), name) for name, collector, emitter in DEVICES]
     return max(found)
 
@@ -196,44 +250,64 @@ def supply_current(wave):
     return -float(np.mean(taken["i(vvcc)"])) * 1e3
 
 
+def stride(drop):
+    """The compression sweep's next step in dB after a point whose gain is drop dB down."""
+    return next(step for below, step in STRIDES if drop < below)
+
+
+def compression_sweep(folder):
+    """The powers and gains of the compression sweep, walked as the deck walks them, and the wave of the
+    first power whose gain is 1 dB or more down, or of the last power if none is.
+
+    After a stride of more than 1 dB that lands 1 dB or more down, the deck goes back to 1 dB past the
+    last point that was not, so the two powers that straddle the 1 dB drop are always 1 dB apart."""
+    gains = {}
+    power, step, below = FIRST_POWER, None, None
+    while True:
+        path = Path(folder) / f"compression_{power}.txt"
+        print(f"spectrum: reading {path.name}", file=sys.stderr)
+        wave = read_wave(path)
+        gains[power] = conversion_point(wave, COMPRESSION_RF_GHZ, step=COMPRESSION_STEP)[0]
+        drop = gains[FIRST_POWER] - gains[power]
+        if drop >= COMPRESSION and step == 1:
+            break
+        if drop >= COMPRESSION:
+            power, step = below + 1, 1
+            continue
+        if power >= LAST_POWER:
+            break
+        below, step = power, min(step or math.inf, stride(drop))
+        power = min(power + step, LAST_POWER)
+    powers = sorted(gains)
+    return powers, [gains[point] for point in powers], wave, power
+
+
 def compression(folder):
     """Input P1dB in dBm, or None if the gain never fell 1 dB, and the largest VCE at the largest drive.
 
-    The deck stops at the first power 1 dB or more below the first, so the files run from -30 dBm
-    without a gap. A sweep that ends sooner than that, and before -5 dBm, is an incomplete run."""
-    powers, gains = [], []
-    for power in POWERS:
-        path = Path(folder) / f"compression_{power}.txt"
-        if powers and not path.exists():
-            break
-        print(f"spectrum: reading {path.name}", file=sys.stderr)
-        wave = read_wave(path)
-        powers.append(power)
-        gains.append(conversion_point(wave, COMPRESSION_RF_GHZ)[0])
-    point = first_drop(powers, gains, COMPRESSION, logarithmic=False) if len(powers) > 1 else None
-    if point is None and powers[-1] != POWERS[-1]:
-        raise SpectrumError(f"the sweep ends at {powers[-1]} dBm, before -5 dBm, with the gain "
-                            f"{gains[0] - gains[-1]:.3g} dB down, not {COMPRESSION:g}")
+    The largest drive is the first power whose gain is 1 dB or more down, or -5 dBm if none is."""
+    powers, gains, wave, last = compression_sweep(folder)
+    point = first_drop(powers, gains, COMPRESSION, logarithmic=False)
     if point is None:
         print(f"spectrum: the gain fell {gains[0] - gains[-1]:.3g} dB by {powers[-1]} dBm, less than "
               f"{COMPRESSION:g} dB, so no ip1db_dbm is printed", file=sys.stderr)
     vce, device = largest_vce(wave)
-    print(f"spectrum: the largest VCE at {powers[-1]} dBm is on {device}", file=sys.stderr)
+    print(f"spectrum: the largest VCE at {last} dBm is on {device}", file=sys.stderr)
     return point, vce
 
 
 def if_bandwidth(folder):
     """The IF at which the gain first falls 3 dB below its value at the first IF point, in GHz, and
     whether that is only a floor because the sweep ended first."""
-    gains = []
-    for if_ghz in IF_POINTS:
-        path = Path(folder) / f"ifbw_{if_ghz:g}.txt"
+    gains = {}
+    for number, group in enumerate(IF_GROUPS, start=1):
+        path = Path(folder) / f"ifbw_group{number}.txt"
         print(f"spectrum: reading {path.name}", file=sys.stderr)
-        gain, _ = conversion_point(read_wave(path), SWEEP_LO_GHZ - if_ghz, if_ghz, IF_SWEEP_WINDOW)
-        gains.append(gain)
-    corner = first_drop(IF_POINTS, gains, BANDWIDTH_DROP)
+        gains.update(group_gains(read_wave(path), group))
+    levels = [gains[point] for point in IF_POINTS]
+    corner = first_drop(IF_POINTS, levels, BANDWIDTH_DROP)
     if corner is None:
-        print(f"spectrum: the IF gain falls only {gains[0] - min(gains):.3g} dB by {IF_POINTS[-1]} GHz, so "
+        print(f"spectrum: the IF gain falls only {levels[0] - min(levels):.3g} dB by {IF_POINTS[-1]} GHz, so "
               f"if_bw_ghz = {IF_POINTS[-1]} is a floor, not a corner", file=sys.stderr)
         return float(IF_POINTS[-1]), True
     return corner, False

@@ -5,12 +5,17 @@ from pathlib import Path
 
 import pytest
 
-from pewit import agreement, crosscheck, hand
+from pewit import agreement, crosscheck, hand, spectrum
 from pewit.agreement import AgreementError
 
 ROOT = Path(__file__).parent.parent
 SIZING = ROOT / "design" / "mixer.toml"
 IMBALANCE = 8e-6
+
+# IF points of the first group held against single tones, and a planted group whose third-order product
+# 2 x 42 - 40 GHz lands on the RF tone of the 3 GHz IF
+TONE_POINTS = (1, 6.5, 27)
+COLLIDING = (3, 5, 7)
 
 
 @pytest.fixture(scope="module")
@@ -21,6 +26,10 @@ def results(tmp_path_factory):
         "compression": (crosscheck.compression, folder / "compression", SIZING, hand.corner("slow_hot")),
         "ifbw": (crosscheck.if_bandwidth, folder / "ifbw", SIZING, hand.corner("slow_hot")),
         "leakage": (crosscheck.leakage, folder / "leakage", SIZING, hand.corner("tt"), IMBALANCE),
+        "tones": (crosscheck.multi_tone, folder / "tones", SIZING, hand.corner("tt"), spectrum.IF_GROUPS[0],
+                  TONE_POINTS),
+        "colliding": (crosscheck.multi_tone, folder / "colliding", SIZING, hand.corner("tt"), COLLIDING,
+                      COLLIDING),
     }
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(job[0], *job[1:]) for name, job in jobs.items()}
@@ -51,6 +60,22 @@ def test_planted_imbalance_agrees_with_hand_formula(results):
     with Z_IF from the quad's collector current to the IF pins by the frozen .ac."""
     assert len(results["leakage"]) == 3
     assert all(check.holds() for check in results["leakage"]), disagreements(results["leakage"])
+
+
+def test_multi_tone_agrees_with_single_tones(results):
+    """Three IFs of the bandwidth bench's first group, run together as the bench runs them, against each
+    run alone at tt."""
+    assert len(results["tones"]) == 3
+    assert all(check.holds() for check in results["tones"]), disagreements(results["tones"])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:ifbw_collision_by_simulation in signoff/pending: "
+                                       "at the bench's tone levels a landed product moves a tone by less than "
+                                       "the 0.03 dB that the other tones' drive takes off every tone")
+def test_planted_collision_moves_its_tones(results):
+    """A group whose product lands on one of its own tones must read apart from the single tones."""
+    assert spectrum.collisions(COLLIDING)
+    assert not all(check.holds() for check in results["colliding"]), "the colliding group agrees with single tones"
 
 
 # Comparison rules

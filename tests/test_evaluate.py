@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from pewit import evaluate, hand, netlist, rows, space
+from pewit.agreement import AgreementError, inline
 from pewit.evaluate import Rejected
 
 ROOT = Path(__file__).parent.parent
@@ -229,11 +230,29 @@ def test_supply_deck_at_fast_cold():
     assert ".option seed=1 klu" in lines
 
 
-def test_ifbw_deck_with_its_own_points():
-    lines = evaluate.deck("ifbw", hand.corner("tt"), "MODELS", loop=("fif", ["1", "5"])).split("\n")
+def test_deck_carries_the_stimulus():
+    print("the supply deck must hold the stimulus include's sources in place of the include")
+    lines = evaluate.deck("supply", hand.corner("tt"), "MODELS").split("\n")
+    assert "vvcc vcc 0 {vdd}" in lines and "xdut rf_p rf_n lo_p lo_n if_p if_n vcc 0 mixer" in lines
+    assert not any(line.startswith(".include stimulus") for line in lines)
+
+
+def test_include_that_is_missing_fails(tmp_path):
+    print("a bench that includes nokit.sp, which is not there, must be refused")
+    bench = tmp_path / "bench.sp"
+    bench.write_text("* Bench\n.include ../build/netlist/mixer.spice\n.include nokit.sp\n.end\n")
+    with pytest.raises(AgreementError, match="nokit.sp"):
+        inline(bench, bench.read_text())
+    (tmp_path / "nokit.sp").write_text("* Part\nr1 a 0 1k\n")
+    assert inline(bench, bench.read_text()) == \
+        "* Bench\n.include ../build/netlist/mixer.spice\n* Part\nr1 a 0 1k\n.end\n"
+
+
+def test_ifbw_deck_with_its_own_groups():
+    lines = evaluate.deck("ifbw", hand.corner("tt"), "MODELS", loop=("group", ["1", "5"])).split("\n")
     found = [line for line in lines if line.startswith("foreach ")]
     print(f"foreach lines {found}")
-    assert found == ["foreach fif 1 5"]
+    assert found == ["foreach group 1 5"]
 
 
 # Seed order

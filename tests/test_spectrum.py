@@ -11,7 +11,8 @@ import pytest
 from pewit import spectrum
 
 CASES = __import__("pathlib").Path(__file__).parent / "cases"
-TIME = np.arange(8001) * spectrum.STEP
+TIME = np.arange(4001) * spectrum.STEP
+COMPRESSION_TIME = np.arange(6001) * spectrum.COMPRESSION_STEP
 
 
 def write_wave(path, columns, time=TIME):
@@ -22,17 +23,17 @@ def write_wave(path, columns, time=TIME):
     return path
 
 
-def mixer_wave(rf_ghz, if_amplitude=0.2, rf_amplitude=0.01, feed_amplitude=0.0, current=2e-3):
+def mixer_wave(rf_ghz, if_amplitude=0.2, rf_amplitude=0.01, feed_amplitude=0.0, current=2e-3, time=TIME):
     """Pins of an ideal mixer: a differential IF tone, the RF tone and some RF at the IF pins."""
-    intermediate = if_amplitude * np.cos(2 * np.pi * 3e9 * TIME + 0.4)
-    feed = feed_amplitude * np.cos(2 * np.pi * rf_ghz * 1e9 * TIME)
-    radio = rf_amplitude * np.cos(2 * np.pi * rf_ghz * 1e9 * TIME - 1.1)
+    intermediate = if_amplitude * np.cos(2 * np.pi * 3e9 * time + 0.4)
+    feed = feed_amplitude * np.cos(2 * np.pi * rf_ghz * 1e9 * time)
+    radio = rf_amplitude * np.cos(2 * np.pi * rf_ghz * 1e9 * time - 1.1)
     return {
         "v(if_p)": 2.7 + (intermediate + feed) / 2,
         "v(if_n)": 2.7 - (intermediate + feed) / 2,
         "v(rf_p)": radio / 2,
         "v(rf_n)": -radio / 2,
-        "i(vvcc)": np.full_like(TIME, -current),
+        "i(vvcc)": np.full_like(time, -current),
     }
 
 
@@ -43,7 +44,8 @@ def test_tone_gives_amplitude_and_phase():
     wave = spectrum.window({"time": TIME, "v": 0.3 * np.cos(2 * np.pi * 3e9 * TIME + 0.7)})
     found = spectrum.tone(wave["v"], 3e9)
     assert abs(found) == pytest.approx(0.3, rel=1e-9)
-    assert np.angle(found) == pytest.approx(0.7, abs=1e-9)
+    # Take the phase at the window's start, 0.5 ns or one and a half periods in
+    assert np.angle(found) == pytest.approx(np.angle(np.exp(1j * (0.7 + 2 * np.pi * 3e9 * spectrum.SETTLE))), abs=1e-9)
 
 
 def test_conversion_point_gain_and_feedthrough(tmp_path):
@@ -72,26 +74,26 @@ def test_measure_prints_every_conversion_point(tmp_path):
 # Tone just past a bin
 
 def test_tone_on_a_bin_within_rounding():
-    samples = np.cos(2 * np.pi * 23e9 * TIME[:4000])
+    samples = np.cos(2 * np.pi * 23e9 * TIME[:2000])
     assert abs(spectrum.tone(samples, 23e9 * (1 + 1e-12))) == pytest.approx(1.0, rel=1e-9)
 
 
 def test_tone_just_past_a_bin_is_refused():
     print("asking for 3.001 GHz in a 1 ns window, which is not a bin")
-    samples = np.cos(2 * np.pi * 3e9 * TIME[:4000])
+    samples = np.cos(2 * np.pi * 3e9 * TIME[:2000])
     with pytest.raises(spectrum.SpectrumError, match="not on a bin"):
         spectrum.tone(samples, 3.001e9)
 
 
 def test_window_one_step_short_is_refused():
-    short = TIME[:-2]
+    short = TIME[:2999]
     with pytest.raises(spectrum.SpectrumError, match="ends at"):
         spectrum.window({"time": short, "v": np.zeros_like(short)})
 
 
 def test_uneven_steps_are_refused():
     uneven = TIME.copy()
-    uneven[5000] += spectrum.STEP / 3
+    uneven[2000] += spectrum.STEP / 3
     with pytest.raises(spectrum.SpectrumError, match="evenly sampled"):
         spectrum.window({"time": uneven, "v": np.zeros_like(uneven)})
 
@@ -219,31 +221,57 @@ def compression_wave(gain_db, power, bumps=None):
     """Pins and inner nodes of one sweep step with the given gain. Every VCE sits at 1 V, the followers'
     with the IF swing on it, and bumps maps a node to the peak of a swing added to it."""
     rf_amplitude = 0.02 * 10 ** ((power + 30) / 20)
-    columns = mixer_wave(30, if_amplitude=rf_amplitude * 10 ** (gain_db / 20), rf_amplitude=rf_amplitude)
+    columns = mixer_wave(30, if_amplitude=rf_amplitude * 10 ** (gain_db / 20), rf_amplitude=rf_amplitude,
+                         time=COMPRESSION_TIME)
     del columns["i(vvcc)"]
     columns["v(if_p)"] = columns["v(if_p)"] - 0.5
     columns["v(if_n)"] = columns["v(if_n)"] - 0.5
     nodes = {"v(xdut.e1)": 0.2, "v(xdut.e2)": 0.2, "v(xdut.c1)": 1.2, "v(xdut.c2)": 1.2, "v(xdut.k_p)": 2.2,
              "v(xdut.k_n)": 2.2, "v(xdut.ld_p)": 3.2, "v(xdut.ld_n)": 3.2, "v(xdut.nf)": 3.2}
-    columns.update({name: np.full_like(TIME, value) for name, value in nodes.items()})
+    columns.update({name: np.full_like(COMPRESSION_TIME, value) for name, value in nodes.items()})
     for name, peak in (bumps or {}).items():
-        columns[name] = columns[name] + peak * np.cos(2 * np.pi * 3e9 * TIME) ** 2
+        columns[name] = columns[name] + peak * np.cos(2 * np.pi * 3e9 * COMPRESSION_TIME) ** 2
     return columns
 
 
-def write_sweep(folder, drops, bumps=None):
-    """Sweep files from -30 dBm, one for each gain drop in dB, with the node bumps on the last."""
-    for step, drop in enumerate(drops):
-        power = -30 + step
-        last = step == len(drops) - 1
-        write_wave(folder / f"compression_{power}.txt", compression_wave(10 - drop, power, bumps if last else None))
+def write_sweep(folder, drops, bumps=None, bumped=None):
+    """Files for every power from -30 to -5 dBm, with the listed gain drops in dB from -30 dBm on and the
+    last of them held after. bumps goes on the power bumped, by default the last listed."""
+    bumped = -30 + len(drops) - 1 if bumped is None else bumped
+    for power in range(-30, -4):
+        drop = drops[min(power + 30, len(drops) - 1)]
+        write_wave(folder / f"compression_{power}.txt",
+                   compression_wave(10 - drop, power, bumps if power == bumped else None), time=COMPRESSION_TIME)
+
+
+@pytest.mark.parametrize("drop, step", [(0.2499, 4), (0.25, 2), (0.4999, 2), (0.5, 1), (0.9999, 1)])
+def test_stride_just_either_side_of_its_bounds(drop, step):
+    assert spectrum.stride(drop) == step
 
 
 def test_compression_interpolates_between_the_straddling_powers(tmp_path):
     print("a gain 0.8 dB down at -10 dBm and 1.4 dB down at -9 dBm puts the 1 dB point at -9.667 dBm")
     write_sweep(tmp_path, [0] * 20 + [0.8, 1.4])
+    powers, _, _, last = spectrum.compression_sweep(tmp_path)
+    assert powers == [-30, -26, -22, -18, -14, -10, -9] and last == -9
     point, _ = spectrum.compression(tmp_path)
     assert point == pytest.approx(-10 + 0.2 / 0.6, abs=1e-6)
+
+
+def test_compression_strides_shrink_with_the_drop(tmp_path):
+    print("drops of 0.3 dB at -26 dBm and 0.6 dB at -24 dBm cut the stride to 2 dB, then to 1 dB")
+    write_sweep(tmp_path, [0, 0, 0, 0, 0.3, 0.3, 0.6, 0.8, 1.2])
+    powers, _, _, last = spectrum.compression_sweep(tmp_path)
+    assert powers == [-30, -26, -24, -23, -22] and last == -22
+
+
+def test_compression_stride_past_the_drop_goes_back(tmp_path):
+    print("a 4 dB stride from -18 to -14 dBm that lands 1.5 dB down goes back to 1 dB steps from -17 dBm")
+    write_sweep(tmp_path, [0] * 16 + [1.5])
+    powers, _, _, last = spectrum.compression_sweep(tmp_path)
+    assert powers == [-30, -26, -22, -18, -17, -16, -15, -14] and last == -14
+    point, _ = spectrum.compression(tmp_path)
+    assert point == pytest.approx(-15 + 1 / 1.5, abs=1e-6)
 
 
 def test_compression_just_under_one_db_at_the_last_power_prints_none(tmp_path, capsys):
@@ -272,9 +300,9 @@ def still_nodes(bumps):
     nodes = {"v(xdut.e1)": 0.2, "v(xdut.e2)": 0.2, "v(xdut.c1)": 1.2, "v(xdut.c2)": 1.2, "v(xdut.k_p)": 2.2,
              "v(xdut.k_n)": 2.2, "v(xdut.ld_p)": 3.2, "v(xdut.ld_n)": 3.2, "v(if_p)": 2.2, "v(if_n)": 2.2,
              "v(xdut.nf)": 3.2}
-    wave = {"time": TIME, **{name: np.full_like(TIME, value) for name, value in nodes.items()}}
+    wave = {"time": COMPRESSION_TIME, **{name: np.full_like(COMPRESSION_TIME, value) for name, value in nodes.items()}}
     for name, peak in bumps.items():
-        wave[name] = wave[name] + peak * np.cos(2 * np.pi * 3e9 * TIME) ** 2
+        wave[name] = wave[name] + peak * np.cos(2 * np.pi * 3e9 * COMPRESSION_TIME) ** 2
     return wave
 
 
@@ -306,15 +334,24 @@ def test_largest_vce_in_either_order(bumps, expected, devices):
 def test_largest_vce_reads_the_largest_drive_only(tmp_path):
     print("a VCE of 1.9 V on the first step must not count, since only the largest drive's window does")
     write_sweep(tmp_path, [0] * 3 + [1.5])
-    write_wave(tmp_path / "compression_-30.txt", compression_wave(10, -30, {"v(xdut.e1)": -0.9}))
+    write_wave(tmp_path / "compression_-30.txt", compression_wave(10, -30, {"v(xdut.e1)": -0.9}),
+               time=COMPRESSION_TIME)
+    assert spectrum.compression(tmp_path)[1] < 1.1
+
+
+def test_largest_vce_skips_the_stride_past_the_drop(tmp_path):
+    print("a VCE of 1.9 V at -26 dBm, the stride that went past the drop, must not count, since the "
+          "sweep's largest drive is the first 1 dB step, -27 dBm")
+    write_sweep(tmp_path, [0] * 3 + [1.5], {"v(xdut.e1)": -0.9}, bumped=-26)
+    assert spectrum.compression_sweep(tmp_path)[3] == -27
     assert spectrum.compression(tmp_path)[1] < 1.1
 
 
 def test_compression_sweep_with_a_gap_fails(tmp_path):
-    print("a sweep whose -19 dBm file is missing ends at -20 dBm with no 1 dB drop")
-    write_sweep(tmp_path, [0] * 13)
-    (tmp_path / "compression_-19.txt").unlink()
-    with pytest.raises(spectrum.SpectrumError, match="ends at -20 dBm"):
+    print("a sweep whose -14 dBm file is missing stops there")
+    write_sweep(tmp_path, [0] * 20 + [0.8, 1.4])
+    (tmp_path / "compression_-14.txt").unlink()
+    with pytest.raises(spectrum.SpectrumError, match="compression_-14.txt"):
         spectrum.compression(tmp_path)
 
 
@@ -327,7 +364,7 @@ def test_compression_without_an_emitter_vector_fails(tmp_path):
     write_sweep(tmp_path, [0, 1.5])
     columns = compression_wave(8.5, -29)
     del columns["v(xdut.e2)"]
-    write_wave(tmp_path / "compression_-29.txt", columns)
+    write_wave(tmp_path / "compression_-29.txt", columns, time=COMPRESSION_TIME)
     with pytest.raises(spectrum.SpectrumError, match="e2"):
         spectrum.compression(tmp_path)
 
@@ -338,7 +375,7 @@ def test_compression_without_a_new_node_fails(tmp_path, vector):
     write_sweep(tmp_path, [0, 1.5])
     columns = compression_wave(8.5, -29)
     del columns[vector]
-    write_wave(tmp_path / "compression_-29.txt", columns)
+    write_wave(tmp_path / "compression_-29.txt", columns, time=COMPRESSION_TIME)
     with pytest.raises(spectrum.SpectrumError, match=re.escape(vector)):
         spectrum.compression(tmp_path)
 
@@ -353,21 +390,26 @@ def test_garbled_compression_file_fails(tmp_path):
 
 # IF bandwidth bench
 
-SWEEP_TIME = np.arange(12001) * spectrum.STEP
+SWEEP_TIME = np.arange(5001) * spectrum.STEP
 
 
-def ifbw_wave(if_ghz, gain_db):
-    rf_ghz = spectrum.SWEEP_LO_GHZ - if_ghz
-    radio = 0.01 * np.cos(2 * np.pi * rf_ghz * 1e9 * SWEEP_TIME)
-    intermediate = 0.01 * 10 ** (gain_db / 20) * np.cos(2 * np.pi * if_ghz * 1e9 * SWEEP_TIME + 1.0)
+def ifbw_wave(group, response):
+    """Pins of one multi-tone run: an RF tone one IF below the LO for each point, and each IF tone at the gain
+    in dB that response gives it."""
+    radio = np.zeros_like(SWEEP_TIME)
+    intermediate = np.zeros_like(SWEEP_TIME)
+    for number, if_ghz in enumerate(group):
+        rf_ghz = spectrum.SWEEP_LO_GHZ - if_ghz
+        radio += 0.004 * np.cos(2 * np.pi * rf_ghz * 1e9 * SWEEP_TIME + 0.3 * number)
+        intermediate += 0.004 * 10 ** (response(if_ghz) / 20) * np.cos(2 * np.pi * if_ghz * 1e9 * SWEEP_TIME + 1.0)
     return {"v(if_p)": 2.6 + intermediate / 2, "v(if_n)": 2.6 - intermediate / 2,
             "v(rf_p)": radio / 2, "v(rf_n)": -radio / 2}
 
 
 def write_ifbw(folder, response):
-    """Sweep files whose gain in dB at each IF point is response(IF in GHz)."""
-    for if_ghz in spectrum.IF_POINTS:
-        write_wave(folder / f"ifbw_{if_ghz:g}.txt", ifbw_wave(if_ghz, response(if_ghz)), time=SWEEP_TIME)
+    """Group files whose gain in dB at each IF point is response(IF in GHz)."""
+    for number, group in enumerate(spectrum.IF_GROUPS, start=1):
+        write_wave(folder / f"ifbw_group{number}.txt", ifbw_wave(group, response), time=SWEEP_TIME)
 
 
 def pole(corner_ghz):
@@ -407,19 +449,59 @@ def test_if_bandwidth_takes_the_first_crossing(tmp_path):
     assert 4 < early < 5 < 11 < late
 
 
-def test_if_bandwidth_with_a_missing_point_fails(tmp_path):
+def test_if_bandwidth_with_a_missing_group_fails(tmp_path):
     write_ifbw(tmp_path, pole(9))
-    (tmp_path / "ifbw_8.5.txt").unlink()
-    with pytest.raises(spectrum.SpectrumError, match="ifbw_8.5.txt"):
+    (tmp_path / "ifbw_group3.txt").unlink()
+    with pytest.raises(spectrum.SpectrumError, match="ifbw_group3.txt"):
         spectrum.if_bandwidth(tmp_path)
 
 
 def test_if_bandwidth_with_a_short_window_fails(tmp_path):
-    print("a sweep file of 2 ns holds no 2 ns window after 1 ns of settling")
+    print("a group file of 2 ns holds no 2 ns window after 0.5 ns of settling")
     write_ifbw(tmp_path, pole(9))
-    write_wave(tmp_path / "ifbw_1.txt", {name: values[:8001] for name, values in ifbw_wave(1, 10).items()})
+    short = {name: values[:4001] for name, values in ifbw_wave(spectrum.IF_GROUPS[0], pole(9)).items()}
+    write_wave(tmp_path / "ifbw_group1.txt", short, time=SWEEP_TIME[:4001])
     with pytest.raises(spectrum.SpectrumError, match="ends at"):
         spectrum.if_bandwidth(tmp_path)
+
+
+def test_group_gains_read_each_tone_apart():
+    print("five IF tones at 10, 7, 4, 1 and -2 dB of gain read back one by one")
+    group = spectrum.IF_GROUPS[0]
+    levels = dict(zip(group, (10, 7, 4, 1, -2)))
+    found = spectrum.group_gains({"time": SWEEP_TIME, **ifbw_wave(group, levels.get)}, group)
+    assert found == pytest.approx(levels, abs=1e-9)
+
+
+# Tone plan of the IF sweep
+
+def test_groups_hold_every_point_once():
+    points = [point for group in spectrum.IF_GROUPS for point in group]
+    assert sorted(points) == list(spectrum.IF_POINTS) and len(set(points)) == len(points) == 26
+    assert 23.5 not in spectrum.IF_POINTS
+
+
+def test_no_group_has_a_colliding_product():
+    for group in spectrum.IF_GROUPS:
+        assert spectrum.collisions(group) == [], group
+
+
+@pytest.mark.parametrize("group, product, lands", [
+    ((3, 5, 7), "+2 x 42 -1 x 40 GHz", "the IF 3 GHz through the LO"),
+    ((1, 2), "+1 x 46 -1 x 45 GHz", "the IF 1 GHz directly"),
+    ((20, 27), "+1 x 27 +1 x 20 GHz", "the LO"),
+    ((23.5,), "+2 x 23.5 GHz", "the LO"),
+    ((4, 11, 20), "-1 x 43 +1 x 36 +1 x 27 GHz", "the IF 20 GHz directly"),
+])
+def test_planted_collisions_are_found(group, product, lands):
+    print(f"IFs {group} must give {product} on {lands}")
+    assert (product, lands) in spectrum.collisions(group)
+
+
+def test_collisions_near_a_product_are_not_found():
+    print("IFs 3, 5 and 7.5 have their third-order product at 44 GHz, 0.5 GHz from the RF tone of 3 GHz")
+    assert spectrum.collisions((3, 5, 7.5)) == []
+    assert spectrum.collisions((3, 5, 7.5), order=2) == []
 
 
 # Decks against the measurement
@@ -432,9 +514,32 @@ def deck_list(name, variable):
 def test_decks_write_the_points_that_spectrum_reads():
     assert deck_list("conversion.sp", "rf") == [str(rf) for rf in spectrum.PLANS["conversion"].rf_ghz]
     assert deck_list("leakage.sp", "rf") == [str(rf) for rf in spectrum.PLANS["leakage"].rf_ghz]
-    assert deck_list("compression.sp", "power") == [str(power) for power in spectrum.POWERS]
-    assert deck_list("ifbw.sp", "fif") == [f"{point:g}" for point in spectrum.IF_POINTS]
-    assert 23.5 not in spectrum.IF_POINTS
+    text = (CASES.parent.parent / "benches" / "ifbw.sp").read_text()
+    groups = re.findall(r"^compose group(\d+) values (.*)$", text, flags=re.M)
+    assert [(int(number), tuple(float(word) for word in words.split())) for number, words in groups] == \
+        [(number, tuple(group)) for number, group in enumerate(spectrum.IF_GROUPS, start=1)]
+    assert deck_list("ifbw.sp", "group") == [str(number) for number in range(1, len(spectrum.IF_GROUPS) + 1)]
+
+
+def test_compression_deck_strides_as_spectrum_walks():
+    text = (CASES.parent.parent / "benches" / "compression.sp").read_text()
+    assert f"let power = {spectrum.FIRST_POWER}" in text and f"while power <= {spectrum.LAST_POWER}" in text
+    assert "let stride = 4" in text and spectrum.stride(0) == 4
+    for drop, step in ((0.25, 2), (0.5, 1)):
+        assert re.search(rf"if drop >= {drop}\n(\s+if stride > {step}\n)?\s+let const.stride = {step}", text)
+
+
+@pytest.mark.parametrize("name, step, length", [
+    ("conversion.sp", spectrum.STEP, spectrum.SETTLE + spectrum.WINDOW),
+    ("supply.sp", spectrum.STEP, spectrum.SETTLE + spectrum.WINDOW),
+    ("leakage.sp", spectrum.STEP, spectrum.LEAKAGE_SETTLE + spectrum.WINDOW),
+    ("ifbw.sp", spectrum.STEP, spectrum.SETTLE + spectrum.IF_SWEEP_WINDOW),
+    ("compression.sp", spectrum.COMPRESSION_STEP, spectrum.SETTLE + spectrum.WINDOW),
+])
+def test_decks_run_at_the_step_and_length_that_spectrum_reads(name, step, length):
+    text = (CASES.parent.parent / "benches" / name).read_text()
+    lines = [line.strip() for line in re.findall(r"^\s*tran .*$", text, flags=re.M)]
+    assert lines == [f"tran {step * 1e12:g}p {length * 1e9:g}n 0 {step * 1e12:g}p"]
 
 
 # Drops on a linear and a log axis

@@ -9,7 +9,7 @@ set wr_singlescale
 set wr_vecnames
 set fourgridsize=4000
 set nfreqs=30
-tran 0.25p 2n 0 0.25p
+tran 0.5p 1.5n 0 0.5p
 fourier 1e9 v(out)
 linearize v(out)
 wrdata fourier_check.txt v(out)

@@ -49,45 +49,104 @@ project's own rows for what is not built yet, which signoff's verdict does not c
 
 ## Benches
 
-The benches are plain ngspice decks in `benches/`. Each drives the mixer from a 50 ohm differential RF source and a
-50 ohm differential LO source at -10 dBm, loads each IF pin with 10 fF, and writes its waveforms after 1 ns of
-settling. `pewit/spectrum.py` runs after each deck as signoff's `post` script and takes the FFT over a window of
-exactly 1 ns, which holds whole periods of every tone on the 1 GHz grid. The IF sweep keeps a 2 ns window, because
-its tones sit on a 0.5 GHz grid.
+The benches are plain ngspice decks in `benches/`. Each includes `benches/stimulus.sp`, which holds the supply,
+a 50 ohm differential RF source, a 50 ohm differential LO source at -10 dBm, the mixer and a 10 fF load on each IF
+pin. A deck sets the frequencies and levels as parameters and runs its transients. `pewit/spectrum.py` runs after
+each deck as signoff's `post` script and takes the FFT over a window of exactly 1 ns, which holds whole periods of
+every tone on the 1 GHz grid. The IF sweep keeps a 2 ns window, because its tones sit on a 0.5 GHz grid.
 
-| Bench | Stimulus | Prints |
-|---|---|---|
-| conversion | RF 20, 24, ... 44 GHz at -30 dBm, LO = RF + 3 GHz | `gain_db` and `rf_feedthrough_dbc` at each point |
-| compression | RF 30 GHz, LO 33 GHz, RF from -30 dBm in 1 dB steps, to -5 dBm at most | `ip1db_dbm`, `vce_max_v` |
-| supply | RF 30 GHz at -30 dBm with the LO on | `idd_ma` |
-| ifbw | LO fixed at 47 GHz, RF = LO - IF, IF from 1 to 27 GHz | `if_bw_ghz` |
-| leakage | LO 23, 35 and 47 GHz, RF 3 GHz below at -30 dBm | `lo_leakage_dbc` and `rf_feedthrough_dbc` at each point |
+| Bench | Stimulus | Step | Settling | Prints |
+|---|---|---|---|---|
+| conversion | RF 20, 24, ... 44 GHz at -30 dBm, LO = RF + 3 GHz | 0.5 ps | 0.5 ns | `gain_db` and `rf_feedthrough_dbc` at each point |
+| compression | RF 30 GHz, LO 33 GHz, RF from -30 dBm in strides of 4, 2 and 1 dB, to -5 dBm at most | 0.25 ps | 0.5 ns | `ip1db_dbm`, `vce_max_v` |
+| supply | RF 30 GHz at -30 dBm with the LO on | 0.5 ps | 0.5 ns | `idd_ma` |
+| ifbw | LO fixed at 47 GHz, RF = LO - IF, 26 IFs from 1 to 27 GHz in six multi-tone runs | 0.5 ps | 0.5 ns | `if_bw_ghz` |
+| leakage | LO 23, 35 and 47 GHz, RF 3 GHz below at -30 dBm | 0.5 ps | 1 ns | `lo_leakage_dbc` and `rf_feedthrough_dbc` at each point |
 
 The gain is the differential IF amplitude at 3 GHz over the differential RF amplitude at the RF pins. The leakage
 is the differential IF-pin amplitude at the LO frequency over the IF tone, and the feedthrough is the same at the RF
 frequency.
 
-The compression deck works out the gain of each step itself and stops at the first step that is 1 dB or more below
-the gain at -30 dBm. `ip1db_dbm` is then interpolated between the two powers that straddle the 1 dB drop. If the
-gain has not fallen 1 dB by -5 dBm, no `ip1db_dbm` is printed, so signoff fails the row. `vce_max_v` is the largest
-collector-emitter voltage of Q1 to Q10 over the window of the largest drive, read at the device terminals.
+The compression deck works out the gain of each step itself. It strides 4 dB on the 1 dB grid while the gain is
+less than 0.25 dB below the gain at -30 dBm, 2 dB while it is less than 0.5 dB below, and 1 dB after that, and it
+stops at the first step that is 1 dB or more below. A stride of more than 1 dB that lands past the drop goes back to
+1 dB past the step before it. The two powers that straddle the drop are therefore the same pair as in a sweep of
+every 1 dB step, and `ip1db_dbm` is interpolated between them. `pewit/spectrum.py` walks the same strides over the
+files. If the gain has not fallen 1 dB by -5 dBm, no `ip1db_dbm` is printed, so signoff fails the row.
+`vce_max_v` is the largest collector-emitter voltage of Q1 to Q10 over the window of the largest drive, the first
+step 1 dB down, read at the device terminals. On the extracted layout the sweep runs 8 steps at each CI corner, where
+every 1 dB step from -30 dBm took 19 to 20.
 
 The IF sweep runs on 26 points of the 0.5 GHz grid, 0.5 GHz apart from 5 to 10 GHz, where the IF corner lies at the
-three CI corners, and further apart above. 23.5 GHz is left out, because its RF would fall on the IF. `if_bw_ghz` is
-the IF at which the gain first falls 3 dB below its value at 1 GHz, interpolated on a log axis. If the gain has not
-fallen 3 dB by 27 GHz, the bench prints 27, which is a floor, and says so on its log.
+three CI corners, and further apart above. 23.5 GHz is left out, because its RF would fall on its own IF. The points run
+in six groups of two to five, one transient each, with one RF tone for each IF of the group. The first tone comes
+from the stimulus include and the others are Norton currents into the RF pins, so the source stays 50 ohm. The
+tones of a group share the -30 dBm of the single-tone benches. No second- or third-order product of a group's RF
+tones lands on one of its IFs, on an RF tone or on the LO, which `spectrum.collisions` checks and `make test` holds
+for every group. `studies/if_groups.py` found the six groups. `if_bw_ghz` is the IF at which the gain first falls
+3 dB below its value at 1 GHz, interpolated on a log axis. If the gain has not fallen 3 dB by 27 GHz, the bench
+prints 27, which is a floor, and says so on its log.
 
 The leakage deck sets no seed. signoff runs it on 40 fixed-seed mismatch samples at tt, and each sample keeps its
 mismatch at all three LO points. The row holds only if every sample is at or under -35 dBc at every point.
 
 A waveform file that is missing, cut short, garbled or without a vector that the bench needs stops
-`pewit/spectrum.py` with one line that names it, and signoff then fails the bench's rows. So does a compression sweep
-that ends before -5 dBm without a 1 dB drop.
+`pewit/spectrum.py` with one line that names it, and signoff then fails the bench's rows. A compression sweep
+that lacks a step of its walk stops it in the same way.
 
 To run one bench on the schematic while you design, use `make sim BENCH=conversion`. It calls `signoff sim` at the
 three CI corners and prints each figure. This is not a sign-off. signoff runs every simulation with the KLU solver
 (`[spice]` in `signoff/mixer.toml`). In a timing run on 2026-12-22, one 2 ns transient of the extracted netlist took
 8 s with it against 26 s with the default solver, with the same gain to six digits.
+
+### Step, settling and cost
+
+The decks of commit 82b00e8 ran every transient at 0.25 ps with 1 ns of settling and the IF sweep one tone at a
+time. `studies/bench_steps.py` reruns their extracted-layout decks with other steps and settling times at tt and
+slow_hot, and on leakage samples 4, 2 and 36. A step of 0.5 ps is the largest of that sweep that keeps the gain
+within a fifth of its bound in the accuracy table below. It moved the gain at 44 GHz by 0.007 dB, against 0.044 dB
+at 1 ps. It moved the P1dB by 0.04 to 0.07 dB, so the compression bench keeps 0.25 ps. Settling of 0.25 ns moved
+the gain by less than 0.001 dB, but the benches take 0.5 ns, at which the IF sweep and the compression bench were
+proved. With 0.5 ns of settling the leakage of the worst sample moved 0.05 dB, but samples 20 dB under the row moved
+by up to 1.4 dB, so the leakage bench keeps 1 ns.
+
+`studies/bench_cost.py` reruns every deck of a signoff spec folder one by one and reads the processor time of each
+run from the kernel. These times come from its runs on 2026-12-23 on two spec folders of the same extracted
+netlist. Before is the spec check of `.ci/run` on a clean clone of 82b00e8, and after is `signoff run
+signoff/mixer.toml --only spec` with the present decks. The wall times of the original runs, read from their
+folders' file times, are a second reading, 214, 35, 638, 1352 and 1391 s before and 95, 13, 184, 136 and 708 s
+after, bench by bench in the table's order.
+
+| Bench | Runs | Before, per run | After, per run | Before, all runs | After, all runs |
+|---|---|---|---|---|---|
+| conversion | 3 | 68 to 73 s | 32 to 35 s | 211 s | 99 s |
+| supply | 3 | 9 to 10 s | 6 to 7 s | 29 s | 19 s |
+| compression | 3 | 189 to 197 s | 61 to 63 s | 576 s | 186 s |
+| ifbw | 3 | 387 to 400 s | 43 to 47 s | 1177 s | 136 s |
+| leakage | 40 | 28 to 34 s | 16 to 21 s | 1215 s | 700 s |
+| All | 52 | | | 3209 s | 1141 s |
+
+The spec check now takes 19 processor-minutes, 36% of the 53 minutes before. `studies/bench_accuracy.py` holds
+the figures of the same two folders against each other, after it checks that both simulated the same netlist. Every
+figure lies within its bound. The leakage is judged on the worst sample and two others, and over all 40 samples the
+largest move was 0.11 dB.
+
+| Figure | Bound | Largest move at tt | Largest move at slow_hot |
+|---|---|---|---|
+| `gain_db`, 20 to 44 GHz | 0.05 dB | +0.0071 dB | +0.0046 dB |
+| `ip1db_dbm` | 0.1 dB | +0.0076 dB | +0.0092 dB |
+| `vce_max_v` | 5 mV | +0.3 mV | +0.3 mV |
+| `if_bw_ghz` | 2% | +0.010% | +0.046% |
+| `idd_ma` | 0.5% | -0.007% | -0.006% |
+| `lo_leakage_dbc`, samples 4, 1 and 2 | 0.5 dB | +0.043 dB | |
+
+The leakage of the samples far under the row still moves with longer settling. Sample 2 read -57.2, -56.7 and
+-56.5 dBc at LO 35 GHz with 1, 1.5 and 2 ns of settling, while the worst sample stayed within 0.02 dB, so the row's
+verdict does not rest on it. The P1dB also moves with longer settling, at 0.5 ps by 0.008 to 0.012 dB lower for
+each further 0.5 ns from 1 to 2 ns.
+
+Every figure in this README that a bench prints comes from these decks, except the optimiser's cost tables and the
+200-sample leakage run, which ran with the decks of 82b00e8 and are marked so.
 
 ### Second simulations
 
@@ -96,15 +155,22 @@ sizing and holds each figure against a second source. It is part of `make test`.
 
 | Figure | Second source | Allowed | Found |
 |---|---|---|---|
-| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.45 against -13.45 dBm, 0.007 dB apart |
-| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.45 against -13.65 dBm, 0.21 dB apart |
-| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1133 against 1.1133 V |
+| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.43 against -13.44 dBm, 0.008 dB apart |
+| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.43 against -13.65 dBm, 0.22 dB apart |
+| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1131 against 1.1131 V |
 | `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 10.73 against 10.44 GHz, ratio 1.027 |
-| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.9 to 1.0 dB under the formula at LO 23, 35 and 47 GHz |
+| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.91 to 1.07 dB under the formula at LO 23, 35 and 47 GHz |
+| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.015 to 0.020 dB under the single tones |
 
-The Found column comes from `make test` on 2026-12-22, on the schematic of the committed sizing. The hand formula
+The Found column comes from `make test` on 2026-12-23, on the schematic of the committed sizing. The hand formula
 for a DC imbalance reads high, in part because the quad does not switch as a square wave at these LO frequencies. A
 swapped LO and RF tone would read the RF feedthrough in place of the planted leakage.
+
+The multi-tone comparison catches a wrong tone level or a tone read from the wrong bin, but not a product that
+lands on a tone. A planted group of 3, 5 and 7 GHz, whose product 2 x 42 - 40 GHz lands on the RF tone of 3 GHz,
+read 0.020 to 0.028 dB under the single tones, inside the 0.03 dB that the other tones' drive takes off every tone.
+The test stays in as a listed
+miss in `signoff/pending`, and the tone plan check, which finds that product, guards the groups.
 
 ### Leakage over 200 samples
 
@@ -113,7 +179,8 @@ and writes `build/mc/leakage.md` with the worst, the median and the count of sam
 It took 21 minutes on 8 cores. signoff sim exits with a non-zero status whenever a sample misses the row, so `make
 mc` goes on to the report, which fails unless every sample gave a value at every LO point.
 
-The run of `make mc` on 2026-12-22, with the sizing and layout of the figures below, gave these figures.
+The run of `make mc` on 2026-12-22, with the sizing and layout of the figures below and the decks of commit
+82b00e8, gave these figures.
 
 | LO | Worst | Median | Samples over -35 dBc |
 |---|---|---|---|
@@ -369,6 +436,9 @@ within 0.01 dB at each LO point and differs from sample 1 by more than 3 dB, and
 
 ### Cost and budget
 
+The runs in this section used the decks of commit 82b00e8, before the benches were made cheaper (see Step,
+settling and cost), so each bench step costs less now and the budget below is to be worked out again.
+
 `make optimise-smoke` takes four stage-one candidates end to end at tt only, with two leakage seeds. Its candidates
 can't be feasible, since the other corners and seeds are not run, and it writes no pick. Its run on 2026-12-23 took
 3 minutes 21 seconds on 8 cores. Candidate 1, the committed sizing, held every row at tt, candidate 2 missed the
@@ -409,8 +479,9 @@ until the benches are cheaper or the budget is chosen for the sizing run.
 
 ## Figures
 
-These figures come from `signoff run signoff/mixer.toml`, run by `.ci/run` on a clean clone on 2026-12-23, on the
-extracted netlist with wire resistance. The verdict was SIGNOFF OPEN. Every check passed except the faults check,
+These figures come from `signoff run signoff/mixer.toml --only spec` on 2026-12-23, with the present decks, on the
+extracted netlist with wire resistance. The clean-clone `.ci/run` of commit 82b00e8, with the decks before them,
+gave SIGNOFF OPEN. Every check passed except the faults check,
 whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
 `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built and
 the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The faults check takes
@@ -418,9 +489,9 @@ the longest part of `.ci/run`, since signoff runs each of its two 40-sample leak
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
-| tt | 8.86 dB | 7.47 dB | -11.66 dBm | 2.25 mA | 8.27 GHz | 1.07 V |
-| slow_hot | 8.00 dB | 5.67 dB | -11.60 dBm | 1.89 mA | 6.32 GHz | 1.01 V |
-| fast_cold | 9.24 dB | 8.46 dB | -11.95 dBm | 2.66 mA | 10.99 GHz | 1.12 V |
+| tt | 8.86 dB | 7.47 dB | -11.65 dBm | 2.25 mA | 8.27 GHz | 1.07 V |
+| slow_hot | 8.00 dB | 5.67 dB | -11.59 dBm | 1.89 mA | 6.33 GHz | 1.01 V |
+| fast_cold | 9.25 dB | 8.47 dB | -11.94 dBm | 2.66 mA | 10.98 GHz | 1.12 V |
 | Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
 The drawn area is 137.20 um by 200.70 um, or 27536 um2, guard ring included, against a limit of 48000 um2. It misses
@@ -430,7 +501,7 @@ and e2, which change no drawn shape, moved it by 0.2 to 0.5 dB, and below the ro
 labels, in the runs that the section on planted faults describes.
 
 The LO leakage meets its row. In the same run the worst of the 40 samples was -36.9 dBc (sample 4, LO 23 GHz), and
-the medians were -44.4, -48.5 and -49.3 dBc at LO 23, 35 and 47 GHz. `doc/leakage_study.rst` records how the design
+the medians were -44.4, -48.5 and -49.4 dBc at LO 23, 35 and 47 GHz. `doc/leakage_study.rst` records how the design
 got there, in three attempts, and what 200 samples give.
 
 ## Planted faults
@@ -454,8 +525,8 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 | guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
 | hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
 
-The results come from the faults check of the `.ci/run` that the Figures section names, and match those of an
-earlier `signoff run signoff/mixer.toml --only faults` on the same day.
+The results come from the faults check of the clean-clone `.ci/run` of commit 82b00e8, with the decks of that
+commit, and match those of an earlier `signoff run signoff/mixer.toml --only faults` on the same day.
 
 The emitter_degeneration_short entry for input_p1db is listed in `signoff/pending` with a 'tool:' reason, and the
 LVS entry stands in for it. When a layout fails LVS, signoff names only the nets that are labelled in the top cell,
@@ -474,8 +545,8 @@ input P1dB at fast_cold from -11.95 dBm to a figure that depends on where the la
 
 A label changes no drawn shape, but it changes how Magic's resistance extraction splits the emitter nets, and the
 row is at least -12.3 dBm. These figures and the one on the damaged copy come from a run of
-`studies/emitter_labels.py` on 2026-12-23, which labels copies of the layout and runs `signoff sim` of the
-compression bench on each. The layout keeps no inner labels, because a signed-off figure should not rest on where a
+`studies/emitter_labels.py` on 2026-12-23, with the decks of commit 82b00e8, which labels copies of the layout and
+runs `signoff sim` of the compression bench on each. The layout keeps no inner labels, because a signed-off figure should not rest on where a
 label sits.
 
 The bleed_open gain entry stays in `signoff/pending` as a listed miss with its figure. Cutting RBL1 off changes the
