@@ -75,7 +75,7 @@ every 1 dB step, and `ip1db_dbm` is interpolated between them. `pewit/spectrum.p
 files. If the gain has not fallen 1 dB by -5 dBm, no `ip1db_dbm` is printed, so signoff fails the row.
 `vce_max_v` is the largest collector-emitter voltage of Q1 to Q10 over the window of the largest drive, the first
 step 1 dB down, read at the device terminals. On the extracted layout the sweep runs 8 steps at each CI corner, where
-every 1 dB step from -30 dBm took 19 to 20.
+a sweep of every 1 dB step from -30 dBm ran 20.
 
 The IF sweep runs on 26 points of the 0.5 GHz grid, 0.5 GHz apart from 5 to 10 GHz, where the IF corner lies at the
 three CI corners, and further apart above. 23.5 GHz is left out, because its RF would fall on its own IF. The points run
@@ -142,11 +142,12 @@ largest move was 0.11 dB.
 
 The leakage of the samples far under the row still moves with longer settling. Sample 2 read -57.2, -56.7 and
 -56.5 dBc at LO 35 GHz with 1, 1.5 and 2 ns of settling, while the worst sample stayed within 0.02 dB, so the row's
-verdict does not rest on it. The P1dB also moves with longer settling, at 0.5 ps by 0.008 to 0.012 dB lower for
+verdict does not rest on it. The P1dB also moves with longer settling, at 0.5 ps by 0.006 to 0.012 dB lower for
 each further 0.5 ns from 1 to 2 ns.
 
-Every figure in this README that a bench prints comes from these decks, except the optimiser's cost tables and the
-200-sample leakage run, which ran with the decks of 82b00e8 and are marked so.
+Every figure in this README that a bench prints comes from these decks, except the optimiser's cost tables, the
+200-sample leakage run, the planted-fault results and the emitter label table, which ran with the decks of 82b00e8
+and are marked so.
 
 ### Second simulations
 
