@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout ring-check signoff test sim hand hand-check mc leakage-parts optimise optimise-smoke clean
+.PHONY: all venv netlist layout ring-check signoff test sim hand hand-check mc optimise optimise-smoke clean
 
 all: signoff
 
@@ -43,7 +43,8 @@ ring-check: $(GDS) $(VENV)/.done
 signoff: $(NETLIST) $(GDS)
 	signoff run signoff/mixer.toml
 
-test: $(VENV)/.done
+# Build the netlist first, since the evaluator's agreement test runs signoff sim on decks that include it
+test: $(VENV)/.done $(NETLIST)
 	$(PYTHON) -m pytest -q
 
 # Print the hand model of the sizing at the three CI corners
@@ -69,11 +70,6 @@ mc: $(NETLIST) $(GDS)
 	-signoff sim signoff/mixer.toml leakage --samples $(MC_SAMPLES)
 	$(PYTHON) -m pewit.montecarlo $(MC_VALUES) --samples $(MC_SAMPLES) -o build/mc/leakage.md
 
-# Find which device groups and which layout parasitics cause the LO leakage of the first sizing, outside CI.
-# It reads that sizing's netlists from build/study/landed (see doc/leakage_study.rst) and writes under build/study/parts.
-leakage-parts: $(VENV)/.done
-	$(PYTHON) -m pewit.leakage_parts
-
 # Size the mixer with the optimiser on the schematic, outside CI. The trial log, the Pareto set and the
 # least-area pick go to build/optimise.
 SPACE := design/space.toml
@@ -87,3 +83,5 @@ optimise-smoke: $(VENV)/.done
 
 clean:
 	rm -rf build
+
+include studies/studies.mk

@@ -28,9 +28,10 @@ so, and ``signoff/pending`` holds the missing part.
        that each LO net couples alike to both IF nets.
      - The lo_leakage row, which runs the leakage bench on 40 mismatch samples at tt in every signoff run, and
        ``make mc`` with 200 samples outside CI. The run that the README names gave -36.9 dBc at the worst sample on
-       the extracted layout, so the row is met. ``doc/leakage_study.rst`` gives the 200-sample figure. In ``make
-       test`` on 2026-12-22 a planted 8 uA imbalance in ``tests/test_benches.py`` read 0.9 to 1.0 dB under (4/pi)
-       x imbalance x the IF chain's transimpedance at the three LO points, against an allowed 2 dB.
+       the extracted layout, so the row is met. The LO leakage study gives the 200-sample figure under Over 200
+       samples. In ``make test`` on 2026-12-22 a planted 8 uA imbalance in ``tests/test_benches.py`` read 0.9 to
+       1.0 dB under (4/pi) x imbalance x the IF chain's transimpedance at the three LO points, against an allowed
+       2 dB.
    * - 2
      - The replica rule gave 0.38 to 2.97 mA per side for Nx of 1 to 4, so the supply row failed at Nx = 4.
      - serious
@@ -98,8 +99,16 @@ so, and ``signoff/pending`` holds the missing part.
    * - 9
      - The sizing loop would take about 16 hours on 2 cores.
      - moderate
-     - Hand-model screening, tt before the extremes, linearised leakage, and a trial budget for 2 hours on 8 cores.
-     - The optimiser's trial log. Not yet written.
+     - Hand-model screening, tt before the extremes, and candidate counts planned to end within 2 hours on 8 cores.
+       The linearised leakage could not be built, because the kit draws each npn13G2's area error inside its own
+       subcircuit, so the evaluator runs the 40 leakage seeds worst first in chunks of eight and stops a candidate
+       at the first chunk that misses.
+     - The optimiser's trial log, ``trials.jsonl``, which ``make optimise`` writes with a line for each candidate
+       that gives its stage, the step at which it stopped and the run time of each step. ``make optimise-smoke``
+       and ``studies/candidate_cost.py`` on 2026-12-23, with the decks of commit 82b00e8, put the plan's counts at
+       about 12 hours on 8 cores, and the README's Cost and budget section works out the counts that fit 2 hours.
+       ``design/space.toml`` still holds the plan's counts, no whole sizing run has been made, and
+       ``signoff/pending`` lists the optimised sizing as open.
    * - 10
      - The crossings were to run only the shortest bench, which is the supply bench. A mixer whose sinks leave
        saturation at slow_cold (3.135 V, -40 C, highest VBE) draws less current and passes it, while its gain and
@@ -118,9 +127,9 @@ so, and ``signoff/pending`` holds the missing part.
      - serious
      - A trim, if one is ever tried, is built from kit devices with control pins and discrete codes. The bench
        drives only those pins, and holds one code per sample at all three LO frequencies.
-     - The leakage study, ``doc/leakage_study.rst``, which met the row without a trim. Its runs showed that the
-       quad's part is not a DC imbalance, and that the best DC trim of the quad's worst sample left -27.6 dBc, so a
-       trim was never the means of choice. No trim exists in the design.
+     - The LO leakage study, which met the row without a trim. Its runs showed that the quad's part is not a DC
+       imbalance, and that the best DC trim of the quad's worst sample left -27.6 dBc, so a trim was never the means
+       of choice. No trim exists in the design.
    * - 12
      - Review of the output stage. With the plan's first sizing of the cascodes and the follower filter, a sketch
        drew 3.37 mA at fast_cold (2.45 mA of tails, 0.15 of reference, 0.39 of followers, 0.35 of dividers). Cutting

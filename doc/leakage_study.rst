@@ -16,10 +16,12 @@ Repeating the runs
    * - Command
      - What it runs
    * - ``make leakage-parts``
-     - ``pewit/leakage_parts.py``, the parts of the first sizing below. It reads the schematic and the extracted
-       netlist of the first sizing from ``build/study/landed/``, so you first build commit 5835319 and copy its
-       ``build/netlist/mixer.spice`` and ``build/signoff/mixer/netlists/mixer.spice`` there as
-       ``schematic.spice`` and ``extracted.spice``. It writes ``build/study/parts/parts.md``.
+     - ``studies/leakage_parts.py``, the parts of the first sizing below. It reads the schematic and the extracted
+       netlist of the first sizing from ``build/study/landed/``. To make them, check out commit 5835319 in a
+       separate clone and run ``make netlist layout`` and ``signoff run signoff/mixer.toml --only pex`` there.
+       Copy its ``build/netlist/mixer.spice`` and ``build/signoff/mixer/netlists/mixer.spice`` into
+       ``build/study/landed/`` as ``schematic.spice`` and ``extracted.spice``, with the commit's hash in a file
+       named ``commit`` beside them. It writes ``build/study/parts/parts.md``.
    * - ``signoff sim signoff/mixer.toml leakage --schematic --samples 40``
      - The 40 samples of the row on the schematic of the committed sizing
    * - ``signoff sim signoff/mixer.toml leakage --samples 40``

@@ -26,6 +26,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pewit import evaluate  # noqa: E402
+from pewit.layout import rules  # noqa: E402
+
 FOLDER = ROOT / "build" / "studies" / "emitter_labels"
 
 # Label points as (net, metal layer, x, y) in um
@@ -43,7 +45,6 @@ VARIANTS = {
     "RE top heads": (OTHERS + [("e1", 10, -17.75, 74.95), ("e2", 10, 17.75, 74.95)], None, "fast_cold"),
     "strap middles, emitter short": (STRAPS, SHORT, "tt"),
 }
-TEXT = 25
 
 
 def copy_tree(folder):
@@ -66,7 +67,7 @@ def draw(folder, labels):
     layout.read(str(gds))
     top = layout.top_cell()
     for net, layer, x, y in labels:
-        top.shapes(layout.layer(layer, TEXT)).insert(db.DText(net, x, y))
+        top.shapes(layout.layer(layer, rules.TEXT)).insert(db.DText(net, x, y))
     layout.write(str(gds))
 
 

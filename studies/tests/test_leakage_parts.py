@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pewit import leakage_parts as parts
+from studies import leakage_parts as parts
 
-CASES = Path(__file__).parent / "cases"
+CASES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 SCHEMATIC = CASES / "leakage_parts_schematic.spice"
 EXTRACTED = CASES / "leakage_parts_extracted.spice"
 

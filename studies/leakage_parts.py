@@ -31,8 +31,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import agreement, montecarlo, spectrum
-from .agreement import AgreementError
+from pewit import agreement, montecarlo, spectrum
+from pewit.agreement import AgreementError
 
 ROOT = Path(__file__).parent.parent
 LANDED = ROOT / "build" / "study" / "landed"
@@ -320,7 +320,7 @@ def study_config(folder, name, schematic):
     if len(cells) != 1 or len(benches) != 1 or "spice" not in settings:
         raise PartsError(f"{CONFIG}: needs one mixer cell, one {BENCH} bench and a [spice] table")
     lines = [
-        "# LO leakage study, written by pewit/leakage_parts.py",
+        "# LO leakage study, written by studies/leakage_parts.py",
         f"include = {toml_string(LIMITS)}",
         f"name = {toml_string(name)}",
         "",
@@ -707,7 +707,7 @@ def report(groups, mechanism, layout, sums, total, schematic, extracted, commit)
     lines = [
         "# LO leakage by device group",
         "",
-        f"Made by pewit/leakage_parts.py on {datetime.date.today().isoformat()} from {relative(schematic)} and "
+        f"Made by studies/leakage_parts.py on {datetime.date.today().isoformat()} from {relative(schematic)} and "
         f"{relative(extracted)}, the schematic and the extracted netlist of commit {commit}. Each figure names "
         "the run folder under build/study/parts that made it.",
         "",

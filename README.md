@@ -12,7 +12,7 @@ rppd bleed resistors feed part of the tail current from vcc, and the npn13G2 qua
 frequency. Common-base cascodes Q7 and Q8 carry the quad's current to the rsil loads, with CK1 and CK2 from their
 emitters to gnd. After each load, an emitter follower (Q9, Q10) in a unity-gain Sallen-Key low-pass drives the IF
 pin. The cascode shunts and the filter take away the LO that quad mismatch puts into the IF, while the IF at 3 GHz
-passes, which is how the design meets its LO leakage row (see `doc/leakage_study.rst`). Dividers on vcc bias the RF
+passes, which is how the design meets its LO leakage row (see the LO leakage study). Dividers on vcc bias the RF
 and LO bases and the cascodes, and cmim capacitors couple both ports.
 
 | Port | Direction | Description |
@@ -36,6 +36,10 @@ sign-off command that the project relies on. `PDK_ROOT` must hold `ihp-sg13g2`. 
 make        # venv, netlist, layout, then signoff run signoff/mixer.toml
 make test   # the project's own tests
 ```
+
+`make test` renders the netlist before it runs the tests, because the evaluator's agreement test runs `signoff sim`
+on decks that include `build/netlist/mixer.spice`. It needs no other built file, so it works as the first command on
+a fresh clone. `.ci/run` runs it first, before anything else is built, to keep that so.
 
 Each command installs what it needs into `.venv`. The Python dependencies are numpy, scipy, optuna 5.1.0, pymoo
 0.6.2, jinja2, klayout 0.30.8 and pytest, all installed from PyPI under those names. The two optimisers are pinned,
@@ -191,11 +195,14 @@ The run of `make mc` on 2026-12-22, with the sizing and layout of the figures be
 
 ### Leakage study
 
-`doc/leakage_study.rst` records where the LO leakage of the first sizing came from and the three attempts that
-brought the design under its row. `make leakage-parts` repeats its parts: it runs `pewit/leakage_parts.py` on the
-first sizing's netlists, with mismatch in one group of devices at a time, the quad's mechanism runs, and the
+The LO leakage study in `doc/` records where the LO leakage of the first sizing came from and the three attempts
+that brought the design under its row. `make leakage-parts` repeats its parts: it runs `studies/leakage_parts.py` on
+the first sizing's netlists, with mismatch in one group of devices at a time, the quad's mechanism runs, and the
 extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes
-when it ran on 2026-12-22. The study says how to build the netlists that it reads.
+when it ran on 2026-12-22. The study says how to build the netlists that it reads, under Repeating the runs. A
+rerun from `studies/` on 2026-12-23, with the present decks, took 5 minutes 44 seconds on 8 cores. Every leakage
+figure of its parts table, its quad runs and its layout runs came within 0.1 dB of the study's, while the phases of
+the quad runs moved by up to 1.7 degrees and the angles between them by up to 2.9 degrees.
 
 ## Hand model
 
@@ -279,7 +286,7 @@ and feeds level with the LO band, so that c, b and lb each run short and apart. 
 
 The quad block takes its symmetry from the LO leakage. A mirror image that swaps the p and n nets, as the first
 layout had, makes lb_p couple to if_p as lb_n couples to if_n, and that LO does not cancel. The first layout read
--16.5 to -13.8 dBc with no mismatch at all. The study in `doc/leakage_study.rst` shows the runs.
+-16.5 to -13.8 dBc with no mismatch at all. The LO leakage study shows the runs, under The layout's part.
 
 The emitter and bridge paths are drawn by hand because every single via adds several ohms in the extracted
 netlist, and RE is only 28 ohm. An uncommitted draft that routed these nets with single vias gave 3.1 to 5.1 dB of
@@ -502,8 +509,8 @@ and e2, which change no drawn shape, moved it by 0.2 to 0.5 dB, and below the ro
 labels, in the runs that the section on planted faults describes.
 
 The LO leakage meets its row. In the same run the worst of the 40 samples was -36.9 dBc (sample 4, LO 23 GHz), and
-the medians were -44.4, -48.5 and -49.4 dBc at LO 23, 35 and 47 GHz. `doc/leakage_study.rst` records how the design
-got there, in three attempts, and what 200 samples give.
+the medians were -44.4, -48.5 and -49.4 dBc at LO 23, 35 and 47 GHz. The LO leakage study records how the design got
+there in three attempts, and its section Over 200 samples gives what 200 samples read.
 
 ## Planted faults
 
@@ -569,7 +576,7 @@ take the two short units as transistors, so the extracted netlist has no Q3.
 | `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout and its guard-ring check, and the optimiser's space, rows, evaluator and loop |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
-| `studies/` | One-off scripts behind figures in this README |
+| `studies/` | One-off scripts behind figures in this README and the LO leakage study, with the tests of the study's code in `studies/tests/` |
 | `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
 | `doc/` | `design_review.rst`, the project's design review table, and `leakage_study.rst`, the LO leakage study |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
