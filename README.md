@@ -577,6 +577,6 @@ take the two short units as transistors, so the extracted netlist has no Q3.
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
 | `studies/` | One-off scripts behind figures in this README and the LO leakage study, with the tests of the study's code in `studies/tests/` |
-| `signoff/` | `mixer.toml`, the locked `mixer.limits.toml`, and `pending` |
+| `signoff/` | `mixer.toml`, the locked limits of the mixer and of the second ring's divider and LO buffer, which are not built yet, and `pending` |
 | `doc/` | `design_review.rst`, the project's design review table, and `leakage_study.rst`, the LO leakage study |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
