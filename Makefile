@@ -11,7 +11,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout ring-check signoff test sim hand hand-check mc optimise optimise-smoke clean
+.PHONY: all venv netlist layout ring-check signoff test sim hand hand-check mc optimise optimise-smoke space-cases space-check clean
 
 all: signoff
 
@@ -80,6 +80,17 @@ optimise: $(VENV)/.done
 # Take four stage-one candidates end to end at tt and two leakage seeds, outside CI
 optimise-smoke: $(VENV)/.done
 	$(PYTHON) -m pewit.optimise $(SPACE) --smoke 4 --out build/optimise-smoke
+
+# Write the corner set of the search space into tests/cases
+space-cases: $(VENV)/.done
+	$(PYTHON) -m pewit.corners $(SPACE) --out tests/cases
+
+# Draw every sizing of the corner set and take it through signoff's drc and lvs, outside CI. Each
+# sizing gets its own build folder under build/space and its own signoff folder.
+SPACE_JOBS := 4
+
+space-check: $(VENV)/.done
+	$(PYTHON) -m pewit.space_check tests/cases/space_*.toml --out build/space --jobs $(SPACE_JOBS)
 
 clean:
 	rm -rf build

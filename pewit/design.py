@@ -24,6 +24,7 @@ RSIL_MIN_WIDTH = 0.5
 RESISTOR_MIN_LENGTH = 0.5
 SEGMENT_MAX_LENGTH = 20.0
 CMIM_MIN_SIDE = 1.14
+CMIM_MIN_AREA = 1.30
 
 
 class SizingError(ValueError):
@@ -98,6 +99,11 @@ def capacitor(femtofarads):
     side = snap(side)
     if side < CMIM_MIN_SIDE:
         raise SizingError(f"cmim of {femtofarads} fF is under the kit's least side of {CMIM_MIN_SIDE} um")
+
+    # Hold the kit's least area too, which a square at the least side misses by a hair
+    if side * side < CMIM_MIN_AREA:
+        raise SizingError(f"cmim of {femtofarads} fF is {side} um square, under the kit's least area of "
+                          f"{CMIM_MIN_AREA} um2")
     return Capacitor(femtofarads * 1e-15, side)
 
 

@@ -31,8 +31,9 @@ FIRST_SINK_LENGTH = 0.5
 # the clean-clone CI run of 2026-12-23 put 5.3 fF of wiring on fb_p and 3.8 fF on fb_n.
 FILTER_GROUND_FF = 6.0
 
-# Kit's least cmim, 1.14 um square, rounded up to the sizing file's 0.01 fF
-LEAST_CMIM_FF = 2.14
+# Least RFA and RFB in ohm, about the least rppd that one straight segment of the kit's least length
+# gives at 1 um of width. A pole pair that leaves less than this for each of them after RL is clipped.
+FILTER_LEAST_OHMS = 200.0
 
 # Largest VCE at fast_cold by hand, to which the LO common mode is clipped
 VCE_LIMIT = 1.6
@@ -47,12 +48,30 @@ SOLVE_TOLERANCE = 1e-4
 SOLVED = 0.01
 UNSOLVED = 1e3
 
-# Step in um by which RE is widened until one straight segment reaches the kit's least length
-RE_WIDTH_STEP = 0.5
+# Step in um by which RE and the filter resistors are widened until one straight segment reaches the
+# kit's least length, and the widest they may get
+WIDTH_STEP = 0.5
+WIDEST = 100.0
 
 
 class SpaceError(ValueError):
     """A space file or a point that can't be used, with the reason."""
+
+
+def least_cmim():
+    """The kit's least cmim in fF on the sizing file's 0.01 fF grid, the least that design.capacitor takes."""
+    femtofarads = 1.0
+    while femtofarads < 10:
+        try:
+            design.capacitor(femtofarads)
+            return femtofarads
+        except design.SizingError:
+            femtofarads = round(femtofarads + 0.01, 2)
+    raise SpaceError("design.capacitor takes no cmim under 10 fF")
+
+
+# Kit's least cmim, 2.15 fF at 1.15 um square, since 1.14 um square is under the kit's least area
+LEAST_CMIM_FF = least_cmim()
 
 
 @dataclass(frozen=True)
@@ -167,6 +186,9 @@ def read(path):
 
 # Mixer mapping
 
+FILTER_FIELDS = ("filter.first_ohms", "filter.second_ohms", "filter.width", "filter.feedback_femtofarads",
+                 "filter.ground_femtofarads")
+
 MIXER_FIELDS = {
     "transconductor_nx": ("transconductor.nx",),
     "transconductor_units": ("transconductor.units",),
@@ -177,12 +199,13 @@ MIXER_FIELDS = {
     "tail_current_ma": ("reference.ohms",),
     "bleed_share": ("bleed.ohms",),
     "sink_area": ("sink.finger_width", "sink.length"),
-    "load_ohms": ("load.ohms", "filter.feedback_femtofarads", "filter.ground_femtofarads"),
+    "load_ohms": ("load.ohms", "filter.first_ohms", "filter.second_ohms", "filter.width",
+                  "filter.feedback_femtofarads"),
     "load_width": ("load.width",),
     "degeneration_ohms": ("degeneration.ohms", "degeneration.width"),
     "cascode_shunt_ff": ("cascode_shunt.femtofarads",),
-    "filter_pole_ghz": ("filter.feedback_femtofarads", "filter.ground_femtofarads"),
-    "filter_q": ("filter.feedback_femtofarads", "filter.ground_femtofarads"),
+    "filter_pole_ghz": FILTER_FIELDS,
+    "filter_q": FILTER_FIELDS,
     "follower_current_ma": ("follower_bias.ohms",),
     "rf_coupling_ff": ("coupling.rf_femtofarads",),
     "lo_coupling_ff": ("coupling.lo_femtofarads",),
@@ -223,10 +246,18 @@ def mixer_of(table, source="candidate"):
 
 
 def operating(table, corner_name=SOLVE_CORNER):
+    """The hand model's operating point of a table, or a SpaceError where it can't solve.
+
+    Arithmetic failures count as not solving, as a HandError does. A solve tries resistances far from
+    any useful bias, such as RREF of 1 kohm under RL of 2.5 kohm. There a cascode's VCE goes negative,
+    the hand model's self-heating takes it under zero kelvin, and the model ends in an OverflowError or
+    in a TypeError from a complex power, in place of a HandError."""
     try:
         return hand.operating_point(mixer_of(table), hand.corner(corner_name))
     except hand.HandError as error:
         raise SpaceError(f"hand model: {error}") from None
+    except (ArithmeticError, TypeError, ValueError) as error:
+        raise SpaceError(f"hand model can't solve this table: {type(error).__name__}: {error}") from None
 
 
 def solve_ohms(table, group, name, bracket, figure, target, what):
@@ -252,22 +283,26 @@ def solve_ohms(table, group, name, bracket, figure, target, what):
         raise SpaceError(f"no {group}.{name} gives {what} of {target:.4g} by hand")
 
 
-def degeneration_width(ohms, width):
-    """The least width from the start's width up at which RE is one straight segment of the kit's least length."""
-    while width < 100:
+def straight_width(values, width, what):
+    """The least width from the start's width up, in steps of WIDTH_STEP, at which every rppd of values is
+    one straight segment of at least the kit's least length."""
+    def straight(ohms):
         try:
-            part = design.resistor("rppd", ohms, width)
-            if part.segments == 1:
-                return width
+            return design.resistor("rppd", ohms, width).segments == 1
         except design.SizingError:
-            pass
-        width += RE_WIDTH_STEP
-    raise SpaceError(f"RE of {ohms:g} ohm is not one straight segment at any width up to 100 um")
+            return False
+
+    while width <= WIDEST:
+        if all(straight(ohms) for ohms in values):
+            return width
+        width = design.snap(width + WIDTH_STEP)
+    raise SpaceError(f"{what} of {' and '.join(f'{ohms:g}' for ohms in values)} ohm is not one straight segment "
+                     f"at any width up to {WIDEST:g} um")
 
 
 def filter_capacitors(pole_ghz, q, load_ohms, first_ohms, second_ohms):
-    """CFA and CFB in fF for a unity-gain Sallen-Key pole pair, with RL in series with RFA and
-    FILTER_GROUND_FF beside CFB. CFB may come out under the kit's least cmim, or negative.
+    """CFA and CFB in fF for a unity-gain Sallen-Key pole pair with the resistors given, RL in series with
+    RFA and FILTER_GROUND_FF beside CFB. CFB may come out under the kit's least cmim, or negative.
 
     The textbook forms, with R1 = RL + RFA and R2 = RFB, are C2 = 1 / (w0 Q (R1 + R2)) and
     C1 = Q (R1 + R2) / (w0 R1 R2)."""
@@ -276,6 +311,23 @@ def filter_capacitors(pole_ghz, q, load_ohms, first_ohms, second_ohms):
     ground = 1 / (omega * q * (first + second_ohms)) * 1e15
     feedback = q * (first + second_ohms) / (omega * first * second_ohms) * 1e15
     return feedback, ground - FILTER_GROUND_FF
+
+
+def filter_parts(pole_ghz, q, load_ohms, width):
+    """RFA = RFB in ohm, the filter width in um, CFA and CFB in fF for a pole pair at this RL.
+
+    CFB is held at the kit's least cmim, so C2 = LEAST_CMIM_FF + FILTER_GROUND_FF and the resistor sum
+    R1 + R2 = 1 / (w0 Q C2), with R1 = RL + RFA and R2 = RFB, is split equally between RFA and RFB. Where
+    that leaves them under FILTER_LEAST_OHMS they are held at it, the textbook CFB falls under the least
+    cmim and gets the least, and the pair comes out lower in frequency and Q. That happens only for a
+    large RL with a high pole and a high Q. The width grows from width until both resistors are one
+    straight segment."""
+    omega = 2 * math.pi * pole_ghz * 1e9
+    total = 1 / (omega * q * (LEAST_CMIM_FF + FILTER_GROUND_FF) * 1e-15)
+    each = max(round((total - load_ohms) / 2, 1), FILTER_LEAST_OHMS)
+    width = straight_width((each,), width, "RFA and RFB")
+    feedback, ground = filter_capacitors(pole_ghz, q, load_ohms, each, each)
+    return each, width, round(feedback, 2), max(round(ground, 2), LEAST_CMIM_FF)
 
 
 def filter_pole(feedback_ff, ground_ff, load_ohms, first_ohms, second_ohms):
@@ -295,7 +347,8 @@ def mixer_sizing(point, start, lowest_common_mode=0.5):
 
     Two variables are clipped where the drawn circuit can't follow them. The LO common mode comes down,
     no lower than lowest_common_mode, until every VCE at fast_cold is at the limit by hand. A pole pair
-    that needs CFB under the kit's least cmim gets the least, which lowers its frequency and its Q."""
+    whose filter resistors would fall under FILTER_LEAST_OHMS gets them at the least with CFB at the
+    kit's least cmim, which lowers its frequency and its Q (see filter_parts)."""
     table = copy.deepcopy(start)
     table.pop("chosen_by", None)
 
@@ -313,16 +366,17 @@ def mixer_sizing(point, start, lowest_common_mode=0.5):
     table["load"]["ohms"] = round(point["load_ohms"], 1)
     table["load"]["width"] = design.snap(point["load_width"])
     table["degeneration"]["ohms"] = round(point["degeneration_ohms"], 2)
-    table["degeneration"]["width"] = degeneration_width(table["degeneration"]["ohms"], table["degeneration"]["width"])
+    table["degeneration"]["width"] = straight_width((table["degeneration"]["ohms"],), table["degeneration"]["width"],
+                                                    "RE")
     table["cascode_shunt"]["femtofarads"] = round(point["cascode_shunt_ff"], 2)
     table["coupling"]["rf_femtofarads"] = round(point["rf_coupling_ff"], 1)
     table["coupling"]["lo_femtofarads"] = round(point["lo_coupling_ff"], 1)
 
-    # Map the pole pair onto the filter capacitors, with CFB no smaller than the kit's least cmim
-    feedback, ground = filter_capacitors(point["filter_pole_ghz"], point["filter_q"], table["load"]["ohms"],
-                                         table["filter"]["first_ohms"], table["filter"]["second_ohms"])
-    table["filter"]["feedback_femtofarads"] = round(feedback, 2)
-    table["filter"]["ground_femtofarads"] = max(round(ground, 2), LEAST_CMIM_FF)
+    # Map the pole pair onto the four filter parts at this RL
+    ohms, width, feedback, ground = filter_parts(point["filter_pole_ghz"], point["filter_q"], table["load"]["ohms"],
+                                                 table["filter"]["width"])
+    table["filter"].update(first_ohms=ohms, second_ohms=ohms, width=width, feedback_femtofarads=feedback,
+                           ground_femtofarads=ground)
 
     # Split the LO divider at the common mode, keeping its total
     total = table["lo_divider"]["top_ohms"] + table["lo_divider"]["bottom_ohms"]
@@ -350,8 +404,11 @@ def mixer_sizing(point, start, lowest_common_mode=0.5):
     if vce_at_clip(table) > VCE_LIMIT:
         split(lowest_common_mode)
         if vce_at_clip(table) > VCE_LIMIT:
+            vce = operating(table, LO_CLIP_CORNER).vce
+            highest, lowest = max(vce, key=vce.get), min(vce, key=vce.get)
             raise SpaceError(f"no LO common mode from {lowest_common_mode:g} of vcc up keeps every VCE at "
-                             f"fast_cold at or under {VCE_LIMIT} V by hand")
+                             f"fast_cold at or under {VCE_LIMIT} V by hand. At {lowest_common_mode:g} the "
+                             f"{highest} has {vce[highest]:.2f} V and the {lowest} {vce[lowest]:.2f} V")
         low, high = lowest_common_mode, fraction
         for _ in range(12):
             middle = 0.5 * (low + high)

@@ -25,7 +25,7 @@ ROW_NAMES = ("conversion_gain", "input_p1db", "supply_current", "if_bandwidth", 
 SCREEN = {"conversion_gain": 1.0, "input_p1db": 2.5, "supply_current": 0.5, "if_bandwidth": 0.0, "hbt_vce": 0.0}
 
 WROTE = "layout: wrote build/gds/mixer.gds, 137.20 x 200.70 um, 27536 um2"
-QUAD_STOP = "layout: the quad block is drawn for two Nx = 1 units per quad device and one cascode unit"
+QUAD_STOP = "layout: the quad block is drawn for 1 to 4 units per quad device"
 
 
 def mixer_space():

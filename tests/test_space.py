@@ -33,8 +33,8 @@ low = 100
 high = 1e4
 """
 
-# A value for each variable away from the committed point. The committed CFB is the kit's least cmim,
-# so the pole, the Q and RL are only moved down, which raises CFB.
+# A value for each variable away from the committed point, inside the region where the pole pair is
+# drawn as asked
 MOVES = {
     "transconductor_nx": 2,
     "transconductor_units": 3,
@@ -76,6 +76,13 @@ def fields_of(table):
 def changed_fields(table, baseline):
     before = fields_of(baseline)
     return {field for field, value in fields_of(table).items() if value != before[field]}
+
+
+def straight(ohms, width):
+    try:
+        return design.resistor("rppd", ohms, width).segments == 1
+    except design.SizingError:
+        return False
 
 
 def tt_point(table):
@@ -211,6 +218,14 @@ def test_logarithmic_midpoint_is_the_geometric_mean():
 
 # Filter
 
+def test_least_cmim_is_the_least_that_the_sizing_takes():
+    least = space.LEAST_CMIM_FF
+    print(f"least cmim {least} fF, {design.capacitor(least).side} um square")
+    assert design.capacitor(least).side >= design.CMIM_MIN_SIDE
+    with pytest.raises(design.SizingError):
+        design.capacitor(round(least - 0.01, 2))
+
+
 def test_filter_capacitors_by_hand():
     # Work one point out by hand at 10 GHz, Q 0.7, RL 500, RFA = RFB = 450, so R1 = 950 and R2 = 450
     #   C2 = 1 / (2 pi 10 GHz x 0.7 x 1400) = 16.2403 fF, CFB = C2 - 6 fF = 10.2403 fF
@@ -239,16 +254,113 @@ def test_filter_pole_inverts_filter_capacitors(pole, q, load):
     assert found == (pytest.approx(pole, rel=1e-9), pytest.approx(q, rel=1e-9))
 
 
+def test_filter_parts_by_hand():
+    # Work one point out by hand at 10 GHz, Q 0.7, RL 500, with C2 = 2.15 + 6 = 8.15 fF
+    #   R1 + R2 = 1 / (2 pi 10 GHz x 0.7 x 8.15 fF) = 2789.74 ohm
+    #   RFA = RFB = (2789.74 - 500) / 2 = 1144.87, drawn as 1144.9 ohm, so R1 = 1644.9 and R2 = 1144.9
+    #   CFA = 0.7 x 2789.8 / (2 pi 10 GHz x 1644.9 x 1144.9) = 16.50 fF
+    ohms, width, feedback, ground = space.filter_parts(10.0, 0.7, 500.0, 0.5)
+    print(f"RFA = RFB {ohms} ohm at {width} um, CFA {feedback} fF, CFB {ground} fF")
+    assert (ohms, width, feedback, ground) == (1144.9, 0.5, 16.5, space.LEAST_CMIM_FF)
+
+
+@pytest.mark.parametrize("load", [200.0, 420.0, 1000.0])
+@pytest.mark.parametrize("pole, q", [(8.0, 0.5), (8.0, 1.2), (14.0, 0.74), (20.0, 0.5), (11.0, 0.9)])
+def test_pole_pair_is_reached_with_the_least_cmim(pole, q, load):
+    bound = 1 / (2 * math.pi * (load + 2 * space.FILTER_LEAST_OHMS)
+                 * (space.LEAST_CMIM_FF + space.FILTER_GROUND_FF) * 1e-15) / 1e9
+    assert pole * q < bound
+    ohms, width, feedback, ground = space.filter_parts(pole, q, load, 0.5)
+    found = space.filter_pole(feedback, ground, load, ohms, ohms)
+    print(f"{pole} GHz, Q {q}, RL {load}: RFA = RFB {ohms} ohm at {width} um, CFA {feedback} fF, CFB {ground} fF, "
+          f"drawn {found[0]:.4f} GHz, Q {found[1]:.4f}")
+    assert ground == space.LEAST_CMIM_FF
+    assert ohms >= space.FILTER_LEAST_OHMS
+    assert found == (pytest.approx(pole, rel=1e-3), pytest.approx(q, rel=1e-3))
+    design.capacitor(feedback)
+    assert design.resistor("rppd", ohms, width).segments == 1
+
+
+@pytest.mark.parametrize("load, floored", [(413.4, False), (413.9, True)])
+def test_filter_resistors_floor_just_past_the_limit(load, floored):
+    # At 20 GHz and Q 1.2 the resistor sum is 813.68 ohm, so RL 413.4 leaves 200.14 ohm for each and
+    # RL 413.9 leaves 199.89
+    ohms, width, feedback, ground = space.filter_parts(20.0, 1.2, load, 0.5)
+    pole, q = space.filter_pole(feedback, ground, load, ohms, ohms)
+    print(f"RL {load}: RFA = RFB {ohms} ohm at {width} um, CFB {ground} fF, drawn {pole:.4f} GHz, Q {q:.5f}")
+    assert ground == space.LEAST_CMIM_FF
+    assert width == 1.0
+    if floored:
+        assert ohms == space.FILTER_LEAST_OHMS
+        assert pole < 20.0 and q < 1.2
+    else:
+        assert ohms == 200.1
+        assert (pole, q) == (pytest.approx(20.0, rel=1e-3), pytest.approx(1.2, rel=1e-3))
+
+
+def test_pole_pair_past_the_floor_is_clipped():
+    # RL 2500 leaves nothing for the filter resistors at 20 GHz and Q 1.2. The textbook C2 is
+    # 1 / (2 pi 20 GHz x 1.2 x 2900 ohm) = 2.29 fF, under even the 6 fF beside CFB.
+    ohms, width, feedback, ground = space.filter_parts(20.0, 1.2, 2500.0, 0.5)
+    pole, q = space.filter_pole(feedback, ground, 2500.0, ohms, ohms)
+    print(f"RL 2500: RFA = RFB {ohms} ohm at {width} um, CFA {feedback} fF, CFB {ground} fF, drawn {pole:.3f} GHz, "
+          f"Q {q:.4f}")
+    assert (ohms, width, ground) == (space.FILTER_LEAST_OHMS, 1.0, space.LEAST_CMIM_FF)
+    assert pole == pytest.approx(10.60, abs=0.01) and q == pytest.approx(0.636, abs=0.001)
+
+
+@pytest.mark.parametrize("values, start, width", [
+    ((400.0,), 0.5, 0.5),
+    ((380.0,), 0.5, 1.0),
+    ((200.0,), 0.5, 1.0),
+    ((400.0, 380.0), 0.5, 1.0),
+    ((380.0, 400.0), 0.5, 1.0),
+    ((200.0,), 1.5, 1.5),
+    ((10.0,), 8.0, 20.0),
+])
+def test_straight_width_grows_from_the_start(values, start, width):
+    found = space.straight_width(values, start, "part")
+    print(f"{values} ohm from {start} um: {found} um against {width} um")
+    assert found == width
+    for ohms in values:
+        assert design.resistor("rppd", ohms, found).segments == 1
+    if found > start:
+        assert not all(straight(ohms, found - space.WIDTH_STEP) for ohms in values)
+
+
+def test_straight_width_without_a_width_fails():
+    print("1 Mohm can't be one straight segment at any width")
+    with pytest.raises(space.SpaceError, match="RFA and RFB of 1e\\+06 ohm is not one straight segment"):
+        space.straight_width((1e6,), 0.5, "RFA and RFB")
+
+
 # Mixer mapping
 
 def test_committed_sizing_maps_back_to_itself(committed):
-    _, start, _, baseline = committed
+    _, start, point, baseline = committed
     before, after = fields_of(start), fields_of(baseline)
-    worst = max(before, key=lambda field: abs(after[field] - before[field]) / abs(before[field]))
-    difference = abs(after[worst] - before[worst]) / abs(before[worst])
-    print(f"largest relative difference {difference:.2e} at {worst}, {before[worst]} against {after[worst]}")
     assert set(after) == set(before)
+
+    # Hold every field outside the filter
+    kept = [field for field in before if not field.startswith("filter.")]
+    worst = max(kept, key=lambda field: abs(after[field] - before[field]) / abs(before[field]))
+    difference = abs(after[worst] - before[worst]) / abs(before[worst])
+    print(f"largest relative difference outside the filter {difference:.2e} at {worst}, {before[worst]} against "
+          f"{after[worst]}")
     assert difference < 1e-3
+
+    # Draw the committed pole pair with the mapping's filter parts, which lie near the committed ones
+    filter_ = baseline["filter"]
+    print(f"filter drawn with RFA {filter_['first_ohms']}, RFB {filter_['second_ohms']} ohm at {filter_['width']} um, "
+          f"CFA {filter_['feedback_femtofarads']} fF, CFB {filter_['ground_femtofarads']} fF, against "
+          f"{start['filter']}")
+    assert filter_["first_ohms"] == filter_["second_ohms"] == pytest.approx(start["filter"]["first_ohms"], rel=0.02)
+    assert filter_["feedback_femtofarads"] == pytest.approx(start["filter"]["feedback_femtofarads"], rel=0.02)
+    assert filter_["ground_femtofarads"] == space.LEAST_CMIM_FF
+    assert filter_["width"] == start["filter"]["width"]
+    again = space.mixer_point(baseline)
+    for name in ("filter_pole_ghz", "filter_q"):
+        assert again[name] == pytest.approx(point[name], rel=1e-3)
 
 
 @pytest.mark.parametrize("name", MOVES)
@@ -293,10 +405,59 @@ def test_sink_area_scales_width_and_length(committed):
     assert sink["length"] == pytest.approx(3 * space.FIRST_SINK_LENGTH, abs=design.GRID / 2)
 
 
-def test_pole_pair_under_the_least_cmim_gets_the_least(committed):
-    _, start, point, _ = committed
-    table, drawn = space.mixer_sizing(point | {"filter_pole_ghz": 20.0, "filter_q": 1.2}, start)
-    print(f"20 GHz with Q 1.2 at RL {start['load']['ohms']} ohm is drawn with CFB {table['filter']['ground_femtofarads']} fF, "
-          f"{drawn['filter_pole_ghz']:.2f} GHz and Q {drawn['filter_q']:.3f}")
+def held_sizing(committed, monkeypatch, values):
+    """The sizing of the committed point with values set, and the committed sizing's solved values held."""
+    _, start, point, baseline = committed
+
+    def keep_solved(table, group, field, *_):
+        table[group][field] = baseline[group][field]
+
+    monkeypatch.setattr(space, "solve_ohms", keep_solved)
+    return space.mixer_sizing(point | values, start)
+
+
+@pytest.mark.parametrize("values", [
+    {"filter_pole_ghz": 8.0, "filter_q": 0.5},
+    {"filter_pole_ghz": 8.0, "filter_q": 1.2},
+    {"filter_pole_ghz": 20.0, "filter_q": 0.5},
+    {"filter_pole_ghz": 19.0, "filter_q": 1.2},
+    {"load_ohms": 200.0},
+    {"load_ohms": 900.0},
+    {"load_ohms": 1000.0, "filter_pole_ghz": 12.0, "filter_q": 1.1},
+])
+def test_pole_pair_round_trip(committed, monkeypatch, values):
+    _, _, point, _ = committed
+    table, drawn = held_sizing(committed, monkeypatch, values)
+    again = space.mixer_point(table)
+    wanted = point | values
+    print(f"{values}: drawn {drawn['filter_pole_ghz']:.4f} GHz, Q {drawn['filter_q']:.4f}, with {table['filter']}")
     assert table["filter"]["ground_femtofarads"] == space.LEAST_CMIM_FF
+    assert table["filter"]["first_ohms"] == table["filter"]["second_ohms"] >= space.FILTER_LEAST_OHMS
+    for name in ("filter_pole_ghz", "filter_q", "load_ohms"):
+        assert drawn.get(name, again[name]) == pytest.approx(again[name], rel=1e-12)
+        assert again[name] == pytest.approx(wanted[name], rel=1e-3)
+
+
+def test_pole_pair_with_resistors_at_the_floor_is_clipped(committed, monkeypatch):
+    _, start, _, _ = committed
+    table, drawn = held_sizing(committed, monkeypatch, {"filter_pole_ghz": 20.0, "filter_q": 1.2})
+    filter_ = table["filter"]
+    print(f"20 GHz with Q 1.2 at RL {start['load']['ohms']} ohm is drawn with RFA = RFB {filter_['first_ohms']} ohm "
+          f"at {filter_['width']} um, CFB {filter_['ground_femtofarads']} fF, {drawn['filter_pole_ghz']:.3f} GHz and "
+          f"Q {drawn['filter_q']:.4f}")
+    assert filter_["first_ohms"] == filter_["second_ohms"] == space.FILTER_LEAST_OHMS
+    assert filter_["width"] == 1.0
+    assert filter_["ground_femtofarads"] == space.LEAST_CMIM_FF
     assert drawn["filter_pole_ghz"] < 20.0 and drawn["filter_q"] < 1.2
+    assert (drawn["filter_pole_ghz"], drawn["filter_q"]) == space.filter_pole(
+        filter_["feedback_femtofarads"], filter_["ground_femtofarads"], table["load"]["ohms"],
+        filter_["first_ohms"], filter_["second_ohms"])
+
+
+def test_large_load_clips_the_committed_pole_pair(committed, monkeypatch):
+    _, _, point, _ = committed
+    table, drawn = held_sizing(committed, monkeypatch, {"load_ohms": 1000.0})
+    print(f"RL 1000 ohm draws the committed pair of {point['filter_pole_ghz']:.2f} GHz and Q {point['filter_q']:.3f} "
+          f"at {drawn['filter_pole_ghz']:.2f} GHz and Q {drawn['filter_q']:.3f}, with {table['filter']}")
+    assert table["filter"]["first_ohms"] == space.FILTER_LEAST_OHMS
+    assert drawn["filter_pole_ghz"] < point["filter_pole_ghz"] and drawn["filter_q"] < point["filter_q"]

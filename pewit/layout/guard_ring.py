@@ -46,6 +46,16 @@ class Finding:
     def passed(self):
         return not self.faults
 
+    def verdict(self, prefix):
+        """Print every line and the verdict under a prefix, and return the exit status."""
+        for line in self.lines:
+            print(f"{prefix}: {line}")
+        if self.passed:
+            print(f"{prefix}: PASS")
+            return 0
+        print(f"{prefix}: FAIL, {len(self.faults)} faults")
+        return 1
+
 
 def read(path):
     """The layout and its one top cell."""
@@ -215,13 +225,7 @@ def main(argv=None):
     except RingError as error:
         print(f"ring-check: FAIL, {error}")
         return 1
-    for line in finding.lines:
-        print(f"ring-check: {line}")
-    if finding.passed:
-        print("ring-check: PASS")
-        return 0
-    print(f"ring-check: FAIL, {len(finding.faults)} faults")
-    return 1
+    return finding.verdict("ring-check")
 
 
 if __name__ == "__main__":

@@ -28,6 +28,13 @@ RE_GAP = 1.0
 BASE_CHANNEL = 3.4
 PORT_CLEARANCE = 2.0
 
+# Least distance in um from the bridge's plate edge to the centre of each landing, which keeps the
+# landings of a narrow transconductor row clear of a wide CE
+BRIDGE_REACH = 4.0
+
+# Rise in um of the bottom dividers when the LO divider's top chain ends on its bottom row
+DIVIDER_LIFT = 3.0
+
 # Hand-drawn low-resistance paths
 HEAD_EXTENSION = 0.9
 RISER_HALF = 0.75
@@ -84,15 +91,14 @@ class Mixer:
         return bottom, top, count * pitch / 2
 
     def quad(self, y):
-        """Q3 to Q6 as two rows of four with a dummy at each end, hand-routed, and the cascodes Q7 and Q8 above.
+        """Q3 to Q6 as two rows of units with a dummy at each end, hand-routed, and the cascodes Q7 and Q8 above.
 
-        Row A holds Q3 Q6 Q4 Q5 and the row below it, B, holds Q5 Q4 Q6 Q3, flipped so that the bases of both
-        rows face each other across the LO band. Each device's two units then share one centroid, and the block
-        is its own mirror image with k_p and k_n, c1 and c2 swapped and lb_p and lb_n kept. That symmetry gives
-        each LO net the same coupling to k_p as to k_n. y is the bottom of the block. Returns its top.
+        Row A and row B below it, flipped so that the bases of both rows face each other across the LO band,
+        follow QuadBlock.PATTERNS. With two units per device row A holds Q3 Q6 Q4 Q5 and row B Q5 Q4 Q6 Q3,
+        so each device's units share one centroid. The block is its own mirror image with k_p and k_n, c1
+        and c2 swapped and lb_p and lb_n kept, which gives each LO net the same coupling to k_p as to k_n.
+        y is the bottom of the block. Returns its top.
         """
-        if self.sizing.q_lo.units != 2 or self.sizing.q_lo.nx != 1 or self.sizing.q_cascode.units != 1:
-            raise SystemExit("layout: the quad block is drawn for two Nx = 1 units per quad device and one cascode unit")
         block = QuadBlock(self, y)
         self.band_y = block.band
         self.c_pin_y = block.low - block.STRAP_OFFSET
@@ -140,7 +146,7 @@ class Mixer:
         """Place every device from the bottom up, with the symmetry axis at x = 0.
 
         The centre column holds RS1, RSR, RS2 and RREF, the sinks MT1, MR and MT2, the bridge CE, the
-        transconductor row Q1 Q1 Q2 Q2 with RE1 and RE2 at its ends, the quad row D Q3 Q6 Q5 Q4 D, and the
+        transconductor row of Q1 units then Q2 units with RE1 and RE2 at its ends, the quad block, and the
         loads RL1 and RL2. The side columns hold CLO, RLO, CRF, RB and RBL, with the LO divider and the base
         divider below them. Every paired device is mirrored about the axis, and so are the routes of the
         pairs if, lo, rf, b and x. The quad's c1, c2, lb_p and lb_n cross the axis and are routed as they fall.
@@ -185,8 +191,8 @@ class Mixer:
 
         # Place the bridge so that its landings sit under RE1 and RE2 at the row ends
         row_half = self._row_half(self.sizing.q_rf.nx, 2 * parts.q_rf.units)
-        re_x = up(row_half + RE_GAP + parts.re.w / 2 + 0.2)
         side = parts.ce.side
+        re_x = max(up(row_half + RE_GAP + parts.re.w / 2 + 0.2), up(side / 2 + BRIDGE_REACH))
         ce = self.add(devices.bridge(self.canvas, Frame(-side / 2, y + rules.MIM_C), parts.ce, re_x - side / 2))
         y = up(ce.box[3] + BAND_GAP)
 
@@ -202,7 +208,9 @@ class Mixer:
         y = up(y + BAND_GAP)
 
         # Loads above the cascodes
-        load_x = snap(6.0 + devices.chain_width(parts.rl) / 2)
+        # Keep each chain on its own side of the axis, since a long RL folds into many segments
+        load_width = devices.chain_width(parts.rl)
+        load_x = snap(max(6.0 + load_width / 2, load_width + 3.0))
         loads = self.pair(self.chain(parts.rl), load_x, up(y + 0.6), ("ld_p", "vcc"), ("ld_n", "vcc"))
         y = up(max(p.box[3] for p in loads) + BAND_GAP)
 
@@ -232,6 +240,11 @@ class Mixer:
         # Dividers below the side columns
         y = snap(y - BAND_GAP - max(parts.rd_top.l, parts.rd_bottom.l, parts.rb_top.l, parts.rb_bottom.l) - 1.0)
         y = max(y, up(RING_CLEARANCE))
+
+        # Lift the dividers when RDT has an even count. Its vcc end then sits on the bottom row next to the
+        # gnd head of RDB, and at the LO common mode's low bound the vcc route walled that head in.
+        if parts.rd_top.segments % 2 == 0:
+            y = up(y + DIVIDER_LIFT)
         x = -(column + devices.chain_width(parts.rd_bottom) + devices.chain_width(parts.rd_top) + 2.5)
         self.add(devices.resistor_chain(self.canvas, Frame(snap(x), y), parts.rd_top, "nl", "vcc"))
         self.add(devices.resistor_chain(self.canvas, Frame(snap(x + devices.chain_width(parts.rd_top) + 2.5), y), parts.rd_bottom, "gnd", "nl"))
@@ -500,13 +513,48 @@ class Mixer:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         box = self.top.dbbox()
-        print(f"layout: wrote {path}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+        # Print the sides to the 5 nm drawing grid, so that the area read from this line is the cell's own
+        print(f"layout: wrote {path}, {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.0f} um2")
+        print("layout: quad block {:.3f} {:.3f} {:.3f} {:.3f} um".format(*self.quad_window))
+
+
+class Device:
+    """One npn13G2 PCell of nx emitters, its shapes taken about the centre line of its emitters."""
+
+    def __init__(self, canvas, nx):
+        self.nx = nx
+        self.cell = canvas.pcell("npn13G2", Nx=nx)
+        self.shift = 1.85 * (nx - 1) / 2
+        self.pitch = devices.npn_pitch(nx)
+
+        def centred(box):
+            return (box[0] - self.shift, box[1], box[2] - self.shift, box[3])
+
+        bars = [centred(b) for b in canvas.shapes_of(self.cell, rules.METAL1)]
+        self.collector_bar = max(bars, key=lambda b: b[3])
+        self.base_bar = min(bars, key=lambda b: b[1])
+        self.plate = centred(canvas.shapes_of(self.cell, rules.METAL2)[0])
+        self.cuts = [centred(c) for c in canvas.shapes_of(self.cell, rules.VIA1)]
+        self.emitters = [(index - (nx - 1) / 2) * 1.85 for index in range(nx)]
+        box = self.cell.dbbox()
+        self.body = centred((box.left, box.bottom, box.right, box.top))
 
 
 class QuadBlock:
     """The two-row quad, its LO band, the k and c straps and the cascodes, drawn by hand for exact symmetry."""
 
-    ROWS = (("q3", "q6", "q4", "q5"), ("q5", "q4", "q6", "q3"))
+    # Row A above the band and row B below it, for each count of units per device. Each row is its own
+    # mirror image with q3 and q5, q4 and q6 swapped, and holds k_p units on the left. For two and four
+    # units row B is row A reversed, so every device has its centroid at the block's centre and each column's
+    # two bases share an LO net. An odd count can't have a common centroid in two rows, so one and three
+    # units take the arrangement of the least centroid error, with some columns split between lb_p above
+    # and lb_n below. One unit puts q3 and q4, and q5 and q6, on the diagonals.
+    PATTERNS = {
+        1: (("q3", "q5"), ("q6", "q4")),
+        2: (("q3", "q6", "q4", "q5"), ("q5", "q4", "q6", "q3")),
+        3: (("q3", "q6", "q3", "q5", "q4", "q5"), ("q5", "q4", "q4", "q6", "q6", "q3")),
+        4: (("q3", "q3", "q6", "q6", "q4", "q4", "q5", "q5"), ("q5", "q5", "q4", "q4", "q6", "q6", "q3", "q3")),
+    }
     NETS = {"q3": ("k_p", "lb_p", "c1"), "q4": ("k_n", "lb_n", "c1"), "q5": ("k_n", "lb_p", "c2"),
             "q6": ("k_p", "lb_n", "c2")}
 
@@ -516,28 +564,37 @@ class QuadBlock:
     CROSS_LOW = 5.5
     CROSS_HIGH = 6.5
     CASCODE_OFFSET = 11.0
-    RISER_X = 12.0
     EMITTER_LANE = 0.45
     LANE_HALF = 0.17
-    C_RISER_X = 4.0
 
     def __init__(self, mixer, bottom):
         self.mixer = mixer
         self.canvas = mixer.canvas
-        self.pitch = devices.npn_pitch(1)
-        self.columns = [(index - 2.5) * self.pitch for index in range(6)]
+        sizing = mixer.sizing
+        if sizing.q_lo.units not in self.PATTERNS:
+            raise SystemExit(f"layout: the quad block is drawn for 1 to {max(self.PATTERNS)} units per quad device")
+        if sizing.q_lo.nx > 2 or sizing.q_cascode.nx > 2 or sizing.q_cascode.units > 2:
+            raise SystemExit("layout: the quad block is drawn for quad and cascode Nx of 1 or 2 and 1 or 2 cascode units")
+        self.rows = self.PATTERNS[sizing.q_lo.units]
+        self.device = Device(self.canvas, sizing.q_lo.nx)
+        self.cascode = Device(self.canvas, sizing.q_cascode.nx)
+        self.pitch = self.device.pitch
+        count = len(self.rows[0])
+        self.columns = [(index - (count + 1) / 2) * self.pitch for index in range(count + 2)]
+
+        # Put the k risers between the outer units and the dummies, and the c risers just outside the
+        # inner units' emitter plates, so that no riser cut lands on a cut of the units
+        self.riser_x = sizing.q_lo.units * self.pitch
+        self.c_riser_x = self.pitch / 2 + 1.0 + 1.85 * (sizing.q_lo.nx - 1)
+
+        # Place the cascodes between quad columns, at the first gaps that their own pitch allows
+        step = math.ceil(self.cascode.pitch / self.pitch - 1e-9) * self.pitch
+        self.cascode_x = [self.pitch + index * step for index in range(sizing.q_cascode.units)]
+
         self.low = up(bottom + 5.75 + 0.5)
         self.band = up(self.low + self.ROW_SPACING / 2)
         self.low = self.band - self.ROW_SPACING / 2
         self.high = self.band + self.ROW_SPACING / 2
-        self.cell = self.canvas.pcell("npn13G2", Nx=1)
-        bars = self.canvas.shapes_of(self.cell, rules.METAL1)
-        self.collector_bar = max(bars, key=lambda b: b[3])
-        self.base_bar = min(bars, key=lambda b: b[1])
-        self.plate = self.canvas.shapes_of(self.cell, rules.METAL2)[0]
-        self.cuts = self.canvas.shapes_of(self.cell, rules.VIA1)
-        box = self.cell.dbbox()
-        self.body = (box.left, box.bottom, box.right, box.top)
 
     def rect(self, layer, box, net=None):
         box = outward(box)
@@ -549,25 +606,30 @@ class QuadBlock:
         half = rules.V_A / 2
         self.canvas.rect(rules.VIAS[level], (x - half, y - half, x + half, y + half))
 
-    def place(self, x, y, flipped):
+    def place(self, x, y, flipped, device=None):
         """One npn13G2 centred at (x, y), mirrored in x on the right half and in y in row B."""
+        device = device or self.device
+        mirrored = x > 0
         rotation = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M90,
-                    (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[(x > 0, flipped)]
-        self.canvas.top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(rotation, pya.DVector(x, y))))
+                    (False, True): pya.DTrans.M0, (True, True): pya.DTrans.R180}[(mirrored, flipped)]
+        origin = x + device.shift if mirrored else x - device.shift
+        self.canvas.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(rotation, pya.DVector(origin, y))))
         sign = -1 if flipped else 1
 
         def flip(box):
-            return (x + box[0], y + min(sign * box[1], sign * box[3]), x + box[2], y + max(sign * box[1], sign * box[3]))
+            left, right = (-box[2], -box[0]) if mirrored else (box[0], box[2])
+            return (x + left, y + min(sign * box[1], sign * box[3]), x + right, y + max(sign * box[1], sign * box[3]))
 
-        return flip(self.body), flip(self.collector_bar), flip(self.base_bar), flip(self.plate), [flip(c) for c in self.cuts]
+        return (flip(device.body), flip(device.collector_bar), flip(device.base_bar), flip(device.plate),
+                [flip(c) for c in device.cuts])
 
     def draw(self):
         rows = []
-        for centre, names, flipped in ((self.high, self.ROWS[0], False), (self.low, self.ROWS[1], True)):
+        for centre, names, flipped in ((self.high, self.rows[0], False), (self.low, self.rows[1], True)):
             row = []
             for index, x in enumerate(self.columns):
                 body, collector, base, plate, cuts = self.place(x, centre, flipped)
-                name = names[index - 1] if 0 < index < 5 else "dummy"
+                name = names[index - 1] if 0 < index < len(self.columns) - 1 else "dummy"
                 row.append((name, x, body, collector, base, plate, cuts))
             rows.append(row)
         self.dummies(rows)
@@ -577,45 +639,82 @@ class QuadBlock:
         top = self.cascodes()
         boxes = [item[2] for row in rows for item in row]
         self.mixer.add(Placed((min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), top)))
+
+        # Report the rows from strap to strap, the part of the block that the symmetry check reads
+        self.mixer.quad_window = (min(b[0] for b in boxes), self.low - self.STRAP_OFFSET - 0.25,
+                                  max(b[2] for b in boxes), self.high + self.STRAP_OFFSET + 0.25)
         return top
 
     def dummies(self, rows):
-        """Short each dummy's terminals on Metal1 and leave its collector to the gnd router."""
+        """Short each dummy's terminals on Metal1 at its first emitter and leave its collector to the gnd router."""
+        first = self.device.emitters[0]
         for row, up_side in zip(rows, (1, -1)):
             for name, x, body, collector, base, plate, cuts in row:
                 if name != "dummy":
                     continue
                 low = min(collector[1], base[1])
                 high = max(collector[3], base[3])
-                self.rect(1, (x - 0.35, low, x + 0.35, high))
+                emitter = x - first if x > 0 else x + first
+                self.rect(1, (emitter - 0.35, low, emitter + 0.35, high))
                 y = (collector[1] + collector[3]) / 2
                 self.mixer.add(Placed(body, [Access("gnd", 1, x, y, 0, up_side)]))
 
     def lo_band(self, rows):
-        """Join each column's two bases across the band, lb_n on Metal1 and lb_p on Metal2 along it."""
-        for column in range(1, 5):
+        """Join the bases to lb_p on a Metal2 rail above the band centre and to lb_n below it.
+
+        A column whose two bases share a net is joined across the band on Metal1. In a split column, lb_p
+        above and lb_n below, each base drops to its own rail. lb_n is joined on Metal1 where its columns
+        lie together about the axis, and on Metal2 otherwise.
+        """
+        units = range(1, len(self.columns) - 1)
+        nets = {column: (self.NETS[rows[0][column][0]][1], self.NETS[rows[1][column][0]][1]) for column in units}
+        for column in units:
             x = self.columns[column]
             upper, lower = rows[0][column][4], rows[1][column][4]
-            self.rect(1, (x - 0.25, lower[1], x + 0.25, upper[3]))
-        inner = self.columns[2]
-        self.rect(1, (inner - 0.25, self.band - 0.7, -inner + 0.25, self.band - 0.3))
-        outer = self.columns[1]
-        feed = -snap(-self.columns[0] + self.pitch / 2 + 1.5)
-        self.rect(2, (feed - 0.2, self.band + 0.3, -outer + 0.3, self.band + 0.7))
-        for x in (outer, -outer):
+            above, below = nets[column]
+            if above == below:
+                self.rect(1, (x - 0.25, lower[1], x + 0.25, upper[3]))
+            else:
+                self.rect(1, (x - 0.25, self.band + 0.3, x + 0.25, upper[3]))
+                self.rect(1, (x - 0.25, lower[1], x + 0.25, self.band - 0.3))
+                self.cut(1, x, self.band - 0.5)
+
+        # Join lb_p on Metal2 and run it out to the left past the dummy
+        lb_p = [self.columns[column] for column in units if nets[column][0] == "lb_p"]
+        feed = -snap(-self.columns[0] + self.pitch / 2 + 1.5 + self.device.shift)
+        self.rect(2, (feed - 0.2, self.band + 0.3, max(lb_p) + 0.3, self.band + 0.7))
+        for x in lb_p:
             self.cut(1, x, self.band + 0.5)
+
+        # Join lb_n about the axis
+        lb_n = [column for column in units if "lb_n" in nets[column]]
+        together = all(nets[column] == ("lb_n", "lb_n") for column in lb_n) and lb_n == list(range(lb_n[0], lb_n[-1] + 1))
+        left, right = self.columns[lb_n[0]], self.columns[lb_n[-1]]
+        if together:
+            self.rect(1, (left - 0.25, self.band - 0.7, right + 0.25, self.band - 0.3))
+            self.cut(1, 0.0, self.band - 0.5)
+            self.rect(2, (-0.2, self.band - 0.7, 0.65, self.band - 0.3))
+        else:
+            self.rect(2, (min(left - 0.3, -0.2), self.band - 0.7, max(right + 0.3, 0.65), self.band - 0.3))
+            for column in lb_n:
+                if nets[column] == ("lb_n", "lb_n"):
+                    self.cut(1, self.columns[column], self.band - 0.5)
 
         # Lead lb_p out to the left on Metal3 and lb_n out to the right
         self.cut(2, feed, self.band + 0.5)
         self.rect(3, (feed - 0.2, self.band + 0.3, feed + 0.2, self.band + 0.7), "lb_p")
-        self.cut(1, 0.0, self.band - 0.5)
-        self.rect(2, (-0.2, self.band - 0.7, 0.65, self.band - 0.3))
         self.cut(2, 0.45, self.band - 0.5)
         self.rect(3, (0.25, self.band - 0.65, -feed + 0.2, self.band - 0.35), "lb_n")
         self.mixer.hand_pins += [("lb_p", 3, feed, self.band + 0.5), ("lb_n", 3, -feed, self.band - 0.5)]
 
     def collectors(self, rows):
-        """Strap the collectors above row A and below row B, and cross k_p and k_n over to the cascodes."""
+        """Strap the collectors above row A and below row B, and take row B's k_p and k_n up to the cascodes.
+
+        Row A holds k_p on the left. Where row B holds it on the right, the risers cross above row A at two
+        levels. Row A's straps reach over the cascodes' feeds.
+        """
+        feeds = {"k_p": [-x for x in self.cascode_x], "k_n": list(self.cascode_x)}
+        sides = {}
         for row, side in zip(rows, (1, -1)):
             centre = self.high if side > 0 else self.low
             strap = centre + side * self.STRAP_OFFSET
@@ -625,52 +724,70 @@ class QuadBlock:
                 edge = collector[1] if side > 0 else collector[3]
                 self.rect(1, (x - 0.3, min(edge, strap - 0.2), x + 0.3, max(edge, strap + 0.2)))
                 self.cut(1, x, strap)
-            for net, sign in (("k_p", -1), ("k_n", 1)):
+            for net in ("k_p", "k_n"):
                 nets = [item for item in row if item[0] != "dummy" and self.NETS[item[0]][0] == net]
                 xs = [item[1] for item in nets]
                 left, right = min(xs) - 0.4, max(xs) + 0.4
-                if side < 0:
-                    left, right = (min(left, -self.RISER_X - 0.25), right) if xs[0] < 0 else (left, max(right, self.RISER_X + 0.25))
+                if side > 0:
+                    left, right = min([left] + [x - 0.25 for x in feeds[net]]), max([right] + [x + 0.25 for x in feeds[net]])
+                else:
+                    sides[net] = -1 if xs[0] < 0 else 1
+                    riser = sides[net] * self.riser_x
+                    left, right = min(left, riser - 0.25), max(right, riser + 0.25)
                 self.rect(2, (left, strap - 0.25, right, strap + 0.25))
 
-        # Rise from row B's straps outside the block and cross above row A
+        # Rise from row B's straps outside the units and cross above row A to the inner cascode's feed
         low_strap = self.low - self.STRAP_OFFSET
         high_strap = self.high + self.STRAP_OFFSET
         self.k_trees = {}
-        for net, side, cross in (("k_p", 1, self.CROSS_LOW), ("k_n", -1, self.CROSS_HIGH)):
-            riser = side * self.RISER_X
+        for net, cross in (("k_p", self.CROSS_LOW), ("k_n", self.CROSS_HIGH)):
+            riser = sides[net] * self.riser_x
             level = self.high + cross
             self.cut(2, riser, low_strap)
             self.rect(3, (riser - 0.25, low_strap - 0.25, riser + 0.25, low_strap + 0.8), net)
             self.cut(3, riser, low_strap + 0.55)
             self.rect(4, (riser - 0.25, low_strap + 0.3, riser + 0.25, level + 0.25), net)
-            drop = -side * self.pitch
+            drop = feeds[net][0]
             self.rect(4, (min(riser, drop) - 0.25, level - 0.25, max(riser, drop) + 0.25, level + 0.25), net)
             self.cut(3, drop, level)
-            self.cut(2, drop, high_strap)
+            for x in feeds[net]:
+                self.cut(2, x, high_strap)
             self.k_trees[net] = (drop, high_strap, level)
+
+    def emitter_cuts(self, x, y, plate, cuts):
+        """Via2 cuts on an emitter plate along a lane, clear of the plate's Via1 cuts."""
+        if self.device.nx == 1:
+            for offset in (-0.6, 0.6):
+                self.cut(2, x + offset, y)
+            return
+        half = self.LANE_HALF
+        devices.cut_array(self.canvas, rules.VIA2, (plate[0] + 0.05, y - half, plate[2] - 0.05, y + half), avoid=cuts)
 
     def emitters(self, rows):
         """Strap the emitters in two lanes per row, and take c1 and c2 down on Metal5 either side of the axis."""
         lanes = {}
+        plate_half = (self.device.plate[2] - self.device.plate[0]) / 2
+        pad = plate_half + 0.575
+        risers = {"c1": -self.c_riser_x, "c2": self.c_riser_x}
         for row, centre, order in ((rows[0], self.high, ("c1", "c2")), (rows[1], self.low, ("c2", "c1"))):
             for net, lane, layer in ((order[0], 1, 3), (order[1], -1, 4)):
                 y = centre + lane * self.EMITTER_LANE
                 lanes[(net, centre)] = (y, layer)
                 items = [item for item in row if item[0] != "dummy" and self.NETS[item[0]][2] == net]
                 xs = [item[1] for item in items]
-                reach = 1.2 if layer == 3 else 1.5
-                self.rect(layer, (min(xs) - reach, y - self.LANE_HALF, max(xs) + reach, y + self.LANE_HALF), net)
-                for _, x, *_ in items:
-                    for offset in (-0.6, 0.6):
-                        self.cut(2, x + offset, y)
+                reach = plate_half + 0.275 if layer == 3 else pad
+                riser = risers[net]
+                left, right = min(min(xs) - reach, riser - 0.2), max(max(xs) + reach, riser + 0.2)
+                self.rect(layer, (left, y - self.LANE_HALF, right, y + self.LANE_HALF), net)
+                for _, x, body, collector, base, plate, cuts in items:
+                    self.emitter_cuts(x, y, plate, cuts)
                     if layer == 4:
-                        self.rect(3, (x - 1.5, y - self.LANE_HALF, x + 1.5, y + self.LANE_HALF), net)
-                        for offset in (-1.3, 1.3):
+                        self.rect(3, (x - pad, y - self.LANE_HALF, x + pad, y + self.LANE_HALF), net)
+                        for offset in (-pad + 0.2, pad - 0.2):
                             self.cut(3, x + offset, y)
         self.c_pins = {}
         bottom = math.floor((self.low - self.STRAP_OFFSET - 1.25) / rules.GRID) * rules.GRID
-        for net, x in (("c1", -self.C_RISER_X), ("c2", self.C_RISER_X)):
+        for net, x in risers.items():
             ends = []
             for centre in (self.high, self.low):
                 y, layer = lanes[(net, centre)]
@@ -686,8 +803,8 @@ class QuadBlock:
             top = max(ends) + 0.25
             self.rect(5, (x - 0.25, bottom - 0.25, x + 0.25, top))
             self.cut(4, x, bottom)
-            pad = rules.VIA_PAD / 2
-            self.rect(4, (x - pad, bottom - pad, x + pad, bottom + pad), net)
+            pad_half = rules.VIA_PAD / 2
+            self.rect(4, (x - pad_half, bottom - pad_half, x + pad_half, bottom + pad_half), net)
             self.mixer.hand_pins.append((net, 4, x, bottom))
 
     def cascodes(self):
@@ -696,19 +813,23 @@ class QuadBlock:
         high_strap = self.high + self.STRAP_OFFSET
         top = centre
         for side, net, collector_net in ((-1, "k_p", "ld_p"), (1, "k_n", "ld_n")):
-            x = side * self.pitch
-            body, collector, base, plate, cuts = self.place(x, centre, False)
-            top = max(top, body[3])
-            self.mixer.add(Placed(body, [Access(collector_net, 1, x, (collector[1] + collector[3]) / 2, 0, 1)]))
-            devices.cut_array(self.canvas, rules.VIA2, plate, avoid=cuts)
-            self.rect(3, (plate[0], plate[1], plate[2], plate[3]), net)
-            self.rect(3, (x - 0.25, high_strap - 0.25, x + 0.25, plate[1] + 0.1), net)
-            base_bar = base
+            for offset in self.cascode_x:
+                x = side * offset
+                body, collector, base, plate, cuts = self.place(x, centre, False, self.cascode)
+                top = max(top, body[3])
+                self.mixer.add(Placed(body, [Access(collector_net, 1, x, (collector[1] + collector[3]) / 2, 0, 1)]))
+                devices.cut_array(self.canvas, rules.VIA2, plate, avoid=cuts)
+                self.rect(3, (plate[0], plate[1], plate[2], plate[3]), net)
+                self.rect(3, (x - 0.25, high_strap - 0.25, x + 0.25, plate[1] + 0.1), net)
+                base_bar = base
+                outer = body
+
         # Shunt k_p and k_n to gnd beside the cascodes
         side = self.mixer.sizing.ck.side
-        self.mixer.pair(self.mixer.cap(self.mixer.sizing.ck), self.RISER_X + 2.5 + side, centre - side / 2,
+        inner = max(self.riser_x, outer[2])
+        self.mixer.pair(self.mixer.cap(self.mixer.sizing.ck), inner + 2.5 + side, centre - side / 2,
                         ("k_p", "gnd"), ("k_n", "gnd"))
-        left = -self.pitch - (base_bar[2] - base_bar[0]) / 2
+        left = -self.cascode_x[-1] - (base_bar[2] - base_bar[0]) / 2
         self.rect(1, (left, base_bar[1], -left, base_bar[3]))
         pin = centre - 1.75
         self.rect(1, (-0.2, pin - 0.2, 0.2, base_bar[1]))

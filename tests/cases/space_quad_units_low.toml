@@ -1,0 +1,100 @@
+# Corner quad_units_low of the search space: quad_units at its low bound (quad_units 1), with every other
+# variable at the committed point.
+# pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
+# rather than edit it.
+# Drawn with the LO common mode at 0.6591 of vcc, the filter pole at 19.864 GHz and its Q at 0.7403.
+
+chosen_by = "pewit/corners.py, corner set of design/space.toml, corner quad_units_low"
+
+[transconductor]
+nx = 1
+units = 2
+
+[quad]
+nx = 1
+units = 1
+
+[degeneration]
+ohms = 28.0
+width = 8.0
+
+[bridge]
+femtofarads = 1000.0
+
+[sink]
+finger_width = 10.0
+length = 1.0
+fingers = 16
+
+[sink_degeneration]
+ohms = 150.0
+width = 4.3
+
+[reference]
+fingers = 2
+ohms = 18495.5
+width = 0.5
+
+[bleed]
+ohms = 15197.899999999998
+width = 1.0
+
+[base_divider]
+top_ohms = 36000.0
+bottom_ohms = 30000.0
+width = 0.5
+
+[base_feed]
+ohms = 3000.0
+width = 0.5
+
+[lo_divider]
+top_ohms = 22500.0
+bottom_ohms = 43500.0
+width = 0.5
+
+[lo_feed]
+ohms = 3000.0
+width = 0.5
+
+[load]
+ohms = 420.0
+width = 0.5
+
+[coupling]
+rf_femtofarads = 250.0
+lo_femtofarads = 250.0
+
+[cascode]
+nx = 1
+units = 1
+
+[cascode_shunt]
+femtofarads = 120.0
+
+[cascode_divider]
+top_ohms = 18000.0
+bottom_ohms = 114000.0
+width = 0.5
+
+[cascode_bypass]
+femtofarads = 500.0
+
+[filter]
+first_ohms = 454.0
+second_ohms = 454.0
+width = 0.5
+feedback_femtofarads = 19.85
+ground_femtofarads = 2.15
+
+[follower]
+nx = 1
+units = 1
+
+[follower_bias]
+ohms = 10003.800000000005
+width = 0.5
+
+[follower_collector]
+ohms = 1000.0
+width = 1.0

@@ -267,22 +267,35 @@ rendered netlist only, and signoff's faults check confirms that `make hand-check
 
 `pewit/layout/mixer.py` runs inside KLayout (`make layout`) and draws every device of the netlist with the kit's
 SG13_dev PCells. The centre column holds, from the bottom up, the sink resistors RS1, RSR and RS2 with RREF, the
-sinks MT1, MR and MT2 with substrate ties beside and between them, the bridge CE, the transconductor row Q1 Q1 Q2 Q2
-with RE1 and RE2 at its ends, the quad block with the cascodes and CK1 and CK2 above it, the loads RL1 and RL2, the
+sinks MT1, MR and MT2 with substrate ties beside and between them, the bridge CE, the transconductor row of Q1 units
+then Q2 units with RE1 and RE2 at its ends, the quad block with the cascodes and CK1 and CK2 above it, the loads RL1 and RL2, the
 filter row with the followers, and at the top the cascode divider and CC. The side columns hold the bleed resistors
 level with the quad block's c pins, the RF coupling and base feeds level with the transconductor, and the LO coupling
 and feeds level with the LO band, so that c, b and lb each run short and apart. The two dividers sit at the bottom.
 
 | Feature | How it is drawn |
 |---|---|
-| Quad | Two rows of four with a dummy tied to gnd at each end. Row A holds Q3 Q6 Q4 Q5 and row B, below it and flipped, holds Q5 Q4 Q6 Q3, so that each device's two units share one centroid and the bases of both rows face each other across the LO band |
-| Quad routes | Drawn by hand. The block is its own mirror image with k_p and k_n, c1 and c2 swapped and lb_p and lb_n kept, so that each LO net couples alike to k_p and k_n |
-| k and c crossings | k_p and k_n rise outside the block and cross above row A on Metal4 at two heights. c1 and c2 take two emitter lanes per row, on Metal3 and Metal4 in turn, and leave on Metal5 at 4 um either side of the axis |
+| Quad | Two rows of units with a dummy tied to gnd at each end, row B below row A and flipped, so that the bases of both rows face each other across the LO band. The table below gives the rows for each unit count |
+| Quad routes | Drawn by hand. The rows are their own mirror image with k_p and k_n, c1 and c2 swapped and lb_p and lb_n kept, so that each LO net couples alike to k_p and k_n. lb_p joins on a Metal2 rail above the band centre and leaves to the left, and lb_n joins below it and leaves to the right on Metal3 |
+| k and c crossings | Where row B holds k_p on the right, k_p and k_n rise between the outer units and the dummies and cross above row A on Metal4 at two heights. c1 and c2 take two emitter lanes per row, on Metal3 and Metal4 in turn, and leave on Metal5 just outside the inner units |
+| Cascodes | One or two units per side above the quad, in the gaps between quad columns, with CK1 and CK2 outside them |
 | IF, LO, RF, base, bridge, k, load and filter routes | Routed as exact mirror images about the axis |
 | Emitter and bridge paths | e1, e2, x1 and x2 on wide Metal3 and Metal4 straps with via arrays, not by the router |
 | Sink sources | Each source bus meets its resistor on wide Metal2, and the resistor's other end drops onto the ring |
 | Guard ring | A closed ptap ring on Activ, pSD, Cont and Metal1, tied to gnd and labelled gnd on Metal1 |
 | Other nets | A maze router on Metal3 and Metal4 with a 0.25 um grid |
+
+| Units per device | Row A | Row B | Centroids |
+|---|---|---|---|
+| 1 | Q3 Q5 | Q6 Q4 | Q3 and Q4, and Q5 and Q6, on the diagonals, so that each switching pair has its centroid at the centre |
+| 2 | Q3 Q6 Q4 Q5 | Q5 Q4 Q6 Q3 | Every device at the centre |
+| 3 | Q3 Q6 Q3 Q5 Q4 Q5 | Q5 Q4 Q4 Q6 Q6 Q3 | Each device within 1.5 um of the centre at Nx = 1 and 1.7 um at Nx = 2, the least of the arrangements that keep the mirror |
+| 4 | Q3 Q3 Q6 Q6 Q4 Q4 Q5 Q5 | Q5 Q5 Q4 Q4 Q6 Q6 Q3 Q3 | Every device at the centre |
+
+With two or four units, row B is row A reversed, so each column's two bases share an LO net and join across the
+band on Metal1. An odd count can't put every centroid at the centre in two rows, and some of its columns hold lb_p
+above the band and lb_n below it, each base dropping to its own rail. Quad and cascode units of Nx = 2 are drawn on
+a wider pitch, with the emitter cuts placed clear of the PCell's own.
 
 The quad block takes its symmetry from the LO leakage. A mirror image that swaps the p and n nets, as the first
 layout had, makes lb_p couple to if_p as lb_n couples to if_n, and that LO does not cancel. The first layout read
@@ -293,7 +306,93 @@ netlist, and RE is only 28 ohm. An uncommitted draft that routed these nets with
 conversion gain over the three CI corners after the same extraction, against 7.0 to 9.5 dB with the straps, in the
 first layout.
 
-If the generator cannot draw a sizing, it prints the reason and exits with status 1.
+If the generator cannot draw a sizing, it prints the reason and exits with status 1. It draws 1 to 4 quad units
+of Nx 1 or 2, 1 or 2 cascode units of Nx 1 or 2, and any transconductor row, which covers every count of the search
+space. It prints the cell's box to the 5 nm drawing grid and the quad block's window from strap to strap.
+
+### Drawing the whole space
+
+`make space-check` draws every sizing of the corner set in `tests/cases/space_*.toml` and takes each one through
+signoff's drc and lvs. It runs outside CI, since it takes minutes. `make space-cases` writes the set from
+`design/space.toml` with `pewit/corners.py`. Each variable goes to its low and its high bound with every other
+variable at the committed point, and a sizing equal to the committed one is left out. Joint sizings put all six
+counts at their lows and at their highs, the greatest RL at the least tail current, three quad units, and the
+filter pole pair at the four corners of its pole and Q. RL at its high bound with the committed tail current can't
+be biased, so that sizing is not in the set (see Search space).
+
+`pewit/space_check.py` gives each sizing its own folder under `build/space/`, renders its netlist, draws its layout
+and runs `signoff run signoff/mixer.toml --only drc,lvs` with the build folder and the name set through `[vars]`,
+so each sizing gets its own signoff folder. It holds the generator's area, the box that the optimiser takes as the
+area, against the box of the drawn GDS to 1 um2, and writes `build/space/report.md`.
+
+The run of 2026-12-23 drew all 40 sizings clean in 4 min 28 s with four at a time, and the generator's area
+equalled the GDS's to 0.01 um2 in every one. The space is not cut.
+
+| Sizing | W x H (um) | Area (um2) | DRC | LVS |
+|---|---|---|---|---|
+| `bleed_share_high` | 128.20 x 191.95 | 24608 | pass | pass |
+| `bleed_share_low` | 163.70 x 200.20 | 32773 | pass | pass |
+| `cascode_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `cascode_shunt_ff_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `cascode_shunt_ff_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `cascode_units_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `counts_high` | 180.20 x 200.70 | 36166 | pass | pass |
+| `counts_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `degeneration_ohms_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `degeneration_ohms_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `filter_high_high` | 140.70 x 200.70 | 28238 | pass | pass |
+| `filter_high_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `filter_low_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `filter_low_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `filter_pole_ghz_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `filter_pole_ghz_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `filter_q_high` | 140.70 x 200.70 | 28238 | pass | pass |
+| `filter_q_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `follower_current_ma_high` | 137.20 x 194.95 | 26747 | pass | pass |
+| `follower_current_ma_low` | 146.20 x 198.20 | 28977 | pass | pass |
+| `lo_common_mode_high` | 132.70 x 200.70 | 26633 | pass | pass |
+| `lo_common_mode_low` | 141.70 x 200.70 | 28439 | pass | pass |
+| `lo_coupling_ff_high` | 163.20 x 200.70 | 32754 | pass | pass |
+| `lo_coupling_ff_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `load_ohms_high_tail_low` | 180.70 x 202.70 | 36628 | pass | pass |
+| `load_ohms_low` | 137.20 x 190.70 | 26164 | pass | pass |
+| `load_width_high` | 137.20 x 205.20 | 28153 | pass | pass |
+| `quad_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `quad_units_high` | 143.20 x 200.70 | 28740 | pass | pass |
+| `quad_units_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `quad_units_three` | 137.20 x 200.70 | 27536 | pass | pass |
+| `rf_coupling_ff_high` | 163.20 x 200.70 | 32754 | pass | pass |
+| `rf_coupling_ff_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `sink_area_high` | 171.20 x 210.70 | 36072 | pass | pass |
+| `sink_area_low` | 132.70 x 195.70 | 25969 | pass | pass |
+| `tail_current_ma_high` | 137.20 x 200.20 | 27467 | pass | pass |
+| `tail_current_ma_low` | 180.70 x 191.70 | 34640 | pass | pass |
+| `transconductor_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `transconductor_units_high` | 137.20 x 200.70 | 27536 | pass | pass |
+| `transconductor_units_low` | 137.20 x 200.70 | 27536 | pass | pass |
+
+Many corners keep the committed box of 137.20 by 200.70 um, since the parts that they change fit inside it.
+
+### Quad symmetry check
+
+`pewit/layout/symmetry.py` reads a GDS and the quad window that the generator prints, and holds the block to its
+mirror image about the axis. `tests/test_symmetry.py` runs it in `make test` on three corners drawn by the
+generator alone (one quad unit, four quad units and quad Nx = 2), on the committed sizing, and on a copy of the
+generator patched by `tests/faults/quad_unit_shift.patch`, which moves one quad unit by one 5 nm grid step and must
+fail.
+
+| Part | Passes when |
+|---|---|
+| Devices | Every npn13G2 instance in the window has its mirror instance, of the same cell |
+| Activ, Metal1, Via1 | The layer in the window is exactly its own mirror image, with no tolerance |
+| Metal1, Metal2 by net | Every shape of an LO net, mirrored, lands on an LO net, every k_p shape on k_n, c1 on c2, and none on another quad net |
+| Via2 to Metal5 | Reported per net, not judged |
+
+The check names the nets by connectivity from the units' terminals, so it needs no labels inside the cell. Above
+Metal2 the block is not its own mirror image. Row A carries c1 on Metal3 and c2 on Metal4 and row B the other way,
+and the LO leads leave on different metals. Either k or c has to cross the axis somewhere, so no drawing can mirror
+every shape with both swapped. A strict test of the upper layers stays in as the listed miss
+`miss:quad_upper_layers_mirror`.
 
 Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
 and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
@@ -347,25 +446,35 @@ model solves the resistor that sets it at tt.
 | `tail_current_ma` | 0.3 to 1.0 mA per side | continuous | RREF |
 | `bleed_share` | 0.05 to 0.9 of the tail | continuous | RBL1, RBL2 |
 | `sink_area` | 1 to 16 times 80 um by 0.5 um | logarithmic | MT1, MT2, MR width and length at a fixed W/L |
-| `load_ohms` | 200 to 2500 ohm | logarithmic | RL1, RL2, and the filter capacitors that keep the pole pair |
+| `load_ohms` | 200 to 2500 ohm | logarithmic | RL1, RL2, and the filter resistors, width and CFA that keep the pole pair |
 | `load_width` | 0.5 to 2 um | continuous | RL1, RL2 width |
 | `degeneration_ohms` | 10 to 150 ohm | logarithmic | RE1, RE2, widened until each is one straight segment |
 | `cascode_shunt_ff` | 2.2 to 300 fF | continuous | CK1, CK2 |
-| `filter_pole_ghz`, `filter_q` | 8 to 20 GHz, 0.5 to 1.2 | continuous | CFA and CFB of the Sallen-Key filter |
+| `filter_pole_ghz`, `filter_q` | 8 to 20 GHz, 0.5 to 1.2 | continuous | RFA, RFB, their width, CFA and CFB of the Sallen-Key filter |
 | `follower_current_ma` | 0.05 to 0.3 mA per side | continuous | RFE |
 | `rf_coupling_ff`, `lo_coupling_ff` | 50 to 1000 fF | logarithmic | The RF and LO coupling capacitors |
 | `lo_common_mode` | 0.5 to 0.85 of vcc | continuous | The LO divider, at its committed total |
 
 The plan lets the bleed share and CK start at zero, but the netlist always draws RBL and CK, so the space starts
-them at a small value. The filter and the LO common mode are clipped where the kit or the devices set a bound. A
-pole pair that needs CFB under the kit's least cmim gets the least, which lowers its frequency and Q, and an LO
-common mode is lowered until every VCE by hand stays at or under 1.6 V at fast_cold. The trial log keeps each clipped
-value as drawn.
+them at a small value.
 
-The layout generator does not yet draw every point of the space. It draws the quad block only for two Nx = 1 units
-per quad device and one cascode unit, so `quad_nx`, `quad_units` and `cascode_units` hold at 1, 2 and 1 in what it
-draws. The space keeps the plan's ranges, and a candidate elsewhere in them stops at the layout step with the
-generator's message in the trial log.
+The pole pair is mapped onto all four filter parts. CFB is held at the kit's least cmim of 2.15 fF, 1.15 um square,
+since a 1.14 um square misses the kit's least MIM area. With the follower and about 4 fF of wiring beside it, the
+filter's ground capacitance is 8.15 fF, which sets the sum of RL, RFA and RFB for the pole and Q. RFA and RFB take
+equal halves of what is left after RL, and CFA follows. The filter width grows from 0.5 um until both resistors are
+one straight segment. The committed point maps to RFA = RFB = 454 ohm, CFA = 19.85 fF and CFB = 2.15 fF, where
+`design/mixer.toml` has 450 ohm, 20 fF and 2.2 fF.
+
+Two variables are clipped where the kit or the devices set a bound, and the trial log keeps each clipped value as
+drawn. RFA and RFB are held at 200 ohm or more, so a large RL with a high pole and a high Q gets the least CFB and a
+lower pole and Q. That happens only where the pole times Q exceeds 1 / (2 pi (RL + 400 ohm) 8.15 fF), 23.8 GHz at
+the committed RL of 420 ohm and 6.7 GHz at 2.5 kohm. An LO common mode is lowered until every VCE by hand stays at or
+under 1.6 V at fast_cold.
+
+Some points of the space can't be biased, and the mapping refuses them. RL of 2 to 2.5 kohm at the committed tail
+current of 0.9 mA per side leaves the cascodes under 0.2 V of VCE at fast_cold by hand at any LO common mode of the
+range. A candidate there stops at the mapping with the reason in the trial log, and `signoff/pending` lists the
+corner as `miss:space_load_ohms_high`.
 
 ### Stages
 
@@ -433,6 +542,8 @@ A run writes these files.
 | `tests/test_rc_toy.py` | Both stages and the pick on an RC problem whose least area lies on its corner-frequency row, worked in closed form in the test |
 | `tests/test_pick.py` | The rows, the judgement and the pick on unequal lists in both orders, each row just past its required value, a tie, a NaN and a missing figure, and a list with nothing feasible |
 | `tests/test_space.py` | The space file, the unit-cube coding, and the mapping and its clips on the committed sizing |
+| `tests/test_corners.py` | The corner set, each corner's changed fields and bounds, and the corner that the mapping refuses, listed as a miss |
+| `tests/test_space_check.py` | The reading of signoff's report and of the generator's area in `make space-check`, on fixtures in `tests/cases/` |
 | `tests/test_evaluate.py` | The screen, the early stop, the decks and the area reading, and the committed sizing through the evaluator against `signoff sim` on the same netlist and against its GDS |
 
 In `make test` on 2026-12-23, the RC toy's exact minimum is R = 32573.5 ohm and C = 48.860 fF in one unit, 70.147
@@ -573,7 +684,7 @@ take the two short units as transistors, so the extracted netlist has no Q3.
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout and its guard-ring check, and the optimiser's space, rows, evaluator and loop |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator and loop, and the space's corner set and its check |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
 | `studies/` | One-off scripts behind figures in this README and the LO leakage study, with the tests of the study's code in `studies/tests/` |
