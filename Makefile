@@ -81,12 +81,13 @@ optimise: $(VENV)/.done
 optimise-smoke: $(VENV)/.done
 	$(PYTHON) -m pewit.optimise $(SPACE) --smoke 4 --out build/optimise-smoke
 
-# Write the corner set of the search space into tests/cases
+# Write the corner set of the search space and 16 points drawn over it into tests/cases
 space-cases: $(VENV)/.done
 	$(PYTHON) -m pewit.corners $(SPACE) --out tests/cases
+	$(PYTHON) -m pewit.corners $(SPACE) --out tests/cases --sample 16 --seed 1
 
-# Draw every sizing of the corner set and take it through signoff's drc and lvs, outside CI. Each
-# sizing gets its own build folder under build/space and its own signoff folder.
+# Draw every sizing of the corner set and the drawn points, and take each through signoff's drc and lvs,
+# outside CI. Each sizing gets its own build folder under build/space and its own signoff folder.
 SPACE_JOBS := 4
 
 space-check: $(VENV)/.done

@@ -11,10 +11,14 @@ corner whose sizing is identical to the committed point's is not written. A corn
 is reported, and the run exits with status 1 once it has written the others. A file that an earlier run
 wrote for a corner that is not written now is removed, so that no stale sizing is drawn.
 
-Run it as python -m pewit.corners design/space.toml --out tests/cases, which make space-cases does.
+Run it as python -m pewit.corners design/space.toml --out tests/cases, which make space-cases does. With
+--sample COUNT it writes COUNT points drawn uniformly over the space with a fixed seed in place of the corners,
+as space_sample_NN.toml. A drawn point that the mapping refuses, one that can't be biased, is reported and
+not written, and does not fail the run.
 """
 
 import argparse
+import random
 import sys
 import textwrap
 import time
@@ -94,6 +98,16 @@ def corners(mixer_space):
     return found
 
 
+def samples(mixer_space, count, seed):
+    """Points drawn uniformly over the space's unit cube, each a corner whose values are the whole point."""
+    draw = random.Random(seed)
+    found = []
+    for index in range(1, count + 1):
+        point = mixer_space.decode([draw.random() for _ in mixer_space.variables])
+        found.append(Corner(f"sample_{index:02d}", f"sample {index} of {count} drawn with seed {seed}", point))
+    return found
+
+
 def fields_of(table):
     return {f"{group}.{name}": table[group][name] for group, names in design.FIELDS.items() for name in names}
 
@@ -108,9 +122,14 @@ def shown_path(path):
 
 
 def header(corner, source, drawn):
+    if corner.name.startswith("sample_"):
+        first = (f"Point {corner.name} of the search space, {corner.what} uniformly over the space's unit cube "
+                 f"({shown_values(corner.values)}).")
+    else:
+        first = (f"Corner {corner.name} of the search space: {corner.what} ({shown_values(corner.values)}), with "
+                 f"every other variable at the committed point.")
     text = [
-        f"Corner {corner.name} of the search space: {corner.what} ({shown_values(corner.values)}), with every "
-        f"other variable at the committed point.",
+        first,
         f"{GENERATOR} generated this file from {source}. Write the set again with make space-cases rather "
         f"than edit it.",
         f"Drawn with the LO common mode at {drawn['lo_common_mode']:.4f} of vcc, the filter pole at "
@@ -179,6 +198,9 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="folder for the sizing files, such as tests/cases")
     parser.add_argument("--only", action="append", default=[], metavar="CORNER",
                         help="write only this corner, such as tail_current_ma_low; may be given more than once")
+    parser.add_argument("--sample", type=int, default=0, metavar="COUNT",
+                        help="write COUNT points drawn over the space in place of the corners")
+    parser.add_argument("--seed", type=int, default=1, help="seed of the drawn points")
     args = parser.parse_args(argv)
     out = Path(args.out)
     source = shown_path(args.space)
@@ -190,8 +212,8 @@ def main(argv=None):
         print(f"corners: {error}", file=sys.stderr)
         return 1
 
-    # Pick the corners
-    chosen = corners(mixer_space)
+    # Pick the corners, or draw the points
+    chosen = samples(mixer_space, args.sample, args.seed) if args.sample > 0 else corners(mixer_space)
     if args.only:
         names = {corner.name for corner in chosen}
         unknown = sorted(set(args.only) - names)
@@ -220,8 +242,8 @@ def main(argv=None):
         try:
             result.table, result.drawn = space.mixer_sizing(point | corner.values, start)
         except space.SpaceError as error:
-            result.status = "failed"
-            print(f"corners: {corner.name} FAILED: {error}", flush=True)
+            result.status = "refused" if args.sample else "failed"
+            print(f"corners: {corner.name} {result.status.upper()}: {error}", flush=True)
         else:
             if fields_of(result.table) == fields_of(committed):
                 result.status = "skipped"
@@ -241,9 +263,10 @@ def main(argv=None):
     print()
     print(corner_table(committed, committed_drawn, results))
     print()
-    counts = {status: sum(result.status == status for result in results) for status in ("written", "skipped", "failed")}
+    counts = {status: sum(result.status == status for result in results)
+              for status in ("written", "skipped", "failed", "refused")}
     print(f"corners: {counts['written']} written, {counts['skipped']} skipped as identical to the committed point's "
-          f"sizing, {counts['failed']} failed, into {out}")
+          f"sizing, {counts['failed']} failed, {counts['refused']} drawn points refused by the mapping, into {out}")
     failed = [result.corner.name for result in results if result.status == "failed"]
     if failed:
         print(f"corners: FAILED {', '.join(failed)}", file=sys.stderr)

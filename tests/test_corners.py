@@ -41,7 +41,7 @@ def written():
     """The corner files in tests/cases, by corner name."""
     found = {}
     for path in sorted(CASES.glob("space_*.toml")):
-        if f"{corners.GENERATOR} generated this file" in path.read_text():
+        if f"{corners.GENERATOR} generated this file" in path.read_text() and "_sample_" not in path.name:
             found[path.stem.removeprefix("space_")] = path
     return found
 
@@ -287,3 +287,32 @@ def test_failing_corner_is_reported_after_the_others(tmp_path, capsys, monkeypat
     assert [row.split("|")[1].strip() for row in rows] == ["Corner", "committed point", "cascode_units_low",
                                                            "follower_current_ma_high", "rf_coupling_ff_low"]
     assert "| skipped " in rows[2] and "| failed " in rows[3] and "| written " in rows[4]
+
+
+# Drawn points
+
+def test_drawn_points_repeat_under_their_seed(committed):
+    mixer_space = committed[0]
+    first, again, other = (corners.samples(mixer_space, 3, seed) for seed in (1, 1, 2))
+    print(f"seed 1 first point {first[0].values}")
+    assert [corner.values for corner in first] == [corner.values for corner in again]
+    assert [corner.values for corner in first] != [corner.values for corner in other]
+    assert [corner.name for corner in first] == ["sample_01", "sample_02", "sample_03"]
+    for corner in first:
+        for variable in mixer_space.variables:
+            assert variable.low <= corner.values[variable.name] <= variable.high
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("space_sample_*.toml")), ids=lambda path: path.stem)
+def test_drawn_point_file_reads_back(committed, path):
+    mixer_space = committed[0]
+    table = design.read(path)
+    design.build(table, path)
+    header = header_of(path)
+    number = int(path.stem.rsplit("_", 1)[1])
+    drawn = corners.samples(mixer_space, 16, 1)[number - 1]
+    print(f"{path.name}: {header[0]}")
+    assert header[0].startswith(f"Point sample_{number:02d} of the search space, sample {number} of 16 drawn with seed 1")
+    found = space.mixer_point(table)
+    for name in ("transconductor_nx", "transconductor_units", "quad_nx", "quad_units", "cascode_nx", "cascode_units"):
+        assert found[name] == drawn.values[name]

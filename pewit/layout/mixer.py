@@ -95,9 +95,10 @@ class Mixer:
 
         Row A and row B below it, flipped so that the bases of both rows face each other across the LO band,
         follow QuadBlock.PATTERNS. With two units per device row A holds Q3 Q6 Q4 Q5 and row B Q5 Q4 Q6 Q3,
-        so each device's units share one centroid. The block is its own mirror image with k_p and k_n, c1
-        and c2 swapped and lb_p and lb_n kept, which gives each LO net the same coupling to k_p as to k_n.
-        y is the bottom of the block. Returns its top.
+        so each device's units share one centroid. The rows, their bases and their straps up to Metal2 are
+        their own mirror image with k_p and k_n, c1 and c2 swapped and lb_p and lb_n kept, which gives each
+        LO net the same coupling to k_p as to k_n. The emitter lanes above take c1 and c2 on different
+        metals. y is the bottom of the block. Returns its top.
         """
         block = QuadBlock(self, y)
         self.band_y = block.band
@@ -207,8 +208,8 @@ class Mixer:
         y = self.quad(up(top + BAND_GAP))
         y = up(y + BAND_GAP)
 
-        # Loads above the cascodes
-        # Keep each chain on its own side of the axis, since a long RL folds into many segments
+        # Place the loads above the cascodes, each chain on its own side of the axis, since a long RL folds
+        # into many segments
         load_width = devices.chain_width(parts.rl)
         load_x = snap(max(6.0 + load_width / 2, load_width + 3.0))
         loads = self.pair(self.chain(parts.rl), load_x, up(y + 0.6), ("ld_p", "vcc"), ("ld_n", "vcc"))
@@ -541,7 +542,7 @@ class Device:
 
 
 class QuadBlock:
-    """The two-row quad, its LO band, the k and c straps and the cascodes, drawn by hand for exact symmetry."""
+    """The two-row quad, its LO band, the k and c straps and the cascodes, drawn by hand for symmetry."""
 
     # Row A above the band and row B below it, for each count of units per device. Each row is its own
     # mirror image with q3 and q5, q4 and q6 swapped, and holds k_p units on the left. For two and four

@@ -268,10 +268,11 @@ rendered netlist only, and signoff's faults check confirms that `make hand-check
 `pewit/layout/mixer.py` runs inside KLayout (`make layout`) and draws every device of the netlist with the kit's
 SG13_dev PCells. The centre column holds, from the bottom up, the sink resistors RS1, RSR and RS2 with RREF, the
 sinks MT1, MR and MT2 with substrate ties beside and between them, the bridge CE, the transconductor row of Q1 units
-then Q2 units with RE1 and RE2 at its ends, the quad block with the cascodes and CK1 and CK2 above it, the loads RL1 and RL2, the
-filter row with the followers, and at the top the cascode divider and CC. The side columns hold the bleed resistors
-level with the quad block's c pins, the RF coupling and base feeds level with the transconductor, and the LO coupling
-and feeds level with the LO band, so that c, b and lb each run short and apart. The two dividers sit at the bottom.
+then Q2 units with RE1 and RE2 at its ends, the quad block with the cascodes and CK1 and CK2 above it, the loads RL1
+and RL2, the filter row with the followers, and at the top the cascode divider and CC. The side columns hold the
+bleed resistors level with the quad block's c pins, the RF coupling and base feeds level with the transconductor,
+and the LO coupling and feeds level with the LO band, so that c, b and lb each run short and apart. The two dividers
+sit at the bottom.
 
 | Feature | How it is drawn |
 |---|---|
@@ -310,10 +311,14 @@ If the generator cannot draw a sizing, it prints the reason and exits with statu
 of Nx 1 or 2, 1 or 2 cascode units of Nx 1 or 2, and any transconductor row, which covers every count of the search
 space. It prints the cell's box to the 5 nm drawing grid and the quad block's window from strap to strap.
 
+Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
+and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
+so the short stubs at the transistors are counted as capacitance only.
+
 ### Drawing the whole space
 
-`make space-check` draws every sizing of the corner set in `tests/cases/space_*.toml` and takes each one through
-signoff's drc and lvs. It runs outside CI, since it takes minutes. `make space-cases` writes the set from
+`make space-check` draws every sizing in `tests/cases/space_*.toml`, the corner set and the drawn points below, and
+takes each one through signoff's drc and lvs. It runs outside CI, since it takes minutes. `make space-cases` writes the set from
 `design/space.toml` with `pewit/corners.py`. Each variable goes to its low and its high bound with every other
 variable at the committed point, and a sizing equal to the committed one is left out. Joint sizings put all six
 counts at their lows and at their highs, the greatest RL at the least tail current, three quad units, and the
@@ -325,8 +330,13 @@ and runs `signoff run signoff/mixer.toml --only drc,lvs` with the build folder a
 so each sizing gets its own signoff folder. It holds the generator's area, the box that the optimiser takes as the
 area, against the box of the drawn GDS to 1 um2, and writes `build/space/report.md`.
 
-The run of 2026-12-23 drew all 40 sizings clean in 4 min 28 s with four at a time, and the generator's area
-equalled the GDS's to 0.01 um2 in every one. The space is not cut.
+`make space-cases` also writes 16 points drawn uniformly over the space with seed 1, as
+`tests/cases/space_sample_*.toml`, since the corners move one variable at a time and the optimiser moves them all.
+The mapping refused sample 5, whose LO common mode can't keep the followers under 1.6 V of VCE at fast_cold by
+hand, and wrote the other 15. They are a score of the generator over the space, not a proof that every point draws.
+
+`make space-check SPACE_JOBS=2` on 2026-12-23 drew all 55 sizings, the 40 corners and the 15 drawn points, clean in
+10 min 7 s, and the generator's area equalled the GDS's to 0.01 um2 in every one. The space is not cut.
 
 | Sizing | W x H (um) | Area (um2) | DRC | LVS |
 |---|---|---|---|---|
@@ -370,6 +380,21 @@ equalled the GDS's to 0.01 um2 in every one. The space is not cut.
 | `transconductor_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
 | `transconductor_units_high` | 137.20 x 200.70 | 27536 | pass | pass |
 | `transconductor_units_low` | 137.20 x 200.70 | 27536 | pass | pass |
+| `sample_01` | 149.70 x 189.70 | 28398 | pass | pass |
+| `sample_02` | 191.70 x 197.70 | 37899 | pass | pass |
+| `sample_03` | 162.20 x 211.95 | 34378 | pass | pass |
+| `sample_04` | 161.20 x 201.45 | 32474 | pass | pass |
+| `sample_06` | 152.70 x 193.95 | 29616 | pass | pass |
+| `sample_07` | 154.70 x 199.20 | 30816 | pass | pass |
+| `sample_08` | 188.20 x 190.95 | 35937 | pass | pass |
+| `sample_09` | 144.70 x 199.95 | 28933 | pass | pass |
+| `sample_10` | 169.20 x 191.95 | 32478 | pass | pass |
+| `sample_11` | 160.20 x 201.20 | 32232 | pass | pass |
+| `sample_12` | 183.70 x 214.95 | 39486 | pass | pass |
+| `sample_13` | 157.20 x 192.70 | 30292 | pass | pass |
+| `sample_14` | 182.20 x 210.70 | 38390 | pass | pass |
+| `sample_15` | 185.20 x 209.70 | 38836 | pass | pass |
+| `sample_16` | 182.70 x 201.45 | 36805 | pass | pass |
 
 Many corners keep the committed box of 137.20 by 200.70 um, since the parts that they change fit inside it.
 
@@ -393,10 +418,6 @@ Metal2 the block is not its own mirror image. Row A carries c1 on Metal3 and c2 
 and the LO leads leave on different metals. Either k or c has to cross the axis somewhere, so no drawing can mirror
 every shape with both swapped. A strict test of the upper layers stays in as the listed miss
 `miss:quad_upper_layers_mirror`.
-
-Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
-and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
-so the short stubs at the transistors are counted as capacitance only.
 
 ### Guard-ring check
 
