@@ -108,10 +108,6 @@ def samples(mixer_space, count, seed):
     return found
 
 
-def fields_of(table):
-    return {f"{group}.{name}": table[group][name] for group, names in design.FIELDS.items() for name in names}
-
-
 def shown_path(path):
     """The path relative to the working folder where it lies under it, so that headers name design/space.toml."""
     path = Path(path)
@@ -245,7 +241,7 @@ def main(argv=None):
             result.status = "refused" if args.sample else "failed"
             print(f"corners: {corner.name} {result.status.upper()}: {error}", flush=True)
         else:
-            if fields_of(result.table) == fields_of(committed):
+            if design.fields(result.table) == design.fields(committed):
                 result.status = "skipped"
                 print(f"corners: {corner.name} skipped, identical to the committed point's sizing", flush=True)
             else:

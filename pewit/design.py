@@ -172,6 +172,11 @@ def check(table, path):
     return table
 
 
+def fields(table):
+    """Every field of a sizing table as {"group.name": value}."""
+    return {f"{group}.{name}": table[group][name] for group, names in FIELDS.items() for name in names}
+
+
 def write(table, path, header):
     """Write a sizing table as a sizing file, with header lines at the top as comments."""
     lines = [f"# {line}".rstrip() for line in header]

@@ -224,6 +224,12 @@ def draw(sizing, output):
 
 def layout_area(text, returncode=0):
     """The area from the generator's 'layout: wrote PATH, W x H um, A um2' line, or the reason it drew none."""
+    width, height = layout_size(text, returncode)
+    return width * height
+
+
+def layout_size(text, returncode=0):
+    """W and H in um from the generator's 'layout: wrote PATH, W x H um, A um2' line, or the reason it drew none."""
     found = re.findall(r"^layout: wrote \S+, (\S+) x (\S+) um, \S+ um2$", text, flags=re.M)
     if returncode != 0 or len(found) != 1:
         lines = [line.strip() for line in text.strip().splitlines() if line.strip()]
@@ -235,7 +241,7 @@ def layout_area(text, returncode=0):
         raise Rejected(f"layout: the size {found[0]} is not a number") from None
     if not (width > 0 and height > 0 and math.isfinite(width * height)):
         raise Rejected(f"layout: the size {width} x {height} um is not an area")
-    return width * height
+    return width, height
 
 
 def post(bench, folder, place):

@@ -200,14 +200,24 @@ class Hbt:
         return NPN["ikf"] * self.nx * 0.25
 
     def bias(self, emitter_current, temperature):
-        """Internal VBE, collector and base current for an emitter current, with high injection in the collector."""
+        """Internal VBE, collector and base current for an emitter current, with high injection in the collector.
+
+        A device whose VCE has gone negative cools itself through the self-heating, to a few kelvin or under
+        zero, where the device law overflows or turns complex. That is a HandError, since no bias holds there."""
+        refused = HandError(f"an npn13G2 self-heated to {temperature:.4g} K, which a negative VCE gives, so the "
+                            "bias can't hold")
+        if not temperature > 0:
+            raise refused
         collector, ideal, leak = self.saturation_currents(temperature)
         vt = thermal_voltage(temperature)
 
         def currents(vbe):
-            forward = collector[0] * math.exp(vbe / (collector[1] * vt))
-            ic = 2 * forward / (1 + math.sqrt(1 + 4 * forward / self.knee()))
-            ib = ideal[0] * math.exp(vbe / (ideal[1] * vt)) + leak[0] * math.exp(vbe / (leak[1] * vt))
+            try:
+                forward = collector[0] * math.exp(vbe / (collector[1] * vt))
+                ic = 2 * forward / (1 + math.sqrt(1 + 4 * forward / self.knee()))
+                ib = ideal[0] * math.exp(vbe / (ideal[1] * vt)) + leak[0] * math.exp(vbe / (leak[1] * vt))
+            except OverflowError:
+                raise refused from None
             return ic, ib
 
         low, high = 0.3, 1.3
@@ -441,6 +451,7 @@ def operating_point(mixer, conditions):
         lo_hot = hot + lo_device.thermal_resistance() * lo_ic * lo_vce
         cascode_hot = hot + cascode_device.thermal_resistance() * cascode_ic * cascode_vce
         follower_hot = hot + follower_device.thermal_resistance() * follower_ic * follower_vce
+
         settled = max(abs(a - b) for a, b in zip(temperatures, (rf_hot, lo_hot, cascode_hot, follower_hot)))
         if abs(tail_new - tail) < 1e-12 and abs(collector - bleed - quad) < 1e-12 and settled < 1e-6:
             tail = tail_new

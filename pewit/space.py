@@ -246,18 +246,10 @@ def mixer_of(table, source="candidate"):
 
 
 def operating(table, corner_name=SOLVE_CORNER):
-    """The hand model's operating point of a table, or a SpaceError where it can't solve.
-
-    Arithmetic failures count as not solving, as a HandError does. A solve tries resistances far from
-    any useful bias, such as RREF of 1 kohm under RL of 2.5 kohm. There a cascode's VCE goes negative,
-    the hand model's self-heating takes it under zero kelvin, and the model ends in an OverflowError or
-    in a TypeError from a complex power, in place of a HandError."""
     try:
         return hand.operating_point(mixer_of(table), hand.corner(corner_name))
     except hand.HandError as error:
         raise SpaceError(f"hand model: {error}") from None
-    except (ArithmeticError, TypeError, ValueError) as error:
-        raise SpaceError(f"hand model can't solve this table: {type(error).__name__}: {error}") from None
 
 
 def solve_ohms(table, group, name, bracket, figure, target, what):

@@ -37,7 +37,6 @@ AREA_LIMIT_UM2 = 1.0
 SIGNOFF_SECONDS = 1800
 VERDICT_LINE = re.compile(r"SIGNOFF (PARTIAL|FAIL)\b")
 EXIT_STATUS = {"PARTIAL": 0, "FAIL": 1}
-WROTE = re.compile(r"^layout: wrote \S+, (\S+) x (\S+) um, \S+ um2$", flags=re.M)
 ITEMS_NAMED = 3
 
 
@@ -73,11 +72,9 @@ class Outcome:
 def generator_size(text, returncode=0):
     """W and H in um from the generator's 'layout: wrote' line, or the reason it gave none."""
     try:
-        evaluate.layout_area(text, returncode)
+        return evaluate.layout_size(text, returncode)
     except evaluate.Rejected as reason:
         raise CheckFailed(f"{reason} (exit {returncode})") from None
-    width, height = (float(value) for value in WROTE.search(text).groups())
-    return width, height
 
 
 def gds_size(path):

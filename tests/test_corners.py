@@ -33,10 +33,6 @@ JOINT = {"counts_low": COUNT_FIELDS, "counts_high": COUNT_FIELDS, "load_ohms_hig
 JOINT_ENDS = {("load_ohms_high_tail_low", "load_ohms"): "high", ("load_ohms_high_tail_low", "tail_current_ma"): "low"}
 
 
-def fields_of(table):
-    return corners.fields_of(table)
-
-
 def written():
     """The corner files in tests/cases, by corner name."""
     found = {}
@@ -55,13 +51,9 @@ def tolerance(name):
 
 
 @pytest.fixture(scope="module")
-def committed():
+def committed(mapped_start):
     """The space, its corner set, the committed point and the sizing that the point maps to."""
-    mixer_space = space.check_mixer(space.read(SPACE))
-    start = space.start_table(mixer_space)
-    point = space.mixer_point(start)
-    print(f"mapping the committed point of {SPACE.name}")
-    baseline, _ = space.mixer_sizing(point, start)
+    mixer_space, _, point, baseline = mapped_start
     return mixer_space, corners.corners(mixer_space), point, baseline
 
 
@@ -151,7 +143,7 @@ def test_one_at_a_time_corner_sets_only_its_fields(committed, name):
     variable_name = next(iter(corner_named(committed, name).values))
     variable = next(item for item in mixer_space.variables if item.name == variable_name)
     table = design.read(written()[name])
-    changed = {field for field, value in fields_of(table).items() if value != fields_of(baseline)[field]}
+    changed = {field for field, value in design.fields(table).items() if value != design.fields(baseline)[field]}
     print(f"{name} changed {sorted(changed)}, may change {sorted(set(variable.fields) | SOLVED)}")
     assert changed & set(variable.fields)
     assert changed <= set(variable.fields) | SOLVED
@@ -162,7 +154,7 @@ def test_joint_corner_sets_only_its_fields(committed, name):
     _, _, _, baseline = committed
     fields = JOINT[name]
     table = design.read(written()[name])
-    changed = {field for field, value in fields_of(table).items() if value != fields_of(baseline)[field]}
+    changed = {field for field, value in design.fields(table).items() if value != design.fields(baseline)[field]}
     print(f"{name} changed {sorted(changed)}")
     assert changed & fields
     assert changed <= fields | SOLVED
@@ -279,7 +271,7 @@ def test_failing_corner_is_reported_after_the_others(tmp_path, capsys, monkeypat
 
     # Hold the written corner against the committed one, the space named as given
     table = design.read(out / "space_rf_coupling_ff_low.toml")
-    assert fields_of(table) == fields_of(design.read(CASES / "space_rf_coupling_ff_low.toml"))
+    assert design.fields(table) == design.fields(design.read(CASES / "space_rf_coupling_ff_low.toml"))
     assert str(path) in table["chosen_by"]
 
     # Check the table's rows

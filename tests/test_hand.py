@@ -423,3 +423,16 @@ def test_imbalance_leakage_by_hand():
 def test_imbalance_leakage_refuses_empty_input(impedance, imbalance, tone):
     with pytest.raises(hand.HandError, match="positive"):
         hand.imbalance_leakage(impedance, imbalance, tone)
+
+
+@pytest.mark.parametrize("group, name, ohms, corner", [("reference", "ohms", 1000.0, "tt"),
+                                                     ("reference", "ohms", 3000.0, "fast_cold"),
+                                                     ("follower_bias", "ohms", 500.0, "tt")])
+def test_negative_vce_stops_with_a_hand_error(group, name, ohms, corner):
+    table = design.read(SIZING)
+    table["load"]["ohms"] = 2500.0 if group == "reference" else table["load"]["ohms"]
+    table[group][name] = ohms
+    print(f"RL {table['load']['ohms']:g} ohm, {group}.{name} {ohms:g} ohm at {corner}")
+    with pytest.raises(hand.HandError, match="self-heated to .* K, which a negative VCE gives") as caught:
+        hand.operating_point(design.build(table, "saturated"), hand.corner(corner))
+    print(f"  {caught.value}")

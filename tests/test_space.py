@@ -9,7 +9,6 @@ from pewit import design, hand, space
 
 ROOT = Path(__file__).parent.parent
 SPACE = ROOT / "design" / "space.toml"
-SIZING = ROOT / "design" / "mixer.toml"
 SOLVED = {"reference.ohms", "bleed.ohms", "follower_bias.ohms"}
 
 VALID = """
@@ -69,13 +68,9 @@ def write_space(tmp_path, text):
     return path
 
 
-def fields_of(table):
-    return {f"{group}.{name}": table[group][name] for group, names in design.FIELDS.items() for name in names}
-
-
 def changed_fields(table, baseline):
-    before = fields_of(baseline)
-    return {field for field, value in fields_of(table).items() if value != before[field]}
+    before = design.fields(baseline)
+    return {field for field, value in design.fields(table).items() if value != before[field]}
 
 
 def straight(ohms, width):
@@ -90,14 +85,8 @@ def tt_point(table):
 
 
 @pytest.fixture(scope="module")
-def committed():
-    """The space, the committed sizing, its point, and the sizing that the point maps back to."""
-    mixer_space = space.check_mixer(space.read(SPACE))
-    start = design.read(SIZING)
-    point = space.mixer_point(start)
-    print(f"mapping the committed point back, {len(point)} variables")
-    baseline, _ = space.mixer_sizing(point, start)
-    return mixer_space, start, point, baseline
+def committed(mapped_start):
+    return mapped_start
 
 
 def real_sizing(committed, name):
@@ -338,7 +327,7 @@ def test_straight_width_without_a_width_fails():
 
 def test_committed_sizing_maps_back_to_itself(committed):
     _, start, point, baseline = committed
-    before, after = fields_of(start), fields_of(baseline)
+    before, after = design.fields(start), design.fields(baseline)
     assert set(after) == set(before)
 
     # Hold every field outside the filter

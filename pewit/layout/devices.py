@@ -178,23 +178,39 @@ def stack(canvas, box, low, high, avoid=()):
 
 # Bipolar transistor
 
+class Npn:
+    """An npn13G2 PCell of nx emitters, with its shapes taken about the centre line of its emitters."""
+
+    def __init__(self, canvas, nx):
+        self.nx = nx
+        self.cell = canvas.pcell("npn13G2", Nx=nx)
+        self.shift = 1.85 * (nx - 1) / 2
+        self.pitch = npn_pitch(nx)
+
+        def centred(box):
+            return (box[0] - self.shift, box[1], box[2] - self.shift, box[3])
+
+        bars = [centred(b) for b in canvas.shapes_of(self.cell, rules.METAL1)]
+        self.collector_bar = max(bars, key=lambda b: b[3])
+        self.base_bar = min(bars, key=lambda b: b[1])
+        self.plate = centred(canvas.shapes_of(self.cell, rules.METAL2)[0])
+        self.cuts = [centred(c) for c in canvas.shapes_of(self.cell, rules.VIA1)]
+        self.emitters = [(index - (nx - 1) / 2) * 1.85 for index in range(nx)]
+        box = self.cell.dbbox()
+        self.body = centred((box.left, box.bottom, box.right, box.top))
+
+
 def npn(canvas, frame, nx, collector, base, emitter):
     """One npn13G2 of nx emitters. Its centre line is at local x = 0."""
-    cell = canvas.pcell("npn13G2", Nx=nx)
-    shift = 1.85 * (nx - 1) / 2
-    canvas.place(cell, Frame(*frame.point(-shift, 0), frame.mirror))
-    bars = canvas.shapes_of(cell, rules.METAL1)
-    top_bar = max(bars, key=lambda b: b[3])
-    low_bar = min(bars, key=lambda b: b[1])
+    device = Npn(canvas, nx)
+    canvas.place(device.cell, Frame(*frame.point(-device.shift, 0), frame.mirror))
+    top_bar, low_bar = device.collector_bar, device.base_bar
     cx, _ = frame.point(0, 0)
-    left, bottom, right, top = cell.dbbox().left - shift, cell.dbbox().bottom, cell.dbbox().right - shift, cell.dbbox().top
-    plate = canvas.shapes_of(cell, rules.METAL2)[0]
-    cuts = [frame.box(c[0] - shift, c[1], c[2] - shift, c[3]) for c in canvas.shapes_of(cell, rules.VIA1)]
-    return Placed(frame.box(left, bottom, right, top), [
+    return Placed(frame.box(*device.body), [
         Access(collector, 1, cx, frame.y + (top_bar[1] + top_bar[3]) / 2, 0, 1),
         Access(base, 1, cx, frame.y + (low_bar[1] + low_bar[3]) / 2, 0, -1),
         Access(emitter, 2, snap(cx), frame.y),
-    ], {"emitter": frame.box(plate[0] - shift, plate[1], plate[2] - shift, plate[3]), "emitter_cuts": cuts})
+    ], {"emitter": frame.box(*device.plate), "emitter_cuts": [frame.box(*cut) for cut in device.cuts]})
 
 
 def npn_pitch(nx):

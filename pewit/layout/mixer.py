@@ -519,28 +519,6 @@ class Mixer:
         print("layout: quad block {:.3f} {:.3f} {:.3f} {:.3f} um".format(*self.quad_window))
 
 
-class Device:
-    """One npn13G2 PCell of nx emitters, its shapes taken about the centre line of its emitters."""
-
-    def __init__(self, canvas, nx):
-        self.nx = nx
-        self.cell = canvas.pcell("npn13G2", Nx=nx)
-        self.shift = 1.85 * (nx - 1) / 2
-        self.pitch = devices.npn_pitch(nx)
-
-        def centred(box):
-            return (box[0] - self.shift, box[1], box[2] - self.shift, box[3])
-
-        bars = [centred(b) for b in canvas.shapes_of(self.cell, rules.METAL1)]
-        self.collector_bar = max(bars, key=lambda b: b[3])
-        self.base_bar = min(bars, key=lambda b: b[1])
-        self.plate = centred(canvas.shapes_of(self.cell, rules.METAL2)[0])
-        self.cuts = [centred(c) for c in canvas.shapes_of(self.cell, rules.VIA1)]
-        self.emitters = [(index - (nx - 1) / 2) * 1.85 for index in range(nx)]
-        box = self.cell.dbbox()
-        self.body = centred((box.left, box.bottom, box.right, box.top))
-
-
 class QuadBlock:
     """The two-row quad, its LO band, the k and c straps and the cascodes, drawn by hand for symmetry."""
 
@@ -577,8 +555,8 @@ class QuadBlock:
         if sizing.q_lo.nx > 2 or sizing.q_cascode.nx > 2 or sizing.q_cascode.units > 2:
             raise SystemExit("layout: the quad block is drawn for quad and cascode Nx of 1 or 2 and 1 or 2 cascode units")
         self.rows = self.PATTERNS[sizing.q_lo.units]
-        self.device = Device(self.canvas, sizing.q_lo.nx)
-        self.cascode = Device(self.canvas, sizing.q_cascode.nx)
+        self.device = devices.Npn(self.canvas, sizing.q_lo.nx)
+        self.cascode = devices.Npn(self.canvas, sizing.q_cascode.nx)
         self.pitch = self.device.pitch
         count = len(self.rows[0])
         self.columns = [(index - (count + 1) / 2) * self.pitch for index in range(count + 2)]

@@ -290,7 +290,7 @@ sit at the bottom.
 |---|---|---|---|
 | 1 | Q3 Q5 | Q6 Q4 | Q3 and Q4, and Q5 and Q6, on the diagonals, so that each switching pair has its centroid at the centre |
 | 2 | Q3 Q6 Q4 Q5 | Q5 Q4 Q6 Q3 | Every device at the centre |
-| 3 | Q3 Q6 Q3 Q5 Q4 Q5 | Q5 Q4 Q4 Q6 Q6 Q3 | Each device within 1.5 um of the centre at Nx = 1 and 1.7 um at Nx = 2, the least of the arrangements that keep the mirror |
+| 3 | Q3 Q6 Q3 Q5 Q4 Q5 | Q5 Q4 Q4 Q6 Q6 Q3 | Each device within 1.5 um of the centre at Nx = 1 and 1.7 um at Nx = 2, worked from the pitch and the row spacing, the least of the arrangements that keep the mirror |
 | 4 | Q3 Q3 Q6 Q6 Q4 Q4 Q5 Q5 | Q5 Q5 Q4 Q4 Q6 Q6 Q3 Q3 | Every device at the centre |
 
 With two or four units, row B is row A reversed, so each column's two bases share an LO net and join across the
@@ -483,8 +483,8 @@ The pole pair is mapped onto all four filter parts. CFB is held at the kit's lea
 since a 1.14 um square misses the kit's least MIM area. With the follower and about 4 fF of wiring beside it, the
 filter's ground capacitance is 8.15 fF, which sets the sum of RL, RFA and RFB for the pole and Q. RFA and RFB take
 equal halves of what is left after RL, and CFA follows. The filter width grows from 0.5 um until both resistors are
-one straight segment. The committed point maps to RFA = RFB = 454 ohm, CFA = 19.85 fF and CFB = 2.15 fF, where
-`design/mixer.toml` has 450 ohm, 20 fF and 2.2 fF.
+one straight segment. In the `make space-cases` run of 2026-12-23 the committed point mapped to RFA = RFB = 454
+ohm, CFA = 19.85 fF and CFB = 2.15 fF, where `design/mixer.toml` has 450 ohm, 20 fF and 2.2 fF.
 
 Two variables are clipped where the kit or the devices set a bound, and the trial log keeps each clipped value as
 drawn. RFA and RFB are held at 200 ohm or more, so a large RL with a high pole and a high Q gets the least CFB and a
@@ -492,9 +492,9 @@ lower pole and Q. That happens only where the pole times Q exceeds 1 / (2 pi (RL
 the committed RL of 420 ohm and 6.7 GHz at 2.5 kohm. An LO common mode is lowered until every VCE by hand stays at or
 under 1.6 V at fast_cold.
 
-Some points of the space can't be biased, and the mapping refuses them. RL of 2 to 2.5 kohm at the committed tail
-current of 0.9 mA per side leaves the cascodes under 0.2 V of VCE at fast_cold by hand at any LO common mode of the
-range. A candidate there stops at the mapping with the reason in the trial log, and `signoff/pending` lists the
+Some points of the space can't be biased, and the mapping refuses them. In the same run, RL of 2 to 2.5 kohm at the
+committed tail current of 0.9 mA per side left the cascodes under 0.2 V of VCE at fast_cold by hand at any LO common
+mode of the range. A candidate there stops at the mapping with the reason in the trial log, and `signoff/pending` lists the
 corner as `miss:space_load_ohms_high`.
 
 ### Stages
