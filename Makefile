@@ -6,12 +6,14 @@ PYTHON := $(VENV)/bin/python
 SIZING := design/mixer.toml
 NETLIST := build/netlist/mixer.spice
 GDS := build/gds/mixer.gds
+LAYOUT_OUTPUT := build/gds/layout.txt
+PICTURE := doc/floorplan.png
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout ring-check signoff test sim hand hand-check mc optimise optimise-smoke space-cases space-check clean
+.PHONY: all venv netlist layout picture ring-check signoff test sim hand hand-check mc optimise optimise-smoke space-cases space-check clean
 
 all: signoff
 
@@ -30,11 +32,19 @@ netlist: $(NETLIST)
 
 # Give KLayout a temporary folder of this tree's own. The kit's PCell library writes, loads and deletes files
 # of fixed names in the temporary folder, so two layouts drawn at once from one folder can break each other.
+# Keep the generator's output beside the GDS, since the floor-plan picture reads the parts' boxes from it
 $(GDS): $(SIZING) $(LAYOUT_SOURCES)
 	mkdir -p $(dir $@) build/tmp
-	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pewit/layout/mixer.py -rd sizing=$(SIZING) -rd output=$@
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pewit/layout/mixer.py -rd sizing=$(SIZING) \
+		-rd output=$@ > $(LAYOUT_OUTPUT) 2>&1 || { cat $(LAYOUT_OUTPUT); rm -f $@; exit 1; }
+	cat $(LAYOUT_OUTPUT)
 
 layout: $(GDS)
+
+# Render the floor plan of the built GDS for the README
+picture: $(GDS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r pewit/layout/picture.py -rd gds=$(GDS) -rd log=$(LAYOUT_OUTPUT) \
+		-rd output=$(PICTURE)
 
 # Check that the guard ring is closed around the core and labelled gnd
 ring-check: $(GDS) $(VENV)/.done

@@ -376,7 +376,7 @@ and spend part of the IF-corner margin at slow_hot (0.93 GHz).
      - 1.11 / 1.01
      - 1.26 / 1.12
 
-The drawn area is 27536 um2. The extracted figures come from one ``signoff run signoff/mixer.toml`` of this
+The drawn area was 27536 um2. The extracted figures come from one ``signoff run signoff/mixer.toml`` of this
 attempt, whose spec check met every binding row, lo_leakage included.
 
 **Result.** The row holds on the extracted layout at all three LO points, with 1.9 dB to spare at the worst of 40
@@ -414,11 +414,25 @@ samples are the 40 of the row, so its worst, -36.9 dBc at sample 4, is the same 
      - -50.4
      - 0 of 200
 
+The compact floor plan
+----------------------
+
+The compact floor plan of 2026-12-24 drew the same sizing in 10986 um2, and its 40 samples read -32.7 dBc at LO
+23 GHz, over the row. Two parts of the layout had moved. The router joined the sink gates in a tree that carried
+RREF's current past one sink's gate, which set MT1 and MT2 apart and raised the no-mismatch leakage from -50.9 to
+-48.6 dBc. The gates now share one Metal2 bus. The IF pins also lost about 3.5 fF of wiring each, and the filter
+nodes 1 to 2 fF, which the IF chain had been sized to include. A 23 GHz current pushed into k_p then reached the IF
+pins 2.7 dB higher against the IF tone than on the first layout. CIF1 and CIF2, 16 fF from each IF pin to gnd, put
+that rejection back, and the 40 samples read -37.1 dBc at worst. The README's section What the compact floor plan
+moved gives the runs. So a layout with less wiring on the IF chain did not by itself give more rejection, because
+much of the first layout's rejection came from the wiring on the IF pins, a pole with the followers' output that
+costs the IF corner little.
+
 What the study leaves open
 --------------------------
 
 The design meets the row with little margin. That margin rests on the whole IF chain, since the cascode shunts, the
 load pole and the filter took about 19 to 20 dB off the LO at 23 GHz against the IF at 3 GHz in the scratch
 frozen-chain runs of the extracted netlists, and the IF-corner row at slow_hot bounds them. More margin would have to
-come from the quad's own mismatch, for example four units per quad device, which the two-row block does not draw, or
-from a layout with less wiring on the IF chain, which would give the same corner with more rejection.
+come from the quad's own mismatch, for example four units per quad device, which the two-row block now draws, though
+in one trial on the compact floor plan four units took the gain at 44 GHz at slow_hot down to 2.4 dB.

@@ -135,6 +135,7 @@ FIELDS = {
     "follower": ("nx", "units"),
     "follower_bias": ("ohms", "width"),
     "follower_collector": ("ohms", "width"),
+    "output_shunt": ("femtofarads",),
 }
 COUNTS = {"nx", "units", "fingers"}
 
@@ -229,6 +230,7 @@ class Mixer:
     q_follower: Transistor
     rfe: Resistor
     rfc: Resistor
+    cif: Capacitor
 
     @property
     def ratio(self):
@@ -282,4 +284,5 @@ def build(t, path):
         q_follower=Transistor(int(t["follower"]["nx"]), int(t["follower"]["units"])),
         rfe=resistor("rppd", t["follower_bias"]["ohms"], t["follower_bias"]["width"]),
         rfc=resistor("rppd", t["follower_collector"]["ohms"], t["follower_collector"]["width"]),
+        cif=capacitor(t["output_shunt"]["femtofarads"]),
     )

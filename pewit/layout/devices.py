@@ -261,6 +261,12 @@ def chain_width(part, gap=1.2):
     return (part.segments - 1) * (part.w + gap) + part.w
 
 
+def chain_box(canvas, part, gap=1.2):
+    """The box of a resistor chain drawn at the origin without a mirror."""
+    box = canvas.pcell(part.model, w=um(part.w), l=um(part.l)).dbbox()
+    return (box.left, box.bottom, box.right + (part.segments - 1) * (part.w + gap), box.top)
+
+
 # MIM capacitor
 
 def capacitor(canvas, frame, part, plus, minus, plus_side=-1, minus_side=1):
@@ -297,6 +303,15 @@ def capacitor(canvas, frame, part, plus, minus, plus_side=-1, minus_side=1):
         Access(plus, 5, gx, gy),
         Access(minus, 5, bx, by),
     ])
+
+
+def capacitor_box(part):
+    """The box of a capacitor drawn at the origin without a mirror, with its top-plate lead at its longest.
+
+    The lead's landing snaps outward to the routing grid, so it reaches up to one grid step further.
+    """
+    lead = rules.MIM_C + rules.M2_B + rules.TV1_A + rules.TV1_C + rules.GRID + rules.TV1_D
+    return (-lead, -rules.MIM_C, part.side + rules.MIM_C, part.side + rules.MIM_C)
 
 
 def bridge(canvas, frame, part, reach, landing=(3.4, 2.2)):
@@ -346,9 +361,11 @@ def nmos(canvas, frame, part, drain, gate, source):
     strap_bottom = height + rules.GAT_D
     strap_top = contact_bottom + rules.CNT_A + rules.CNT_D
     canvas.rect(rules.GATPOLY, frame.box(fingers[0][0], strap_bottom, fingers[-1][2], strap_top))
+    gate_contacts = []
     for finger in fingers:
         centre = (finger[0] + finger[2]) / 2
-        canvas.rect(rules.CONT, frame.box(centre - rules.CNT_A / 2, contact_bottom, centre + rules.CNT_A / 2, contact_bottom + rules.CNT_A))
+        gate_contacts.append(frame.box(centre - rules.CNT_A / 2, contact_bottom, centre + rules.CNT_A / 2, contact_bottom + rules.CNT_A))
+        canvas.rect(rules.CONT, gate_contacts[-1])
     metal_top = contact_bottom + rules.VIA_PAD
     first = (fingers[0][0] + fingers[0][2]) / 2 - rules.CNT_A / 2 - rules.V_C1
     last = (fingers[-1][0] + fingers[-1][2]) / 2 + rules.CNT_A / 2 + rules.V_C1
@@ -387,7 +404,20 @@ def nmos(canvas, frame, part, drain, gate, source):
         Access(drain, 2, snap(dx), dy),
         Access(source, 2, snap(sx), sy),
         Access(gate, 1, gx, gy, 0, 1),
-    ], {"drain": buses[0], "source": buses[1]})
+    ], {"drain": buses[0], "source": buses[1], "gate": frame.box(first, contact_bottom, last, metal_top),
+                               "gate_contacts": gate_contacts})
+
+
+# Device cover
+
+def cover(cell):
+    """Area in um2 that the boxes of a cell's instances cover, counting an overlap once."""
+    boxes = pya.Region()
+    for instance in cell.each_inst():
+        boxes.insert(instance.bbox())
+    if boxes.is_empty():
+        raise ValueError(f"the cell {cell.name} holds no device")
+    return boxes.merged().area() * cell.layout().dbu ** 2
 
 
 # Substrate tie

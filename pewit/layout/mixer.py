@@ -13,11 +13,11 @@ if str(ROOT) not in sys.path:
 from pewit import design  # noqa: E402
 from pewit.layout import devices, rules  # noqa: E402
 from pewit.layout.devices import Access, Canvas, Frame, Placed  # noqa: E402
+from pewit.layout.packing import Packer  # noqa: E402
 from pewit.layout.router import Grid, RoutingError, beyond, snap  # noqa: E402
 
 # Spacing in um
 BAND_GAP = 3.0
-SIDE_GAP = 4.0
 RING_CLEARANCE = 3.0
 RING_WIDTH = 0.5
 TAP_SPACING = 8.0
@@ -27,13 +27,19 @@ RESISTOR_GAP = 2.0
 RE_GAP = 1.0
 BASE_CHANNEL = 3.4
 PORT_CLEARANCE = 2.0
+PACK_GAP = 1.5
+
+# Height in um of the sink gate bus above the gate contacts' Metal1
+GATE_BUS_LIFT = 0.06
+
+# Distances in um from the c pins and the followers within which the bleeds and the follower bias go first,
+# even where they grow the cell
+BLEED_REACH = 30.0
+FOLLOWER_REACH = 25.0
 
 # Least distance in um from the bridge's plate edge to the centre of each landing, which keeps the
 # landings of a narrow transconductor row clear of a wide CE
 BRIDGE_REACH = 4.0
-
-# Rise in um of the bottom dividers when the LO divider's top chain ends on its bottom row
-DIVIDER_LIFT = 3.0
 
 # Hand-drawn low-resistance paths
 HEAD_EXTENSION = 0.9
@@ -52,10 +58,6 @@ def up(value):
     return beyond(value, 1, 0)
 
 
-def part_half(part):
-    return devices.chain_width(part) / 2
-
-
 def outward(box):
     """Grow a box to the 5 nm drawing grid."""
     left, bottom, right, top = box
@@ -72,9 +74,12 @@ class Mixer:
         self.top = self.layout.create_cell("mixer")
         self.canvas = Canvas(self.layout, self.top)
         self.placed = []
+        self.parts = []
 
-    def add(self, placed):
+    def add(self, placed, name=None):
         self.placed.append(placed)
+        if name:
+            self.parts.append((name, placed.box))
         return placed
 
     # Bipolar rows
@@ -111,6 +116,7 @@ class Mixer:
         nets = {"q1": ("c1", "b1", "e1"), "q2": ("c2", "b2", "e2")}
         first = len(self.placed)
         row = self.npn_row(y, names, self.sizing.q_rf.nx, nets)
+        self.parts.append(("Q1 Q2", (-row[2], row[0], row[2], row[1])))
         self.plates = {"e1": [], "e2": []}
         for placed, name in zip(self.placed[first:], names):
             net = nets[name][2]
@@ -120,10 +126,10 @@ class Mixer:
 
     # Pairs either side of the axis
 
-    def pair(self, draw, x, y, left_nets, right_nets, **options):
+    def pair(self, draw, x, y, left_nets, right_nets, names=(None, None), **options):
         """Draw a primitive at (-x, y) for the p side and its mirror image at (x, y) for the n side."""
-        first = self.add(draw(self.canvas, Frame(-x, y), *left_nets, **options))
-        second = self.add(draw(self.canvas, Frame(x, y, mirror=True), *right_nets, **options))
+        first = self.add(draw(self.canvas, Frame(-x, y), *left_nets, **options), names[0])
+        second = self.add(draw(self.canvas, Frame(x, y, mirror=True), *right_nets, **options), names[1])
         return first, second
 
     def chain(self, part):
@@ -146,11 +152,11 @@ class Mixer:
     def build(self):
         """Place every device from the bottom up, with the symmetry axis at x = 0.
 
-        The centre column holds RS1, RSR, RS2 and RREF, the sinks MT1, MR and MT2, the bridge CE, the
-        transconductor row of Q1 units then Q2 units with RE1 and RE2 at its ends, the quad block, and the
-        loads RL1 and RL2. The side columns hold CLO, RLO, CRF, RB and RBL, with the LO divider and the base
-        divider below them. Every paired device is mirrored about the axis, and so are the routes of the
-        pairs if, lo, rf, b and x. The quad's c1, c2, lb_p and lb_n cross the axis and are routed as they fall.
+        The centre column holds RS1 and RS2 under the sinks MT1, MR and MT2, the bridge CE, the transconductor
+        row of Q1 units then Q2 units with RE1 and RE2 at its ends, the quad block, CC between the loads RL1 and
+        RL2, and the filter row. The other parts are packed around the column by _pack. Every paired device is
+        mirrored about the axis, and so are the routes of the pairs if, lo, rf, b and x. The quad's c1, c2,
+        lb_p and lb_n cross the axis and are routed as they fall.
         """
         parts = self.sizing
         y = up(RING_CLEARANCE)
@@ -159,16 +165,33 @@ class Mixer:
         self.hand_pins = []
 
         # Sinks and the mirror reference, above the resistors that degenerate them
-        resistor_height = max(part.l for part in (parts.rs, parts.rsr, parts.rref)) + 1.22
-        sink_y = up(y + resistor_height + BAND_GAP)
+        self.floor = y
+        sink_y = up(y + parts.rs.l + 1.22 + BAND_GAP)
         sink_width = self._nmos_width(parts.sink)
         reference_width = self._nmos_width(parts.reference)
         sink_x = up(reference_width / 2 + SINK_GAP) + sink_width
-        left_sink, right_sink = self.pair(self.sink(parts.sink), sink_x, sink_y, ("x1", "g", "s1"), ("x2", "g", "s2"))
-        reference = self.add(devices.nmos(self.canvas, Frame(-reference_width / 2, sink_y), parts.reference, "g", "g", "sr"))
+        left_sink, right_sink = self.pair(self.sink(parts.sink), sink_x, sink_y, ("x1", "g", "s1"), ("x2", "g", "s2"),
+                                           ("MT1", "MT2"))
+        reference = self.add(devices.nmos(self.canvas, Frame(-reference_width / 2, sink_y), parts.reference, "g", "g", "sr"), "MR")
         self.drop_nets(left_sink, "s1")
         self.drop_nets(right_sink, "s2")
-        self.drop_nets(reference, "sr")
+
+        # Join the sink gates on one Metal2 bus across the row, which meets the Metal2 stub of the reference's
+        # routed gate, and leave only the reference's gate and drain to the router. A routed gate tree let
+        # RREF's current pass one sink's gate branch, and its drop set MT1 and MT2 apart by enough to read
+        # as LO leakage.
+        self.drop_nets(left_sink, "g")
+        self.drop_nets(right_sink, "g")
+
+        # Take each sink's gate up on a Metal1 tab above its contacts, where a Via1 can't land on a Cont
+        low = left_sink.anchors["gate"][3] + GATE_BUS_LIFT
+        bus = (left_sink.anchors["gate"][0], low, right_sink.anchors["gate"][2], low + rules.VIA_PAD)
+        self.canvas.rect(rules.METAL2, bus)
+        for sink in (left_sink, right_sink):
+            gate = sink.anchors["gate"]
+            centre = (gate[0] + gate[2]) / 2
+            self.canvas.rect(rules.METAL1, (centre - rules.VIA_PAD / 2, gate[1], centre + rules.VIA_PAD / 2, bus[3]))
+            self.canvas.via(rules.VIA1, rules.METAL1, rules.METAL2, centre, (bus[1] + bus[3]) / 2)
 
         # Tie the substrate beside the sinks, within the latch-up reach of every NMOS diffusion
         tie_x = snap(left_sink.box[0] - TIE_GAP)
@@ -180,21 +203,16 @@ class Mixer:
         for side in (-1, 1):
             self.add(devices.tie(self.canvas, side * gap_x, left_sink.box[1], left_sink.box[3] - 0.5, side))
 
-        # Hang RS1, RS2 and RSR straight below the source buses, gnd end down
-        for sink, part, net, mirror in ((left_sink, parts.rs, "s1", False), (right_sink, parts.rs, "s2", True),
-                                        (reference, parts.rsr, "sr", False)):
-            self._source_resistor(sink, part, net, y, mirror)
-
-        # Feed the reference from vcc, left of RS1
-        rref_x = snap(-sink_x - part_half(parts.rs) - RESISTOR_GAP - devices.chain_width(parts.rref))
-        self.add(devices.resistor_chain(self.canvas, Frame(rref_x, y), parts.rref, "g", "vcc"))
+        # Hang RS1 and RS2 straight below the source buses, gnd end down
+        for sink, net, mirror, name in ((left_sink, "s1", False, "RS1"), (right_sink, "s2", True, "RS2")):
+            self._source_resistor(sink, parts.rs, net, y, mirror, name)
         y = up(max(p.box[3] for p in self.placed) + BAND_GAP)
 
         # Place the bridge so that its landings sit under RE1 and RE2 at the row ends
         row_half = self._row_half(self.sizing.q_rf.nx, 2 * parts.q_rf.units)
         side = parts.ce.side
         re_x = max(up(row_half + RE_GAP + parts.re.w / 2 + 0.2), up(side / 2 + BRIDGE_REACH))
-        ce = self.add(devices.bridge(self.canvas, Frame(-side / 2, y + rules.MIM_C), parts.ce, re_x - side / 2))
+        ce = self.add(devices.bridge(self.canvas, Frame(-side / 2, y + rules.MIM_C), parts.ce, re_x - side / 2), "CE")
         y = up(ce.box[3] + BAND_GAP)
 
         # Transconductor row with RE1 and RE2 at its ends
@@ -208,81 +226,95 @@ class Mixer:
         y = self.quad(up(top + BAND_GAP))
         y = up(y + BAND_GAP)
 
-        # Place the loads above the cascodes, each chain on its own side of the axis, since a long RL folds
-        # into many segments
-        load_width = devices.chain_width(parts.rl)
-        load_x = snap(max(6.0 + load_width / 2, load_width + 3.0))
-        loads = self.pair(self.chain(parts.rl), load_x, up(y + 0.6), ("ld_p", "vcc"), ("ld_n", "vcc"))
-        y = up(max(p.box[3] for p in loads) + BAND_GAP)
+        # Put CC on the axis just above the cascode bases, with the loads either side of it
+        left, bottom, right, top = devices.capacitor_box(parts.cc)
+        bypass = self.add(devices.capacitor(self.canvas, Frame(snap(-(left + right) / 2), up(y - bottom)), parts.cc, "nc", "gnd"), "CC")
+        load_x = snap(bypass.box[2] + PACK_GAP + devices.chain_box(self.canvas, parts.rl)[2])
+        loads = self.pair(self.chain(parts.rl), load_x, up(y + 0.6), ("ld_p", "vcc"), ("ld_n", "vcc"), ("RL1", "RL2"))
+        y = up(max(p.box[3] for p in (*loads, bypass)) + BAND_GAP)
 
         # Sallen-Key filters and followers above the loads
         y = self._filter(y)
-        core_top = max(p.box[3] for p in self.placed)
 
-        # Side columns, each part level with what it feeds, so that c, b and lb run short and apart
-        centre_half = max(max(abs(p.box[0]), abs(p.box[2])) for p in self.placed)
-        column = up(centre_half + SIDE_GAP)
-        bleed_width = devices.chain_width(parts.rbl)
-        self.pair(self.chain(parts.rbl), column + bleed_width, snap(self.c_pin_y - parts.rbl.l - 0.6),
-                  ("vcc", "c1"), ("vcc", "c2"))
-        outer = up(column + bleed_width + SIDE_GAP)
-        cap_y = snap(self.transconductor_y - parts.crf.side / 2)
-        self.pair(self.cap(parts.crf), outer + 2.5 + parts.crf.side, cap_y, ("rf_p", "b1"), ("rf_n", "b2"))
-        self.rf_y = snap(cap_y + parts.crf.side / 2)
-        self.pair(self.chain(parts.rb), outer + 3.0, snap(cap_y - rules.MIM_C - BAND_GAP - parts.rb.l - 1.0),
-                  ("nb", "b1"), ("nb", "b2"))
-        lo_y = max(snap(self.band_y - parts.clo.side / 2), up(cap_y + parts.crf.side + 2 * rules.MIM_C + BAND_GAP))
-        self.pair(self.cap(parts.clo), outer + 2.5 + parts.clo.side, lo_y, ("lo_p", "lb_p"), ("lo_n", "lb_n"))
-        self.lo_y = snap(lo_y + parts.clo.side / 2)
-        self.pair(self.chain(parts.rlo), outer + 3.0, up(lo_y + parts.clo.side + rules.MIM_C + BAND_GAP),
-                  ("nl", "lb_p"), ("nl", "lb_n"))
-        y = min(p.box[1] for p in self.placed)
-
-        # Dividers below the side columns
-        y = snap(y - BAND_GAP - max(parts.rd_top.l, parts.rd_bottom.l, parts.rb_top.l, parts.rb_bottom.l) - 1.0)
-        y = max(y, up(RING_CLEARANCE))
-
-        # Lift the dividers when RDT has an even count. Its vcc end then sits on the bottom row next to the
-        # gnd head of RDB, and at the LO common mode's low bound the vcc route walled that head in.
-        if parts.rd_top.segments % 2 == 0:
-            y = up(y + DIVIDER_LIFT)
-        x = -(column + devices.chain_width(parts.rd_bottom) + devices.chain_width(parts.rd_top) + 2.5)
-        self.add(devices.resistor_chain(self.canvas, Frame(snap(x), y), parts.rd_top, "nl", "vcc"))
-        self.add(devices.resistor_chain(self.canvas, Frame(snap(x + devices.chain_width(parts.rd_top) + 2.5), y), parts.rd_bottom, "gnd", "nl"))
-        x = column
-        self.add(devices.resistor_chain(self.canvas, Frame(snap(x), y), parts.rb_top, "nb", "vcc"))
-        self.add(devices.resistor_chain(self.canvas, Frame(snap(x + devices.chain_width(parts.rb_top) + 2.5), y), parts.rb_bottom, "gnd", "nb"))
-
-        # Cascode divider and its bypass at the top, on the axis
-        y = up(max(p.box[3] for p in self.placed) + BAND_GAP)
-        top_width, bottom_width = devices.chain_width(parts.rc_top), devices.chain_width(parts.rc_bottom)
-        x = snap(-(top_width + bottom_width + 2.5) / 2)
-        self.add(devices.resistor_chain(self.canvas, Frame(x, y), parts.rc_top, "nc", "vcc"))
-        self.add(devices.resistor_chain(self.canvas, Frame(snap(x + top_width + 2.5), y), parts.rc_bottom, "gnd", "nc"))
-        height = max(parts.rc_top.l, parts.rc_bottom.l) + 1.22
-        self.add(devices.capacitor(self.canvas, Frame(snap(-parts.cc.side / 2), up(y + height + BAND_GAP)), parts.cc, "nc", "gnd"))
-
+        self._pack()
         self._finish()
 
     def _filter(self, y):
-        """Per side, from the axis out: the follower, RFA, RFB, CFA, CFB and RFE, with RFC on the axis. Returns the top."""
+        """Per side, from the axis out: the follower, RFA, RFB, CFA and CFB, with RFC on the axis. Returns the top."""
         parts = self.sizing
         row = up(y + 3.4)
         first = len(self.placed)
         self.pair(lambda canvas, frame, *nets: devices.npn(canvas, frame, parts.q_follower.nx, *nets), 6.0, row,
-                  ("nf", "fb_p", "if_p"), ("nf", "fb_n", "if_n"))
+                  ("nf", "fb_p", "if_p"), ("nf", "fb_n", "if_n"), ("Q9", "Q10"))
         x = 10.0
-        self.pair(self.chain(parts.rfa), x + parts.rfa.w, y, ("ld_p", "fa_p"), ("ld_n", "fa_n"))
+        self.pair(self.chain(parts.rfa), x + parts.rfa.w, y, ("ld_p", "fa_p"), ("ld_n", "fa_n"), ("RFA1", "RFA2"))
         x = snap(x + parts.rfa.w + RESISTOR_GAP)
-        self.pair(self.chain(parts.rfb), x + parts.rfb.w, y, ("fa_p", "fb_p"), ("fa_n", "fb_n"))
+        self.pair(self.chain(parts.rfb), x + parts.rfb.w, y, ("fa_p", "fb_p"), ("fa_n", "fb_n"), ("RFB1", "RFB2"))
         x = snap(x + parts.rfb.w + RESISTOR_GAP + 2.5)
-        self.pair(self.cap(parts.cfa), x + parts.cfa.side, y + rules.MIM_C, ("fa_p", "if_p"), ("fa_n", "if_n"))
+        self.pair(self.cap(parts.cfa), x + parts.cfa.side, y + rules.MIM_C, ("fa_p", "if_p"), ("fa_n", "if_n"), ("CFA1", "CFA2"))
         x = snap(x + parts.cfa.side + 2 * rules.MIM_C + 4.0)
-        self.pair(self.cap(parts.cfb), x + parts.cfb.side, y + rules.MIM_C, ("fb_p", "gnd"), ("fb_n", "gnd"))
-        x = snap(x + parts.cfb.side + 2 * rules.MIM_C + 3.0)
-        self.pair(self.chain(parts.rfe), x + devices.chain_width(parts.rfe), y, ("if_p", "gnd"), ("if_n", "gnd"))
-        self.add(devices.resistor_chain(self.canvas, Frame(snap(-devices.chain_width(parts.rfc) / 2), y), parts.rfc, "nf", "vcc"))
+        self.pair(self.cap(parts.cfb), x + parts.cfb.side, y + rules.MIM_C, ("fb_p", "gnd"), ("fb_n", "gnd"), ("CFB1", "CFB2"))
+        self.follower_y = row
+        self.add(devices.resistor_chain(self.canvas, Frame(snap(-devices.chain_width(parts.rfc) / 2), y), parts.rfc, "nf", "vcc"), "RFC")
         return max(p.box[3] for p in self.placed[first:])
+
+    def _pack(self):
+        """Pack the feeds, couplings, dividers and bypass around the core, each near what it serves.
+
+        The couplings stay level with the rows that they feed, so that b and lb run short and apart, and
+        the bleed resistors reach up to the quad's c pins. The other parts go where they grow the cell
+        least. Pairs are mirror images about the axis.
+        """
+        parts = self.sizing
+        packer = Packer([p.box for p in self.placed], self.floor, PACK_GAP)
+        width = max(max(-p.box[0], p.box[2]) for p in self.placed)
+
+        def put(box, target, draw, nets, names, pair=False, level=None, reach=None, below=None):
+            left, bottom, right, top = box
+            x, y = packer.place(right - left, top - bottom, target, pair, level, reach, below)
+            if pair:
+                placed = self.pair(draw, snap(x + right), snap(y - bottom), *nets, names=names)
+            else:
+                placed = [self.add(draw(self.canvas, Frame(snap(x - left), snap(y - bottom)), *nets), names)]
+            for item in placed:
+                packer.add(item.box)
+            return placed[0]
+
+        # Couplings level with what they feed
+        crf = put(devices.capacitor_box(parts.crf), (width, self.transconductor_y), self.cap(parts.crf),
+                  (("rf_p", "b1"), ("rf_n", "b2")), ("CRF1", "CRF2"), pair=True, level=self.transconductor_y)
+        self.rf_y = snap((crf.box[1] + crf.box[3]) / 2)
+        clo = put(devices.capacitor_box(parts.clo), (width, self.band_y), self.cap(parts.clo),
+                  (("lo_p", "lb_p"), ("lo_n", "lb_n")), ("CLO1", "CLO2"), pair=True, level=self.band_y)
+        self.lo_y = snap((clo.box[1] + clo.box[3]) / 2)
+
+        # Bleeds and follower bias near what they serve, the bleeds below the quad block, since its hand-drawn
+        # straps leave c1 and c2 no way through it
+        put(devices.chain_box(self.canvas, parts.rbl), (0.0, self.c_pin_y), self.chain(parts.rbl),
+            (("vcc", "c1"), ("vcc", "c2")), ("RBL1", "RBL2"), pair=True, reach=BLEED_REACH, below=self.quad_window[1])
+        put(devices.chain_box(self.canvas, parts.rfe), (0.0, self.follower_y), self.chain(parts.rfe),
+            (("if_p", "gnd"), ("if_n", "gnd")), ("RFE1", "RFE2"), pair=True, reach=FOLLOWER_REACH)
+
+        # Feeds beside the couplings
+        put(devices.chain_box(self.canvas, parts.rb), (width, self.rf_y), self.chain(parts.rb),
+            (("nb", "b1"), ("nb", "b2")), ("RB1", "RB2"), pair=True)
+        put(devices.chain_box(self.canvas, parts.rlo), (width, self.lo_y), self.chain(parts.rlo),
+            (("nl", "lb_p"), ("nl", "lb_n")), ("RLO1", "RLO2"), pair=True)
+
+        # Dividers and the mirror reference wherever they grow the cell least
+        for part, nets, name, target in ((parts.rc_bottom, ("gnd", "nc"), "RCB", (0.0, self.cascode_y)),
+                                         (parts.rc_top, ("nc", "vcc"), "RCT", (0.0, self.cascode_y)),
+                                         (parts.rsr, ("gnd", "sr"), "RSR", (0.0, self.floor)),
+                                         (parts.rref, ("g", "vcc"), "RREF", (0.0, self.floor)),
+                                         (parts.rd_bottom, ("gnd", "nl"), "RDB", (-width, self.lo_y)),
+                                         (parts.rd_top, ("nl", "vcc"), "RDT", (-width, self.lo_y)),
+                                         (parts.rb_bottom, ("gnd", "nb"), "RBB", (width, self.rf_y)),
+                                         (parts.rb_top, ("nb", "vcc"), "RBT", (width, self.rf_y))):
+            put(devices.chain_box(self.canvas, part), target, self.chain(part), nets, name)
+
+        # IF-pin shunts last, into what room is left near the followers
+        put(devices.capacitor_box(parts.cif), (0.0, self.follower_y), self.cap(parts.cif),
+            (("if_p", "gnd"), ("if_n", "gnd")), ("CIF1", "CIF2"), pair=True, reach=FOLLOWER_REACH)
 
     # Low-resistance paths drawn by hand
 
@@ -294,14 +326,14 @@ class Mixer:
         """Remember a drawn Metal3 or Metal4 box, so that the router keeps other nets clear of it."""
         self.claims.append((net, layer, box))
 
-    def _source_resistor(self, sink, part, net, y, mirror):
+    def _source_resistor(self, sink, part, net, y, mirror, name):
         """A source resistor centred under a sink, joined to its source bus on wide Metal2 and dropped to the ring."""
         if part.segments % 2 == 0:
             raise SystemExit(f"layout: the {net} resistor needs an odd number of segments, so its ends are top and bottom")
         bus = sink.anchors["source"]
         centre = (bus[0] + bus[2]) / 2
         origin = centre + part.w / 2 if mirror else centre - part.w / 2
-        placed = self.add(devices.resistor_chain(self.canvas, Frame(origin, y, mirror), part, "gnd", net))
+        placed = self.add(devices.resistor_chain(self.canvas, Frame(origin, y, mirror), part, "gnd", net), name)
         self.drop_nets(placed, "gnd", net)
         head = placed.anchors["last"]
         pad = (head[0], head[1], head[2], head[3] + HEAD_EXTENSION)
@@ -321,9 +353,9 @@ class Mixer:
         if parts.re.segments != 1:
             raise SystemExit("layout: RE must be one straight segment")
         frame_y = row_y - (l + 0.28)
-        for side, emitter, bridge_net, landing in ((-1, "e1", "x1", "plus"), (1, "e2", "x2", "minus")):
+        for side, emitter, bridge_net, landing, name in ((-1, "e1", "x1", "plus", "RE1"), (1, "e2", "x2", "minus", "RE2")):
             frame = Frame(side * re_x - w / 2, frame_y) if side < 0 else Frame(re_x + w / 2, frame_y, mirror=True)
-            placed = self.add(devices.resistor_chain(self.canvas, frame, parts.re, bridge_net, emitter))
+            placed = self.add(devices.resistor_chain(self.canvas, frame, parts.re, bridge_net, emitter), name)
             self.drop_nets(placed, emitter, bridge_net)
             top_head, low_head = placed.anchors["last"], placed.anchors["first"]
 
@@ -425,7 +457,7 @@ class Mixer:
             grid.route("k_p", tree=strap_nodes[("k_p", 3)], partner="k_n")
             for net, partner in (("ld_p", "ld_n"), ("fa_p", "fa_n"), ("fb_p", "fb_n"), ("c1", "c2")):
                 grid.route(net, partner=partner)
-            for net in ("lb_p", "lb_n", "g", "nb", "nl", "nc", "nf", "vcc"):
+            for net in ("lb_p", "lb_n", "g", "sr", "nb", "nl", "nc", "nf", "vcc"):
                 grid.route(net)
             grid.route("gnd", tree=tap_nodes)
         except RoutingError as error:
@@ -514,9 +546,17 @@ class Mixer:
         Path(path).parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         box = self.top.dbbox()
+        area = box.width() * box.height()
+
+        # Count the device boxes once where they overlap, as the npn13G2 substrate rings of a row do
+        used = devices.cover(self.top)
+
         # Print the sides to the 5 nm drawing grid, so that the area read from this line is the cell's own
-        print(f"layout: wrote {path}, {box.width():.3f} x {box.height():.3f} um, {box.width() * box.height():.0f} um2")
+        print(f"layout: wrote {path}, {box.width():.3f} x {box.height():.3f} um, {area:.0f} um2")
+        print(f"layout: devices cover {used:.0f} um2, utilisation {100 * used / area:.1f}%")
         print("layout: quad block {:.3f} {:.3f} {:.3f} {:.3f} um".format(*self.quad_window))
+        for name, part in self.parts:
+            print("layout: part {} {:.3f} {:.3f} {:.3f} {:.3f} um".format(name.replace(" ", "_"), *part))
 
 
 class QuadBlock:
@@ -617,7 +657,7 @@ class QuadBlock:
         self.emitters(rows)
         top = self.cascodes()
         boxes = [item[2] for row in rows for item in row]
-        self.mixer.add(Placed((min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), top)))
+        self.mixer.add(Placed((min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), top)), "Q3 to Q8")
 
         # Report the rows from strap to strap, the part of the block that the symmetry check reads
         self.mixer.quad_window = (min(b[0] for b in boxes), self.low - self.STRAP_OFFSET - 0.25,
@@ -789,6 +829,7 @@ class QuadBlock:
     def cascodes(self):
         """Q7 and Q8 over the k_p and k_n halves, their bases joined on Metal1 and their emitters fed on Metal3."""
         centre = up(self.high + self.CASCODE_OFFSET)
+        self.mixer.cascode_y = centre
         high_strap = self.high + self.STRAP_OFFSET
         top = centre
         for side, net, collector_net in ((-1, "k_p", "ld_p"), (1, "k_n", "ld_n")):
@@ -807,7 +848,7 @@ class QuadBlock:
         side = self.mixer.sizing.ck.side
         inner = max(self.riser_x, outer[2])
         self.mixer.pair(self.mixer.cap(self.mixer.sizing.ck), inner + 2.5 + side, centre - side / 2,
-                        ("k_p", "gnd"), ("k_n", "gnd"))
+                        ("k_p", "gnd"), ("k_n", "gnd"), ("CK1", "CK2"))
         left = -self.cascode_x[-1] - (base_bar[2] - base_bar[0]) / 2
         self.rect(1, (left, base_bar[1], -left, base_bar[3]))
         pin = centre - 1.75

@@ -75,19 +75,21 @@ xmr g g sr gnd sg13_hv_nmos w={{ um(m.reference.w) }} l={{ um(m.reference.l) }} 
 {{- res("rl1", "vcc", "ld_p", m.rl) }}
 {{- res("rl2", "vcc", "ld_n", m.rl) }}
 
-* Sallen-Key low-pass and emitter followers
+* Sallen-Key low-pass, emitter followers and the IF-pin shunts
 {{- res("rfa1", "ld_p", "fa_p", m.rfa) }}
 {{- res("rfb1", "fa_p", "fb_p", m.rfb) }}
 {{- cap("cfa1", "fa_p", "if_p", m.cfa) }}
 {{- cap("cfb1", "fb_p", "gnd", m.cfb) }}
 {{- npn("q9", "nf", "fb_p", "if_p", m.q_follower) }}
 {{- res("rfe1", "if_p", "gnd", m.rfe) }}
+{{- cap("cif1", "if_p", "gnd", m.cif) }}
 {{- res("rfa2", "ld_n", "fa_n", m.rfa) }}
 {{- res("rfb2", "fa_n", "fb_n", m.rfb) }}
 {{- cap("cfa2", "fa_n", "if_n", m.cfa) }}
 {{- cap("cfb2", "fb_n", "gnd", m.cfb) }}
 {{- npn("q10", "nf", "fb_n", "if_n", m.q_follower) }}
 {{- res("rfe2", "if_n", "gnd", m.rfe) }}
+{{- cap("cif2", "if_n", "gnd", m.cif) }}
 {{- res("rfc", "vcc", "nf", m.rfc) }}
 
 * Coupling

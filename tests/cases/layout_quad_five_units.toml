@@ -97,3 +97,6 @@ width = 0.5
 [follower_collector]
 ohms = 1000
 width = 1
+
+[output_shunt]
+femtofarads = 16

@@ -98,3 +98,6 @@ width = 0.5
 [follower_collector]
 ohms = 1000.0
 width = 1.0
+
+[output_shunt]
+femtofarads = 16.0

@@ -11,9 +11,10 @@ mirrors a resistor-fed reference. The two sides meet only through the emitter br
 rppd bleed resistors feed part of the tail current from vcc, and the npn13G2 quad switches the RF current at the LO
 frequency. Common-base cascodes Q7 and Q8 carry the quad's current to the rsil loads, with CK1 and CK2 from their
 emitters to gnd. After each load, an emitter follower (Q9, Q10) in a unity-gain Sallen-Key low-pass drives the IF
-pin. The cascode shunts and the filter take away the LO that quad mismatch puts into the IF, while the IF at 3 GHz
-passes, which is how the design meets its LO leakage row (see the LO leakage study). Dividers on vcc bias the RF
-and LO bases and the cascodes, and cmim capacitors couple both ports.
+pin, where CIF1 and CIF2 shunt it to gnd. The cascode shunts, the filter and the IF-pin shunts take away the LO
+that quad mismatch puts into the IF, while the IF at 3 GHz passes, which is how the design meets its LO leakage
+row (see the LO leakage study). Dividers on vcc bias the RF and LO bases and the cascodes, and cmim capacitors
+couple both ports.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -149,9 +150,8 @@ The leakage of the samples far under the row still moves with longer settling. S
 verdict does not rest on it. The P1dB also moves with longer settling, at 0.5 ps by 0.006 to 0.012 dB lower for
 each further 0.5 ns from 1 to 2 ns.
 
-Every figure in this README that a bench prints comes from these decks, except the optimiser's cost tables, the
-200-sample leakage run, the planted-fault results and the emitter label table, which ran with the decks of 82b00e8
-and are marked so.
+Every figure in this README that a bench prints comes from these decks, except the optimiser's cost tables and the
+emitter label table, which ran with the decks of 82b00e8 and are marked so.
 
 ### Second simulations
 
@@ -160,20 +160,21 @@ sizing and holds each figure against a second source. It is part of `make test`.
 
 | Figure | Second source | Allowed | Found |
 |---|---|---|---|
-| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.43 against -13.44 dBm, 0.008 dB apart |
-| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.43 against -13.65 dBm, 0.22 dB apart |
-| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1131 against 1.1131 V |
-| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 10.73 against 10.44 GHz, ratio 1.027 |
-| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.91 to 1.07 dB under the formula at LO 23, 35 and 47 GHz |
-| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.015 to 0.020 dB under the single tones |
+| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.59 against -13.60 dBm, 0.008 dB apart |
+| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.59 against -13.65 dBm, 0.06 dB apart |
+| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1154 against 1.1154 V |
+| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 9.42 against 9.28 GHz, ratio 1.015 |
+| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.86 to 1.05 dB under the formula at LO 23, 35 and 47 GHz |
+| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.017 to 0.028 dB under the single tones |
 
-The Found column comes from `make test` on 2026-12-23, on the schematic of the committed sizing. The hand formula
+The Found column comes from a run of `tests/test_benches.py` on 2026-12-24, on the schematic of the committed
+sizing with CIF1 and CIF2. The hand formula
 for a DC imbalance reads high, in part because the quad does not switch as a square wave at these LO frequencies. A
 swapped LO and RF tone would read the RF feedthrough in place of the planted leakage.
 
 The multi-tone comparison catches a wrong tone level or a tone read from the wrong bin, but not a product that
 lands on a tone. A planted group of 3, 5 and 7 GHz, whose product 2 x 42 - 40 GHz lands on the RF tone of 3 GHz,
-read 0.020 to 0.028 dB under the single tones, inside the 0.03 dB that the other tones' drive takes off every tone.
+read 0.021 to 0.029 dB under the single tones, inside the 0.03 dB that the other tones' drive takes off every tone.
 The test stays in as a listed
 miss in `signoff/pending`, and the tone plan check, which finds that product, guards the groups.
 
@@ -181,17 +182,21 @@ miss in `signoff/pending`, and the tone plan check, which finds that product, gu
 
 `make mc` runs the leakage bench on 200 mismatch samples of the extracted layout through `signoff sim`, outside CI,
 and writes `build/mc/leakage.md` with the worst, the median and the count of samples over -35 dBc at each LO point.
-It took 21 minutes on 8 cores. signoff sim exits with a non-zero status whenever a sample misses the row, so `make
-mc` goes on to the report, which fails unless every sample gave a value at every LO point.
+It took 16 minutes on 8 cores, beside a run of `make space-check`. signoff sim exits with a non-zero status whenever
+a sample misses the row, so `make mc` goes on to the report, which fails unless every sample gave a value at every
+LO point.
 
-The run of `make mc` on 2026-12-22, with the sizing and layout of the figures below and the decks of commit
-82b00e8, gave these figures.
+The run of `make mc` on 2026-12-24, on the compact floor plan with CIF1 and CIF2, gave these figures. The first
+layout had read -36.9 dBc at worst at LO 23 GHz, with a median of -46.0 dBc.
 
 | LO | Worst | Median | Samples over -35 dBc |
 |---|---|---|---|
-| 23 GHz | -36.9 dBc | -46.0 dBc | 0 of 200 |
-| 35 GHz | -40.6 dBc | -49.9 dBc | 0 of 200 |
-| 47 GHz | -40.5 dBc | -50.4 dBc | 0 of 200 |
+| 23 GHz | -35.3 dBc (sample 108) | -47.5 dBc | 0 of 200 |
+| 35 GHz | -40.0 dBc | -51.1 dBc | 0 of 200 |
+| 47 GHz | -40.8 dBc | -52.4 dBc | 0 of 200 |
+
+Over 200 samples the worst is 0.3 dB under the row, where the 40 samples of sign-off leave 2.1 dB. Treat the row's
+margin as thin.
 
 ### Leakage study
 
@@ -220,7 +225,7 @@ python -m pewit.hand design/mixer.toml --corner slow_cold --rf-ghz 44
 | VCE | Transconductor c1 - e1, quad k_p - c1, cascode ld_p - k_p and follower nf - if_p, at DC |
 | Conversion gain | (2/pi) gm RL / (1 + gm RE), with RE including each HBT's emitter resistance and half of CE's reactance at the RF, times five named losses: the transconductor's base resistance and capacitance, CRF against the base input with its Miller capacitance, the RF current lost at c1, switching by a finite LO, and four of the IF chain: the CK shunt against the cascodes' input, the cascodes' alpha, the followers' gain into RFE, and the filter and load node at 3 GHz |
 | Input P1dB | The degenerated pair v = VT ln((I0 + i) / (I0 - i)) + 2 RE i, with the RF current reaching the quad clipped where the quad's side current would fall below zero. The drive at the pair is the source EMF times the source, CRF and base-loss dividers of the gain estimate, and the P1dB is where the fundamental has fallen 1 dB |
-| IF corner | The -3 dB corner of one side of the IF chain, solved as a nodal matrix of hybrid-pi stages from the quad's collector current at k to the IF pin: CK and the cascode, RL against the load node's capacitance (with 7.6 fF of wiring), the Sallen-Key filter, the follower, RFE and the 10 fF load |
+| IF corner | The -3 dB corner of one side of the IF chain, solved as a nodal matrix of hybrid-pi stages from the quad's collector current at k to the IF pin: CK and the cascode, RL against the load node's capacitance (with 7.6 fF of wiring), the Sallen-Key filter, the follower, RFE, CIF and the 10 fF load |
 | Dissipation | vdd times the supply current |
 
 The model reads each corner from the specification's corner table. It carries the rppd and rsil sheet corners with
@@ -252,12 +257,13 @@ Every figure must agree within a ratio of 1.2 either way, so that a factor of 2 
 | Quad VCE | 1.000 to 1.007 |
 | Cascode VCE | 0.966 to 1.010 |
 | Follower VCE | 0.973 to 1.007 |
-| Conversion gain at 20 GHz | 0.947 to 1.074 |
-| IF corner | 1.002 to 1.103 |
+| Conversion gain at 20 GHz | 0.947 to 1.075 |
+| IF corner | 0.996 to 1.097 |
 
-These ratios come from `make test` on 2026-12-22, which runs the same check. The hand gain lies within 0.5 dB of
-the schematic's either way. Against the extracted figures under Figures, at 20 GHz, it is 0.7 dB high at tt, 1.7 dB
-high at slow_hot and 0.4 dB low at fast_cold, because the model knows no layout parasitic but the load-node wiring.
+These ratios come from a run of `tests/test_hand_agreement.py` on 2026-12-24, with CIF1 and CIF2 in every case.
+The other rows read as on 2026-12-22, when the gain's greatest ratio was 1.074 and the IF corner's range 1.002 to
+1.103. The hand gain lies within 0.5 dB of the schematic's either way. Against the extracted figures under Figures,
+at 20 GHz, it is 0.6 dB high at tt, 1.6 dB high at slow_hot and 0.6 dB low at fast_cold, because the model knows no layout parasitic but the load-node wiring.
 Keep that margin when you screen a sizing by hand.
 
 The fault `hand_rl_half` in `signoff/mixer.toml` applies `tests/faults/hand_rl_half.patch`, which halves RL in the
@@ -266,13 +272,45 @@ rendered netlist only, and signoff's faults check confirms that `make hand-check
 ## Layout
 
 `pewit/layout/mixer.py` runs inside KLayout (`make layout`) and draws every device of the netlist with the kit's
-SG13_dev PCells. The centre column holds, from the bottom up, the sink resistors RS1, RSR and RS2 with RREF, the
-sinks MT1, MR and MT2 with substrate ties beside and between them, the bridge CE, the transconductor row of Q1 units
-then Q2 units with RE1 and RE2 at its ends, the quad block with the cascodes and CK1 and CK2 above it, the loads RL1
-and RL2, the filter row with the followers, and at the top the cascode divider and CC. The side columns hold the
-bleed resistors level with the quad block's c pins, the RF coupling and base feeds level with the transconductor,
-and the LO coupling and feeds level with the LO band, so that c, b and lb each run short and apart. The two dividers
-sit at the bottom.
+SG13_dev PCells. The floor plan has a centre column and the parts packed around it.
+
+![Floor plan of the committed sizing](doc/floorplan.png)
+
+The picture is `doc/floorplan.png`, which `make picture` renders from `build/gds/mixer.gds` with
+`pewit/layout/picture.py`, a KLayout script. It outlines and names each part from the boxes that the generator
+prints, in the viewer's copy of the layout only.
+
+The centre column holds, from the bottom up, RS1 and RS2 under the sinks MT1, MR and MT2, with substrate ties
+beside and between them, the bridge CE, the transconductor row of Q1 units then Q2 units with RE1 and RE2 at its
+ends, the quad block with the cascodes and CK1 and CK2, CC on the axis just above the cascode bases with the loads
+RL1 and RL2 either side of it, and the filter row with the followers. The parts around the column go where
+`pewit/layout/packing.py` finds room, in this order.
+
+| Parts | Where they go |
+|---|---|
+| CRF1, CRF2 | Mirrored, each box spanning the transconductor row's height, so that b1 and b2 run short |
+| CLO1, CLO2 | Mirrored, each box spanning the LO band's height, so that lb_p and lb_n run short |
+| RBL1, RBL2 | Mirrored, below the quad block, within 30 um of its c pins where there is room, since the block's hand-drawn straps leave c1 and c2 no way through it |
+| RFE1, RFE2 | Mirrored, within 25 um of the followers where there is room |
+| RB1, RB2, RLO1, RLO2 | Mirrored, near the coupling capacitor that each feeds |
+| RCB, RCT, RSR, RREF, RDB, RDT, RBB, RBT | One at a time, wherever the cell grows least |
+| CIF1, CIF2 | Mirrored and last, within 25 um of the followers |
+
+The packer tries the places beside and between the boxes already drawn, keeps 1.5 um between boxes, and takes the
+place that grows the cell's bounding box least, and among equal growths the one nearest the part's target. A part
+that must stay level with a row takes only places whose box spans that row's height. The router runs Metal3 and
+Metal4 under the capacitors, whose plates lie on Metal5 and TopMetal1, so the capacitors need no channel of their
+own.
+
+The packer is greedy, so the area moves in steps. When one part grows past the room that it had, a later part can
+lose its place and go to the top or the side. In one trial before CIF1 and CIF2 were added, CK of 180 fF in place
+of 120 fF moved RFE1 and RFE2 above the filter row and grew the cell from 10986 to 12341 um2.
+
+The generator prints the area that the device boxes cover, counting an overlap once, and the utilisation, that
+area over the cell's. For the committed sizing it printed `layout: wrote build/gds/mixer.gds, 84.700 x 130.700 um,
+11070 um2` and `layout: devices cover 4615 um2, utilisation 41.7%` (`make layout` on 2026-12-24). The layout before
+the compact floor plan was 137.20 by 200.70 um, 27536 um2, with side columns for the couplings and the bleeds and
+the cascode divider and CC stacked on top of the filter row.
 
 | Feature | How it is drawn |
 |---|---|
@@ -283,6 +321,7 @@ sit at the bottom.
 | IF, LO, RF, base, bridge, k, load and filter routes | Routed as exact mirror images about the axis |
 | Emitter and bridge paths | e1, e2, x1 and x2 on wide Metal3 and Metal4 straps with via arrays, not by the router |
 | Sink sources | Each source bus meets its resistor on wide Metal2, and the resistor's other end drops onto the ring |
+| Sink gates | The gates of MT1, MR and MT2 join on one Metal2 bus across the sink row. Only MR's gate and drain and RREF go to the router, so RREF's current never runs along a sink's gate |
 | Guard ring | A closed ptap ring on Activ, pSD, Cont and Metal1, tied to gnd and labelled gnd on Metal1 |
 | Other nets | A maze router on Metal3 and Metal4 with a 0.25 um grid |
 
@@ -309,11 +348,44 @@ first layout.
 
 If the generator cannot draw a sizing, it prints the reason and exits with status 1. It draws 1 to 4 quad units
 of Nx 1 or 2, 1 or 2 cascode units of Nx 1 or 2, and any transconductor row, which covers every count of the search
-space. It prints the cell's box to the 5 nm drawing grid and the quad block's window from strap to strap.
+space. It prints the cell's box to the 5 nm drawing grid, the device cover and utilisation, the quad block's window
+from strap to strap, and the box of each named part.
 
 Signoff extracts the layout with Magic, wire resistance included (`parasitics = "rc"` in `signoff/mixer.toml`),
 and simulates the benches on that netlist. Magic gives no resistance to the wires that touch an npn13G2 terminal,
 so the short stubs at the transistors are counted as capacitance only.
+
+### What the compact floor plan moved
+
+The compact floor plan changed the parasitics that the leakage row rested on, and the layout and the sizing were
+mended as follows. Each step was judged by `signoff run signoff/mixer.toml --only pex,spec` on its own build folder on
+2026-12-24.
+
+| Step | Area | LO leakage, worst of 40 | IF corner at slow_hot | Supply current at fast_cold |
+|---|---|---|---|---|
+| First layout, as committed before | 27536 um2 | -36.9 dBc | 6.33 GHz | 2.66 mA |
+| Compact floor plan, gates routed | 10986 um2 | -32.7 dBc | 6.71 GHz | 2.87 mA |
+| Sink gates on one bus | 10986 um2 | -33.6 dBc | 6.71 GHz | 2.87 mA |
+| CIF1 and CIF2 of 16 fF | 11070 um2 | -37.1 dBc | 6.25 GHz | 2.87 mA |
+
+The router first joined the sink gates in a tree that RREF's current ran along, and the drop in its Metal3 set MT1
+and MT2 apart. With no mismatch at all the extracted layout read -48.6 dBc of LO at LO 23 GHz, and -54.9 dBc with
+the wire resistors of g alone shorted. The gate bus gave -54.9 dBc as drawn.
+
+The rest was the IF chain's wiring. The first layout's long IF routes put about 7 fF on each IF pin and 1 to 2 fF
+more on each filter node than the compact one does, and the IF chain was sized with that wiring in it. A 4 uA
+current at 23 GHz pushed into k_p read -46.5 dBc at the IF pins on the first layout against -43.8 dBc on the compact
+one, relative to the IF tone. CIF1 and CIF2 put a pole with each follower's output near 30 GHz, which takes LO off
+the IF pins at 23 GHz and costs the IF corner little. With 16 fF the IF corner at slow_hot came back to 6.25 GHz,
+near the first layout's 6.33 GHz, and the gain at 44 GHz at slow_hot rose from 5.71 to 5.90 dB. A larger CK, CFA or
+CFB, or a larger RFE, each cost more IF corner or gain for less rejection.
+
+The no-mismatch runs, the planted current and the trials of CK, CFA, CFB and RFE were scratch runs of signoff's
+extracted leakage, ifbw and conversion decks with one element added, one value changed or one net's wire resistors
+shorted. They are not kept in the repository, and only the four rows of the table are signoff's own runs.
+
+The supply current rose because RS1 and RS2 now drop straight onto the ring, where the first layout had 18 to 20
+ohm of wiring under each. It is still under its row.
 
 ### Drawing the whole space
 
@@ -335,68 +407,75 @@ area, against the box of the drawn GDS to 1 um2, and writes `build/space/report.
 The mapping refused sample 5, whose LO common mode can't keep the followers under 1.6 V of VCE at fast_cold by
 hand, and wrote the other 15. They are a score of the generator over the space, not a proof that every point draws.
 
-`make space-check SPACE_JOBS=2` on 2026-12-23 drew all 55 sizings, the 40 corners and the 15 drawn points, clean in
-10 min 7 s, and the generator's area equalled the GDS's to 0.01 um2 in every one. The space is not cut.
+`make space-check SPACE_JOBS=2` on 2026-12-24 drew all 55 sizings with the compact floor plan, the 40 corners and
+the 15 drawn points, clean in 11 min, beside a run of `make mc`, and the generator's area equalled the GDS's to
+0.01 um2 in every one. The space is not cut. The table puts each area beside the one that the first floor plan drew
+on 2026-12-23, which had no CIF1 and CIF2. The utilisation is the generator's printed figure.
 
-| Sizing | W x H (um) | Area (um2) | DRC | LVS |
-|---|---|---|---|---|
-| `bleed_share_high` | 128.20 x 191.95 | 24608 | pass | pass |
-| `bleed_share_low` | 163.70 x 200.20 | 32773 | pass | pass |
-| `cascode_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `cascode_shunt_ff_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `cascode_shunt_ff_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `cascode_units_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `counts_high` | 180.20 x 200.70 | 36166 | pass | pass |
-| `counts_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `degeneration_ohms_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `degeneration_ohms_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `filter_high_high` | 140.70 x 200.70 | 28238 | pass | pass |
-| `filter_high_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `filter_low_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `filter_low_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `filter_pole_ghz_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `filter_pole_ghz_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `filter_q_high` | 140.70 x 200.70 | 28238 | pass | pass |
-| `filter_q_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `follower_current_ma_high` | 137.20 x 194.95 | 26747 | pass | pass |
-| `follower_current_ma_low` | 146.20 x 198.20 | 28977 | pass | pass |
-| `lo_common_mode_high` | 132.70 x 200.70 | 26633 | pass | pass |
-| `lo_common_mode_low` | 141.70 x 200.70 | 28439 | pass | pass |
-| `lo_coupling_ff_high` | 163.20 x 200.70 | 32754 | pass | pass |
-| `lo_coupling_ff_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `load_ohms_high_tail_low` | 180.70 x 202.70 | 36628 | pass | pass |
-| `load_ohms_low` | 137.20 x 190.70 | 26164 | pass | pass |
-| `load_width_high` | 137.20 x 205.20 | 28153 | pass | pass |
-| `quad_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `quad_units_high` | 143.20 x 200.70 | 28740 | pass | pass |
-| `quad_units_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `quad_units_three` | 137.20 x 200.70 | 27536 | pass | pass |
-| `rf_coupling_ff_high` | 163.20 x 200.70 | 32754 | pass | pass |
-| `rf_coupling_ff_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `sink_area_high` | 171.20 x 210.70 | 36072 | pass | pass |
-| `sink_area_low` | 132.70 x 195.70 | 25969 | pass | pass |
-| `tail_current_ma_high` | 137.20 x 200.20 | 27467 | pass | pass |
-| `tail_current_ma_low` | 180.70 x 191.70 | 34640 | pass | pass |
-| `transconductor_nx_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `transconductor_units_high` | 137.20 x 200.70 | 27536 | pass | pass |
-| `transconductor_units_low` | 137.20 x 200.70 | 27536 | pass | pass |
-| `sample_01` | 149.70 x 189.70 | 28398 | pass | pass |
-| `sample_02` | 191.70 x 197.70 | 37899 | pass | pass |
-| `sample_03` | 162.20 x 211.95 | 34378 | pass | pass |
-| `sample_04` | 161.20 x 201.45 | 32474 | pass | pass |
-| `sample_06` | 152.70 x 193.95 | 29616 | pass | pass |
-| `sample_07` | 154.70 x 199.20 | 30816 | pass | pass |
-| `sample_08` | 188.20 x 190.95 | 35937 | pass | pass |
-| `sample_09` | 144.70 x 199.95 | 28933 | pass | pass |
-| `sample_10` | 169.20 x 191.95 | 32478 | pass | pass |
-| `sample_11` | 160.20 x 201.20 | 32232 | pass | pass |
-| `sample_12` | 183.70 x 214.95 | 39486 | pass | pass |
-| `sample_13` | 157.20 x 192.70 | 30292 | pass | pass |
-| `sample_14` | 182.20 x 210.70 | 38390 | pass | pass |
-| `sample_15` | 185.20 x 209.70 | 38836 | pass | pass |
-| `sample_16` | 182.70 x 201.45 | 36805 | pass | pass |
+| Sizing | Before, W x H (um) | Before (um2) | Compact, W x H (um) | Compact (um2) | Utilisation | DRC | LVS |
+|---|---|---|---|---|---|---|---|
+| `bleed_share_high` | 128.20 x 191.95 | 24608 | 86.70 x 130.70 | 11332 | 39.5% | pass | pass |
+| `bleed_share_low` | 163.70 x 200.20 | 32773 | 86.70 x 130.70 | 11332 | 43.6% | pass | pass |
+| `cascode_nx_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.9% | pass | pass |
+| `cascode_shunt_ff_high` | 137.20 x 200.70 | 27536 | 101.70 x 145.95 | 14843 | 32.8% | pass | pass |
+| `cascode_shunt_ff_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 39.9% | pass | pass |
+| `cascode_units_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 42.5% | pass | pass |
+| `counts_high` | 180.20 x 200.70 | 36166 | 152.70 x 130.70 | 19958 | 29.4% | pass | pass |
+| `counts_low` | 137.20 x 200.70 | 27536 | 83.20 x 130.70 | 10874 | 40.1% | pass | pass |
+| `degeneration_ohms_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 42.3% | pass | pass |
+| `degeneration_ohms_low` | 137.20 x 200.70 | 27536 | 108.70 x 130.70 | 14207 | 32.8% | pass | pass |
+| `filter_high_high` | 140.70 x 200.70 | 28238 | 89.70 x 135.70 | 12172 | 38.5% | pass | pass |
+| `filter_high_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
+| `filter_low_high` | 137.20 x 200.70 | 27536 | 84.70 x 135.20 | 11451 | 40.7% | pass | pass |
+| `filter_low_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.6% | pass | pass |
+| `filter_pole_ghz_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.7% | pass | pass |
+| `filter_pole_ghz_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.7% | pass | pass |
+| `filter_q_high` | 140.70 x 200.70 | 28238 | 89.70 x 135.70 | 12172 | 38.5% | pass | pass |
+| `filter_q_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
+| `follower_current_ma_high` | 137.20 x 194.95 | 26747 | 84.70 x 130.70 | 11070 | 41.6% | pass | pass |
+| `follower_current_ma_low` | 146.20 x 198.20 | 28977 | 96.70 x 130.70 | 12639 | 37.5% | pass | pass |
+| `lo_common_mode_high` | 132.70 x 200.70 | 26633 | 84.70 x 130.70 | 11070 | 41.2% | pass | pass |
+| `lo_common_mode_low` | 141.70 x 200.70 | 28439 | 84.70 x 130.70 | 11070 | 42.1% | pass | pass |
+| `lo_coupling_ff_high` | 163.20 x 200.70 | 32754 | 117.20 x 130.70 | 15318 | 37.0% | pass | pass |
+| `lo_coupling_ff_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 39.0% | pass | pass |
+| `load_ohms_high_tail_low` | 180.70 x 202.70 | 36628 | 86.70 x 150.45 | 13044 | 40.7% | pass | pass |
+| `load_ohms_low` | 137.20 x 190.70 | 26164 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
+| `load_width_high` | 137.20 x 205.20 | 28153 | 84.70 x 148.95 | 12616 | 40.6% | pass | pass |
+| `quad_nx_high` | 137.20 x 200.70 | 27536 | 89.70 x 130.70 | 11724 | 40.8% | pass | pass |
+| `quad_units_high` | 143.20 x 200.70 | 28740 | 101.70 x 130.70 | 13292 | 37.3% | pass | pass |
+| `quad_units_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 40.2% | pass | pass |
+| `quad_units_three` | 137.20 x 200.70 | 27536 | 89.70 x 130.70 | 11724 | 40.8% | pass | pass |
+| `rf_coupling_ff_high` | 163.20 x 200.70 | 32754 | 110.20 x 130.70 | 14403 | 39.4% | pass | pass |
+| `rf_coupling_ff_low` | 137.20 x 200.70 | 27536 | 83.20 x 133.20 | 11082 | 38.9% | pass | pass |
+| `sink_area_high` | 171.20 x 210.70 | 36072 | 100.20 x 140.70 | 14098 | 41.3% | pass | pass |
+| `sink_area_low` | 132.70 x 195.70 | 25969 | 84.70 x 125.70 | 10647 | 40.1% | pass | pass |
+| `tail_current_ma_high` | 137.20 x 200.20 | 27467 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
+| `tail_current_ma_low` | 180.70 x 191.70 | 34640 | 93.20 x 133.20 | 12414 | 40.6% | pass | pass |
+| `transconductor_nx_high` | 137.20 x 200.70 | 27536 | 106.70 x 130.70 | 13946 | 34.2% | pass | pass |
+| `transconductor_units_high` | 137.20 x 200.70 | 27536 | 108.70 x 130.70 | 14207 | 33.7% | pass | pass |
+| `transconductor_units_low` | 137.20 x 200.70 | 27536 | 83.20 x 130.70 | 10874 | 41.7% | pass | pass |
+| `sample_01` | 149.70 x 189.70 | 28398 | 127.70 x 134.20 | 17137 | 32.0% | pass | pass |
+| `sample_02` | 191.70 x 197.70 | 37899 | 136.20 x 140.95 | 19197 | 29.7% | pass | pass |
+| `sample_03` | 162.20 x 211.95 | 34378 | 123.70 x 153.20 | 18951 | 35.2% | pass | pass |
+| `sample_04` | 161.20 x 201.45 | 32474 | 136.70 x 143.95 | 19678 | 33.3% | pass | pass |
+| `sample_06` | 152.70 x 193.95 | 29616 | 133.70 x 135.45 | 18110 | 27.6% | pass | pass |
+| `sample_07` | 154.70 x 199.20 | 30816 | 113.20 x 133.45 | 15107 | 35.7% | pass | pass |
+| `sample_08` | 188.20 x 190.95 | 35937 | 107.20 x 135.70 | 14547 | 38.6% | pass | pass |
+| `sample_09` | 144.70 x 199.95 | 28933 | 83.20 x 154.70 | 12871 | 40.1% | pass | pass |
+| `sample_10` | 169.20 x 191.95 | 32478 | 130.20 x 133.45 | 17375 | 37.0% | pass | pass |
+| `sample_11` | 160.20 x 201.20 | 32232 | 123.70 x 143.45 | 17745 | 36.8% | pass | pass |
+| `sample_12` | 183.70 x 214.95 | 39486 | 140.20 x 156.45 | 21934 | 33.1% | pass | pass |
+| `sample_13` | 157.20 x 192.70 | 30292 | 103.70 x 126.70 | 13139 | 40.6% | pass | pass |
+| `sample_14` | 182.20 x 210.70 | 38390 | 131.20 x 151.70 | 19903 | 32.9% | pass | pass |
+| `sample_15` | 185.20 x 209.70 | 38836 | 107.70 x 138.45 | 14911 | 43.0% | pass | pass |
+| `sample_16` | 182.70 x 201.45 | 36805 | 139.20 x 142.45 | 19829 | 33.6% | pass | pass |
 
-Many corners keep the committed box of 137.20 by 200.70 um, since the parts that they change fit inside it.
+The compact areas run from 10647 to 21934 um2, 35% to 61% of the first floor plan's, and 54 of the 55 sizings are
+under the 20000 um2 stretch row. The utilisation runs from 27.6% (sample 6) to 43.6%. Large capacitors and long
+resistor chains that find no room beside the column go to the top or the side and leave gaps, so the widest
+sizings use their area least. An earlier run of the same day, before RBL1 and RBL2 were held below the quad block
+and before the sink gate bus was lifted off the gate contacts, failed sample 7, where the router could not take c1
+through the quad block to a bleed drawn above it, and sample 13, where no Via1 fitted between the gate contacts.
 
 ### Quad symmetry check
 
@@ -437,8 +516,8 @@ the core and the shapes drawn in the top cell as the ring, and prints one line f
 
 The check exits with status 1 and names the first device left outside when a ring is open. A missing file, a file
 that is not a GDSII stream, an unreadable stream or a layout with more than one top cell also fail. On the committed
-sizing it found 92 devices inside a ring of 137.00 by 200.50 um with 1346 contacts (`make ring-check` on
-2026-12-23).
+sizing it found 94 devices inside a ring of 84.50 by 130.50 um with 856 contacts (`make ring-check` on
+2026-12-24).
 
 `tests/test_guard_ring.py` draws small GDS files and holds the check to each case. A closed ring passes, and its
 printed box and contact counts match the drawing's own arithmetic. A gap of one 5 nm grid step in Activ, pSD or
@@ -619,30 +698,29 @@ until the benches are cheaper or the budget is chosen for the sizing run.
 
 ## Figures
 
-These figures come from `signoff run signoff/mixer.toml --only spec` on 2026-12-23, with the present decks, on the
-extracted netlist with wire resistance. The clean-clone `.ci/run` of commit 82b00e8, with the decks before them,
-gave SIGNOFF OPEN. Every check passed except the faults check,
-whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
+These figures come from the spec check of `make`, which ran `signoff run signoff/mixer.toml` on 2026-12-24 on the
+compact floor plan, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except
+the faults check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
 `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built and
 the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The faults check takes
 the longest part of `.ci/run`, since signoff runs each of its two 40-sample leakage entries on one core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
-| tt | 8.86 dB | 7.47 dB | -11.65 dBm | 2.25 mA | 8.27 GHz | 1.07 V |
-| slow_hot | 8.00 dB | 5.67 dB | -11.59 dBm | 1.89 mA | 6.33 GHz | 1.01 V |
-| fast_cold | 9.25 dB | 8.47 dB | -11.94 dBm | 2.66 mA | 10.98 GHz | 1.12 V |
+| tt | 9.14 dB | 7.68 dB | -11.29 dBm | 2.40 mA | 8.46 GHz | 1.12 V |
+| slow_hot | 8.28 dB | 5.90 dB | -11.44 dBm | 2.00 mA | 6.25 GHz | 1.06 V |
+| fast_cold | 9.50 dB | 8.67 dB | -11.34 dBm | 2.87 mA | 11.69 GHz | 1.21 V |
 | Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
-The drawn area is 137.20 um by 200.70 um, or 27536 um2, guard ring included, against a limit of 48000 um2. It misses
-the stretch row of 20000 um2. The thin margins are the input P1dB at fast_cold, the IF corner at slow_hot and the gain
-at 44 GHz at slow_hot. The P1dB at fast_cold also rests on how Magic extracts the emitter nets. Text labels on e1
-and e2, which change no drawn shape, moved it by 0.2 to 0.5 dB, and below the row for two of three places of the
-labels, in the runs that the section on planted faults describes.
+The drawn area is 84.70 um by 130.70 um, or 11070 um2, guard ring included, against a limit of 48000 um2, and it
+meets the stretch row of 20000 um2. The first layout drew 27536 um2. The thin margins are the supply current at
+fast_cold, the IF corner at slow_hot and the gain at 44 GHz at slow_hot. The input P1dB rests on how Magic extracts
+the emitter nets. Text labels on e1 and e2, which change no drawn shape, moved it by 0.2 to 0.5 dB on the first
+layout, in the runs that the section on planted faults describes.
 
-The LO leakage meets its row. In the same run the worst of the 40 samples was -36.9 dBc (sample 4, LO 23 GHz), and
-the medians were -44.4, -48.5 and -49.4 dBc at LO 23, 35 and 47 GHz. The LO leakage study records how the design got
-there in three attempts, and its section Over 200 samples gives what 200 samples read.
+The LO leakage meets its row. In the same run the worst of the 40 samples was -37.1 dBc (sample 14, LO 23 GHz), and
+the medians were -47.9, -52.3 and -53.4 dBc at LO 23, 35 and 47 GHz. The LO leakage study records how the design got
+there, and the section What the compact floor plan moved gives the steps that the compact floor plan took.
 
 ## Planted faults
 
@@ -655,18 +733,19 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 |---|---|---|---|---|
 | quad_half_emitter | Both units of Q3 drawn with a 0.45 um emitter | quad_half_emitter_drc | drc | Caught by V1.c1, M2.c1, pSD.b, V2.c1 and V2.c. Rule npn13G2.a reports nothing |
 | | | quad_half_emitter_lvs | lvs | Caught. Magic finds no npn13G2 in the two short units |
-| | | quad_half_emitter_leakage | lo_leakage | Caught, -8.9 to 3.1 dBc, since the extracted netlist has no Q3 |
-| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain falls 0.13 to 0.90 dB and its worst point, 5.54 dB, still meets the row |
-| | | bleed_open_leakage | lo_leakage | Caught, -27.8 to -18.0 dBc |
-| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 2.82 to 4.73 mA, over the row at two corners |
+| | | quad_half_emitter_leakage | lo_leakage | Caught, -7.1 to 2.5 dBc, since the extracted netlist has no Q3 |
+| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain rises 0.13 to 0.54 dB, and its least point, 6.44 dB, meets the row |
+| | | bleed_open_leakage | lo_leakage | Caught, -29.3 to -18.4 dBc |
+| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 3.11 to 5.55 mA, over the row at every corner |
 | emitter_degeneration_short | RE1 and RE2 covered with Metal1 | emitter_degeneration_short | input_p1db | Missed. The compression bench cannot run on this copy |
 | | | emitter_degeneration_short_lvs | lvs | Caught. LVS finds RE1 and RE2 missing |
 | rsil_spacing | RL1 and RL2 moved in until their inner segments are 0.15 um apart | rsil_spacing | drc | Caught by Gat.b, the 0.18 um GatPoly space of their heads |
 | guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
 | hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
 
-The results come from the faults check of the clean-clone `.ci/run` of commit 82b00e8, with the decks of that
-commit, and match those of an earlier `signoff run signoff/mixer.toml --only faults` on the same day.
+The results come from the faults check of `signoff run signoff/mixer.toml` on the compact floor plan on 2026-12-24.
+Cutting RBL1 off now raises the gain, since that side's whole tail then runs through the quad, where on the first
+layout it lowered the gain by 0.13 to 0.90 dB.
 
 The emitter_degeneration_short entry for input_p1db is listed in `signoff/pending` with a 'tool:' reason, and the
 LVS entry stands in for it. When a layout fails LVS, signoff names only the nets that are labelled in the top cell,
@@ -705,10 +784,10 @@ take the two short units as transistors, so the extracted netlist has no Q3.
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator and loop, and the space's corner set and its check |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its floor-plan packer, picture script, guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator and loop, and the space's corner set and its check |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
 | `studies/` | One-off scripts behind figures in this README and the LO leakage study, with the tests of the study's code in `studies/tests/` |
 | `signoff/` | `mixer.toml`, the locked limits of the mixer and of the second ring's divider and LO buffer, which are not built yet, and `pending` |
-| `doc/` | `design_review.rst`, the project's design review table, and `leakage_study.rst`, the LO leakage study |
+| `doc/` | `design_review.rst`, the project's design review table, `leakage_study.rst`, the LO leakage study, and `floorplan.png`, the floor plan that `make picture` renders |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
