@@ -419,14 +419,14 @@ The compact floor plan
 
 The compact floor plan of 2026-12-24 drew the same sizing in 10986 um2, and its 40 samples read -32.7 dBc at LO
 23 GHz, over the row. Two parts of the layout had moved. The router joined the sink gates in a tree that carried
-RREF's current past one sink's gate, which set MT1 and MT2 apart and raised the no-mismatch leakage from -50.9 to
--48.6 dBc. The gates now share one Metal2 bus. The IF pins also lost about 3.5 fF of wiring each, and the filter
-nodes 1 to 2 fF, which the IF chain had been sized to include. A 23 GHz current pushed into k_p then reached the IF
-pins 2.7 dB higher against the IF tone than on the first layout. CIF1 and CIF2, 16 fF from each IF pin to gnd, put
-that rejection back, and the 40 samples read -37.1 dBc at worst. The README's section What the compact floor plan
-moved gives the runs. So a layout with less wiring on the IF chain did not by itself give more rejection, because
-much of the first layout's rejection came from the wiring on the IF pins, a pole with the followers' output that
-costs the IF corner little.
+RREF's current past one sink's gate, which set MT1 and MT2 apart. With no mismatch the compact layout read -48.6 dBc
+against the first layout's -50.9 dBc, and -54.9 dBc once the gates shared one Metal2 bus, as they now do. The IF
+pins also lost about 3.5 fF of wiring each, and the filter nodes 1 to 2 fF, which the IF chain had been sized to
+include. A 23 GHz current pushed into k_p then reached the IF pins 2.7 dB higher against the IF tone than on the
+first layout. CIF1 and CIF2, 16 fF from each IF pin to gnd, put that rejection back, and the 40 samples read
+-37.1 dBc at worst. The README's section What the compact floor plan moved gives the runs. So a layout with less
+wiring on the IF chain did not by itself give more rejection, because much of the first layout's rejection came
+from the wiring on the IF pins, a pole with the followers' output that costs the IF corner little.
 
 What the study leaves open
 --------------------------

@@ -168,9 +168,9 @@ sizing and holds each figure against a second source. It is part of `make test`.
 | Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.017 to 0.028 dB under the single tones |
 
 The Found column comes from a run of `tests/test_benches.py` on 2026-12-24, on the schematic of the committed
-sizing with CIF1 and CIF2. The hand formula
-for a DC imbalance reads high, in part because the quad does not switch as a square wave at these LO frequencies. A
-swapped LO and RF tone would read the RF feedthrough in place of the planted leakage.
+sizing with CIF1 and CIF2. The hand formula for a DC imbalance reads high, in part because the quad does not
+switch as a square wave at these LO frequencies. A swapped LO and RF tone would read the RF feedthrough in place of
+the planted leakage.
 
 The multi-tone comparison catches a wrong tone level or a tone read from the wrong bin, but not a product that
 lands on a tone. A planted group of 3, 5 and 7 GHz, whose product 2 x 42 - 40 GHz lands on the RF tone of 3 GHz,
@@ -263,7 +263,8 @@ Every figure must agree within a ratio of 1.2 either way, so that a factor of 2 
 These ratios come from a run of `tests/test_hand_agreement.py` on 2026-12-24, with CIF1 and CIF2 in every case.
 The other rows read as on 2026-12-22, when the gain's greatest ratio was 1.074 and the IF corner's range 1.002 to
 1.103. The hand gain lies within 0.5 dB of the schematic's either way. Against the extracted figures under Figures,
-at 20 GHz, it is 0.6 dB high at tt, 1.6 dB high at slow_hot and 0.6 dB low at fast_cold, because the model knows no layout parasitic but the load-node wiring.
+at 20 GHz, it is 0.6 dB high at tt, 1.6 dB high at slow_hot and 0.6 dB low at fast_cold, because the model knows no
+layout parasitic but the load-node wiring.
 Keep that margin when you screen a sizing by hand.
 
 The fault `hand_rl_half` in `signoff/mixer.toml` applies `tests/faults/hand_rl_half.patch`, which halves RL in the
@@ -358,8 +359,8 @@ so the short stubs at the transistors are counted as capacitance only.
 ### What the compact floor plan moved
 
 The compact floor plan changed the parasitics that the leakage row rested on, and the layout and the sizing were
-mended as follows. Each step was judged by `signoff run signoff/mixer.toml --only pex,spec` on its own build folder on
-2026-12-24.
+mended as follows. Each step was judged by `signoff run signoff/mixer.toml --only pex,spec` on its own build
+folder on 2026-12-24.
 
 | Step | Area | LO leakage, worst of 40 | IF corner at slow_hot | Supply current at fast_cold |
 |---|---|---|---|---|
@@ -372,8 +373,9 @@ The router first joined the sink gates in a tree that RREF's current ran along, 
 and MT2 apart. With no mismatch at all the extracted layout read -48.6 dBc of LO at LO 23 GHz, and -54.9 dBc with
 the wire resistors of g alone shorted. The gate bus gave -54.9 dBc as drawn.
 
-The rest was the IF chain's wiring. The first layout's long IF routes put about 7 fF on each IF pin and 1 to 2 fF
-more on each filter node than the compact one does, and the IF chain was sized with that wiring in it. A 4 uA
+The rest was the IF chain's wiring. The first layout's long IF routes put about 7 fF of wiring on each IF pin, where
+the compact one puts about 3 fF, and 1 to 2 fF more on each filter node, and the IF chain was sized with that wiring
+in it. A 4 uA
 current at 23 GHz pushed into k_p read -46.5 dBc at the IF pins on the first layout against -43.8 dBc on the compact
 one, relative to the IF tone. CIF1 and CIF2 put a pole with each follower's output near 30 GHz, which takes LO off
 the IF pins at 23 GHz and costs the IF corner little. With 16 fF the IF corner at slow_hot came back to 6.25 GHz,
@@ -698,18 +700,18 @@ until the benches are cheaper or the budget is chosen for the sizing run.
 
 ## Figures
 
-These figures come from the spec check of `make`, which ran `signoff run signoff/mixer.toml` on 2026-12-24 on the
-compact floor plan, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except
-the faults check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
-`signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built and
-the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The faults check takes
-the longest part of `.ci/run`, since signoff runs each of its two 40-sample leakage entries on one core.
+These figures come from the spec check of the clean-clone `.ci/run` on 2026-12-24, on the compact floor plan, on
+the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except
+the faults check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry,
+stand in `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet
+built and the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The faults
+check takes the longest part of `.ci/run`, since signoff runs each of its two 40-sample leakage entries on one core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
 | tt | 9.14 dB | 7.68 dB | -11.29 dBm | 2.40 mA | 8.46 GHz | 1.12 V |
 | slow_hot | 8.28 dB | 5.90 dB | -11.44 dBm | 2.00 mA | 6.25 GHz | 1.06 V |
-| fast_cold | 9.50 dB | 8.67 dB | -11.34 dBm | 2.87 mA | 11.69 GHz | 1.21 V |
+| fast_cold | 9.50 dB | 8.67 dB | -11.34 dBm | 2.87 mA | 11.69 GHz | 1.20 V |
 | Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
 The drawn area is 84.70 um by 130.70 um, or 11070 um2, guard ring included, against a limit of 48000 um2, and it
@@ -734,7 +736,7 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 | quad_half_emitter | Both units of Q3 drawn with a 0.45 um emitter | quad_half_emitter_drc | drc | Caught by V1.c1, M2.c1, pSD.b, V2.c1 and V2.c. Rule npn13G2.a reports nothing |
 | | | quad_half_emitter_lvs | lvs | Caught. Magic finds no npn13G2 in the two short units |
 | | | quad_half_emitter_leakage | lo_leakage | Caught, -7.1 to 2.5 dBc, since the extracted netlist has no Q3 |
-| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain rises 0.13 to 0.54 dB, and its least point, 6.44 dB, meets the row |
+| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain rises 0.13 to 0.54 dB, and its least point, 6.43 dB, meets the row |
 | | | bleed_open_leakage | lo_leakage | Caught, -29.3 to -18.4 dBc |
 | tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 3.11 to 5.55 mA, over the row at every corner |
 | emitter_degeneration_short | RE1 and RE2 covered with Metal1 | emitter_degeneration_short | input_p1db | Missed. The compression bench cannot run on this copy |
@@ -743,7 +745,7 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 | guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
 | hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
 
-The results come from the faults check of `signoff run signoff/mixer.toml` on the compact floor plan on 2026-12-24.
+The results come from the faults check of the clean-clone `.ci/run` on 2026-12-24, on the compact floor plan.
 Cutting RBL1 off now raises the gain, since that side's whole tail then runs through the quad, where on the first
 layout it lowered the gain by 0.13 to 0.90 dB.
 
