@@ -435,4 +435,5 @@ The design meets the row with little margin. That margin rests on the whole IF c
 load pole and the filter took about 19 to 20 dB off the LO at 23 GHz against the IF at 3 GHz in the scratch
 frozen-chain runs of the extracted netlists, and the IF-corner row at slow_hot bounds them. More margin would have to
 come from the quad's own mismatch, for example four units per quad device, which the two-row block now draws, though
-in one trial on the compact floor plan four units took the gain at 44 GHz at slow_hot down to 2.4 dB.
+in a ``signoff run signoff/mixer.toml --only pex,spec`` of four units on the compact floor plan on 2026-12-24 the
+gain at 44 GHz at slow_hot fell to 2.4 dB.

@@ -695,7 +695,8 @@ def if_chain(mixer, conditions, op, wiring=IF_WIRING):
         middle_capacitance=first_parasitic + second_parasitic,
         follower=follower,
         bias=resistance(mixer.rfe, conditions),
-        pin_capacitance=resistor_capacitance(mixer.rfe) / 3 + design.capacitance(mixer.cif.side) * cap + LOAD_CAPACITANCE,
+        pin_capacitance=(resistor_capacitance(mixer.rfe) / 3 + design.capacitance(mixer.cif.side) * cap
+                         + LOAD_CAPACITANCE),
     )
 
 

@@ -193,6 +193,10 @@ class Mixer:
             self.canvas.rect(rules.METAL1, (centre - rules.VIA_PAD / 2, gate[1], centre + rules.VIA_PAD / 2, bus[3]))
             self.canvas.via(rules.VIA1, rules.METAL1, rules.METAL2, centre, (bus[1] + bus[3]) / 2)
 
+        # Join the reference's gate via, which the router draws at its pin, up to the bus on Metal2
+        pin = next(access for access in reference.terminals if access.metal == 1)
+        self.canvas.rect(rules.METAL2, (pin.x - rules.VIA_PAD / 2, pin.y - rules.VIA_PAD / 2, pin.x + rules.VIA_PAD / 2, bus[3]))
+
         # Tie the substrate beside the sinks, within the latch-up reach of every NMOS diffusion
         tie_x = snap(left_sink.box[0] - TIE_GAP)
         for side in (-1, 1):
@@ -267,7 +271,7 @@ class Mixer:
         """
         parts = self.sizing
         packer = Packer([p.box for p in self.placed], self.floor, PACK_GAP)
-        width = max(max(-p.box[0], p.box[2]) for p in self.placed)
+        half = max(max(-p.box[0], p.box[2]) for p in self.placed)
 
         def put(box, target, draw, nets, names, pair=False, level=None, reach=None, below=None):
             left, bottom, right, top = box
@@ -281,10 +285,10 @@ class Mixer:
             return placed[0]
 
         # Couplings level with what they feed
-        crf = put(devices.capacitor_box(parts.crf), (width, self.transconductor_y), self.cap(parts.crf),
+        crf = put(devices.capacitor_box(parts.crf), (half, self.transconductor_y), self.cap(parts.crf),
                   (("rf_p", "b1"), ("rf_n", "b2")), ("CRF1", "CRF2"), pair=True, level=self.transconductor_y)
         self.rf_y = snap((crf.box[1] + crf.box[3]) / 2)
-        clo = put(devices.capacitor_box(parts.clo), (width, self.band_y), self.cap(parts.clo),
+        clo = put(devices.capacitor_box(parts.clo), (half, self.band_y), self.cap(parts.clo),
                   (("lo_p", "lb_p"), ("lo_n", "lb_n")), ("CLO1", "CLO2"), pair=True, level=self.band_y)
         self.lo_y = snap((clo.box[1] + clo.box[3]) / 2)
 
@@ -296,9 +300,9 @@ class Mixer:
             (("if_p", "gnd"), ("if_n", "gnd")), ("RFE1", "RFE2"), pair=True, reach=FOLLOWER_REACH)
 
         # Feeds beside the couplings
-        put(devices.chain_box(self.canvas, parts.rb), (width, self.rf_y), self.chain(parts.rb),
+        put(devices.chain_box(self.canvas, parts.rb), (half, self.rf_y), self.chain(parts.rb),
             (("nb", "b1"), ("nb", "b2")), ("RB1", "RB2"), pair=True)
-        put(devices.chain_box(self.canvas, parts.rlo), (width, self.lo_y), self.chain(parts.rlo),
+        put(devices.chain_box(self.canvas, parts.rlo), (half, self.lo_y), self.chain(parts.rlo),
             (("nl", "lb_p"), ("nl", "lb_n")), ("RLO1", "RLO2"), pair=True)
 
         # Dividers and the mirror reference wherever they grow the cell least
@@ -306,10 +310,10 @@ class Mixer:
                                          (parts.rc_top, ("nc", "vcc"), "RCT", (0.0, self.cascode_y)),
                                          (parts.rsr, ("gnd", "sr"), "RSR", (0.0, self.floor)),
                                          (parts.rref, ("g", "vcc"), "RREF", (0.0, self.floor)),
-                                         (parts.rd_bottom, ("gnd", "nl"), "RDB", (-width, self.lo_y)),
-                                         (parts.rd_top, ("nl", "vcc"), "RDT", (-width, self.lo_y)),
-                                         (parts.rb_bottom, ("gnd", "nb"), "RBB", (width, self.rf_y)),
-                                         (parts.rb_top, ("nb", "vcc"), "RBT", (width, self.rf_y))):
+                                         (parts.rd_bottom, ("gnd", "nl"), "RDB", (-half, self.lo_y)),
+                                         (parts.rd_top, ("nl", "vcc"), "RDT", (-half, self.lo_y)),
+                                         (parts.rb_bottom, ("gnd", "nb"), "RBB", (half, self.rf_y)),
+                                         (parts.rb_top, ("nb", "vcc"), "RBT", (half, self.rf_y))):
             put(devices.chain_box(self.canvas, part), target, self.chain(part), nets, name)
 
         # IF-pin shunts last, into what room is left near the followers

@@ -1,8 +1,6 @@
 # Floor-plan packing
 
-import math
-
-GRID = 0.25
+from .router import beyond
 
 
 def apart(first, second, gap):
@@ -16,11 +14,11 @@ def mirror(box):
 
 
 def after(value):
-    return math.ceil(value / GRID - 1e-9) * GRID
+    return beyond(value, 1, 0)
 
 
 def before(value):
-    return math.floor(value / GRID + 1e-9) * GRID
+    return beyond(value, -1, 0)
 
 
 class Packer:
@@ -53,8 +51,9 @@ class Packer:
     def place(self, width, height, target, pair=False, level=None, reach=None, below=None):
         """The lower-left corner of the best free box of that size.
 
-        target is the (x, y) that the box should lie near, by the distance from the point to the box. For a pair the box is the right-hand
-        one, its mirror image must be free too, and the two keep the gap across the axis. With a reach,
+        target is the (x, y) that the box should lie near, by the distance from the point to the box. For a
+        pair the box is the right-hand one, its mirror image must be free too, and the two keep the gap across
+        the axis. With a reach,
         a box within that distance of the target goes first, whatever it grows. With below, the box's top
         stays at or under that height.
         """
@@ -70,7 +69,6 @@ class Packer:
         if pair:
             xs = {x for x in xs if x >= after(self.gap / 2)} | {after(self.gap / 2)}
         if level is not None:
-            ys = {y for y in ys if y <= level <= y + height}
             ys |= {before(level - height / 2), after(level - height / 2)}
             ys = {y for y in ys if y <= level <= y + height}
         if below is not None:

@@ -304,8 +304,8 @@ Metal4 under the capacitors, whose plates lie on Metal5 and TopMetal1, so the ca
 own.
 
 The packer is greedy, so the area moves in steps. When one part grows past the room that it had, a later part can
-lose its place and go to the top or the side. In one trial before CIF1 and CIF2 were added, CK of 180 fF in place
-of 120 fF moved RFE1 and RFE2 above the filter row and grew the cell from 10986 to 12341 um2.
+lose its place and go to the top or the side. In a trial drawing on 2026-12-24, before CIF1 and CIF2 were added,
+CK of 180 fF in place of 120 fF moved RFE1 and RFE2 above the filter row and grew the cell from 10986 to 12341 um2.
 
 The generator prints the area that the device boxes cover, counting an overlap once, and the utilisation, that
 area over the cell's. For the committed sizing it printed `layout: wrote build/gds/mixer.gds, 84.700 x 130.700 um,
@@ -364,7 +364,7 @@ folder on 2026-12-24.
 
 | Step | Area | LO leakage, worst of 40 | IF corner at slow_hot | Supply current at fast_cold |
 |---|---|---|---|---|
-| First layout, as committed before | 27536 um2 | -36.9 dBc | 6.33 GHz | 2.66 mA |
+| First layout, from the spec check of 2026-12-23 | 27536 um2 | -36.9 dBc | 6.33 GHz | 2.66 mA |
 | Compact floor plan, gates routed | 10986 um2 | -32.7 dBc | 6.71 GHz | 2.87 mA |
 | Sink gates on one bus | 10986 um2 | -33.6 dBc | 6.71 GHz | 2.87 mA |
 | CIF1 and CIF2 of 16 fF | 11070 um2 | -37.1 dBc | 6.25 GHz | 2.87 mA |
