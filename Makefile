@@ -13,7 +13,8 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout picture ring-check signoff test sim hand hand-check mc optimise optimise-smoke space-cases space-check clean
+.PHONY: all venv netlist layout picture ring-check signoff test sim hand hand-check mc crossings optimise \
+	optimise-smoke optimise-random optimise-final space-cases space-check clean
 
 all: signoff
 
@@ -80,12 +81,32 @@ mc: $(NETLIST) $(GDS)
 	-signoff sim signoff/mixer.toml leakage --samples $(MC_SAMPLES)
 	$(PYTHON) -m pewit.montecarlo $(MC_VALUES) --samples $(MC_SAMPLES) -o build/mc/leakage.md
 
-# Size the mixer with the optimiser on the schematic, outside CI. The trial log, the Pareto set and the
-# least-area pick go to build/optimise.
+# Run conversion, compression, supply and ifbw on the extracted layout at the four crossings, outside CI,
+# and judge every figure against its binding limit. signoff sim exits non-zero whenever a row misses, so
+# its status is left to the report, which fails on a miss, a missing figure or a garbled line.
+CROSSINGS_CORNERS := slow_cold,fast_hot_low,res_fast_hbt_slow,res_slow_hbt_fast
+CROSSINGS_OUT := build/crossings
+
+crossings: $(NETLIST) $(GDS)
+	-signoff sim signoff/mixer.toml conversion compression supply ifbw --corner $(CROSSINGS_CORNERS) \
+		--out $(CROSSINGS_OUT)
+	$(PYTHON) -m pewit.crossings $(CROSSINGS_OUT)/spec/values.csv -o $(CROSSINGS_OUT)/report.md
+
+# Size the mixer with the optimiser, outside CI. Both stages run on the schematic, and then the final
+# stage runs on the extracted layouts of the least-area candidates. The trial log, the Pareto set,
+# final.md and the pick go to build/optimise.
 SPACE := design/space.toml
 
 optimise: $(VENV)/.done
 	$(PYTHON) -m pewit.optimise $(SPACE) --out build/optimise
+
+# Run the final stage again on the trial log of an earlier make optimise
+optimise-final: $(VENV)/.done
+	$(PYTHON) -m pewit.optimise $(SPACE) --out build/optimise --final-from build/optimise/trials.jsonl
+
+# Random search over the same count of schematic candidates, the baseline of make optimise
+optimise-random: $(VENV)/.done
+	$(PYTHON) -m pewit.optimise $(SPACE) --random --out build/optimise-random
 
 # Take four stage-one candidates end to end at tt and two leakage seeds, outside CI
 optimise-smoke: $(VENV)/.done

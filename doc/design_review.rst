@@ -104,10 +104,11 @@ so, and ``signoff/pending`` holds the missing part.
        subcircuit, so the evaluator runs the 40 leakage seeds worst first in chunks of eight and stops a candidate
        at the first chunk that misses.
      - The optimiser's trial log, ``trials.jsonl``, which ``make optimise`` writes with a line for each candidate
-       that gives its stage, the step at which it stopped and the run time of each step. ``make optimise-smoke``
-       and ``studies/candidate_cost.py`` on 2026-12-23, with the decks of commit 82b00e8, put the plan's counts at
-       about 12 hours on 8 cores, and the README's Cost and budget section works out the counts that fit 2 hours.
-       ``design/space.toml`` still holds the plan's counts, no whole sizing run has been made, and
+       that gives its stage, the step at which it stopped and the run time of each step. ``studies/candidate_cost.py``
+       on 2026-12-24 took the hand sizing through every schematic step in 414 processor-seconds. The counts in
+       ``design/space.toml`` were planned from the second ``make optimise`` of 2026-12-24, which took 78 minutes on
+       8 cores, to end within 90 minutes with the final stage. The third run took 2 hours 12 minutes, because more
+       of its candidates reached the leakage, and the README's Cost and budget section works out what fits.
        ``signoff/pending`` lists the optimised sizing as open.
    * - 10
      - The crossings were to run only the shortest bench, which is the supply bench. A mixer whose sinks leave
@@ -117,9 +118,10 @@ so, and ``signoff/pending`` holds the missing part.
      - The crossings run every bench that measures a binding row (conversion, compression, supply, ifbw) at all four
        crossings, against the binding limits. slow_cold joins the headroom budget, and the sizing file works the
        sink VDS there.
-     - The crossings run. Not yet written. Its rule stands in the pending row for the crossings. A first look with
-       ``signoff sim`` on the extracted netlist at slow_cold, on 2026-12-22, gave 7.22 to 8.66 dB of conversion
-       gain and 1.59 mA, so the first sizing is not starved there. P1dB and bandwidth were not run.
+     - ``make crossings``, whose report fails on a miss, a missing figure or a garbled line. Its run on the hand
+       sizing on 2026-12-24 held every row at every crossing but the P1dB at slow_cold, -12.306 dBm against
+       -12.3 dBm, which ``signoff/pending`` lists as ``crossing:slow_cold:input_p1db``. The optimiser's final stage
+       runs the same benches at the same crossings on each candidate that holds on its extracted layout.
    * - 11
      - A per-side trim that exists only in the leakage bench would sign off a leakage that a fabricated mixer, with
        no trim pin or stored setting, cannot reach. A search at each LO point could also pick a different value at

@@ -6,7 +6,10 @@ Stage one is Optuna's TPE sampler with a constraint, started from the start poin
 of candidates evaluated side by side. Stage two is pymoo's NSGA-II over the area and the worst normalised
 margin, with the same margin as its constraint, started from stage one's feasible candidates. A point met
 before is not evaluated again, and its figures are taken over. Every budget is a count of candidates.
-The pick is the least-area candidate that holds every row.
+The pick is the least-area candidate that holds every row, or, for the mixer, the one that the final
+stage (pewit/final.py) picks from the least-area candidates on their extracted layouts. A random search of
+the same count of candidates, through the same evaluator, is the baseline that both stages are held
+against.
 
 The loop knows nothing of the mixer. It takes a space, a list of rows and an evaluator whose batch()
 turns (count, stage, point) requests into candidates, so the RC toy of the tests runs through the same
@@ -19,6 +22,7 @@ import json
 import math
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -40,6 +44,11 @@ PENALTY = 1e9
 
 # Constraint of a candidate whose figures hold where it has them, but which lacks some of them
 SHORT = 1e-3
+
+# Constraint added for each row's worth of places without a figure. A candidate stops at its first failing
+# step, so without it one that misses a corner row by a hair outranks one that holds every corner and misses
+# the leakage, and the search settles where the leakage is never simulated.
+UNSEEN = 10.0
 
 
 def announce(text):
@@ -123,7 +132,7 @@ class Loop:
         area = candidate.area if rows.finite(candidate.area) else PENALTY
         if not math.isfinite(verdict.worst_margin):
             return area, PENALTY, PENALTY
-        constraint = -verdict.worst_margin
+        constraint = -verdict.worst_margin + UNSEEN * verdict.unseen
         if not verdict.feasible:
             constraint = max(constraint, SHORT)
         return area, -verdict.worst_margin, constraint
@@ -148,6 +157,26 @@ class Loop:
                 area, _, constraint = self.objectives(candidate)
                 trial.set_constraint("worst_margin", constraint)
                 study.tell(trial, area)
+            done += size
+        return study
+
+    def random_stage(self, start=None):
+        """Random search over the space, seeded, in the batches of stage one and as many candidates as both
+        stages evaluate, with the start point as its first trial."""
+        stages = self.space.stages
+        optuna.logging.set_verbosity(optuna.logging.WARNING)
+        study = optuna.create_study(direction="minimize", sampler=optuna.samplers.RandomSampler(seed=stages["seed"]))
+        if start is not None:
+            study.enqueue_trial(self.space.clip(start))
+        found = distributions(self.space)
+        total = baseline_count(self.space)
+        done = 0
+        while done < total:
+            size = min(stages["tpe_batch"], total - done)
+            trials = [study.ask(found) for _ in range(size)]
+            candidates = self.evaluate("rand", [dict(trial.params) for trial in trials])
+            for trial, candidate in zip(trials, candidates):
+                study.tell(trial, self.objectives(candidate)[0])
             done += size
         return study
 
@@ -206,10 +235,24 @@ def entry(candidate, verdict):
     }
 
 
-def run(space_, row_list, evaluator, folder, start=None, say=None, smoke=0):
-    """Both stages and the pick, or only smoke candidates of stage one. Returns the loop and the pick."""
+def baseline_count(space_):
+    """The count of schematic candidates of both stages, which the random search also takes."""
+    stages = space_.stages
+    return stages["tpe_trials"] + stages["nsga_population"] * stages["nsga_generations"]
+
+
+def run(space_, row_list, evaluator, folder, start=None, say=None, smoke=0, final=None, random_search=False):
+    """Both stages and the pick, only smoke candidates of stage one, or the random search and its pick.
+
+    final, where given, takes the loop's candidates and returns the pick in place of the least-area one.
+    Returns the loop and the pick."""
     say = say or announce
     loop = Loop(space_, row_list, evaluator, Path(folder) / "trials.jsonl", say)
+    if random_search:
+        say(f"optimise: random search, seed {space_.stages['seed']}, {baseline_count(space_)} candidates in batches "
+            f"of {space_.stages['tpe_batch']}")
+        loop.random_stage(start)
+        return loop, loop.pick()
     if smoke:
         loop.space = dataclasses.replace(space_, stages=dict(space_.stages, tpe_trials=smoke))
         loop.stage_one(start)
@@ -221,7 +264,31 @@ def run(space_, row_list, evaluator, folder, start=None, say=None, smoke=0):
         f"{space_.stages['nsga_generations']} generations")
     result = loop.stage_two()
     write_pareto(Path(folder) / "pareto.csv", space_, result)
+    if final is not None:
+        say("optimise: final stage on the extracted layouts")
+        return loop, final(loop.candidates)
     return loop, loop.pick()
+
+
+def load(log_path):
+    """The schematic candidates of an earlier run's trial log, for a final stage run again on its own."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise LoopError(f"{path}: no such trial log")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        try:
+            entry_ = json.loads(line)
+            if entry_["stage"] == "final":
+                continue
+            area = entry_["area"] if entry_["area"] is not None else math.nan
+            found.append(rows.Candidate(entry_["count"], entry_["stage"], entry_["values"], area, entry_["figures"],
+                                        entry_["reason"], dict(entry_["details"])))
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise LoopError(f"{path}: line {number} is not a trial entry: {error}") from None
+    if not found:
+        raise LoopError(f"{path}: no candidates")
+    return found
 
 
 def write_pareto(path, space_, result):
@@ -234,27 +301,39 @@ def write_pareto(path, space_, result):
 
 
 def main(argv=None):
-    from . import design, evaluate
+    from . import design, evaluate, final
 
     parser = argparse.ArgumentParser(description="Size the mixer for the least drawn area under its binding rows.")
     parser.add_argument("space", help="search space file, such as design/space.toml")
     parser.add_argument("--out", default="build/optimise", help="folder of the trial log and the candidates")
     parser.add_argument("--cores", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--smoke", type=int, default=0, help="evaluate this many stage-one candidates at tt only")
+    parser.add_argument("--random", action="store_true",
+                        help="random search of as many candidates as both stages take, without the final stage")
+    parser.add_argument("--final-from", metavar="LOG",
+                        help="run only the final stage on the candidates of an earlier run's trial log")
     args = parser.parse_args(argv)
     try:
         space_ = space.check_mixer(space.read(args.space))
         row_list = evaluate.mixer_rows(space_)
         settings = evaluate.settings(space_, smoke=bool(args.smoke))
-        evaluator = evaluate.Evaluator(space_, row_list, Path(args.out), args.cores, settings)
-        start = space.mixer_point(evaluator.start)
-        print(f"optimise: {len(space_.variables)} variables, {len(row_list)} binding rows, {args.cores} cores, "
-              f"log {Path(args.out) / 'trials.jsonl'}", flush=True)
-        try:
-            loop, pick = run(space_, row_list, evaluator, args.out, start, smoke=args.smoke)
-        finally:
-            evaluator.close()
-    except (space.SpaceError, evaluate.EvaluationError, rows.RowError, LoopError) as error:
+        stage = final.Stage(final.settings(space_), row_list, args.out, args.cores, announce)
+        if args.final_from:
+            candidates = load(args.final_from)
+            print(f"optimise: final stage alone on {len(candidates)} candidates of {args.final_from}", flush=True)
+            Path(args.out).mkdir(parents=True, exist_ok=True)
+            loop, pick = None, stage.run(candidates)
+        else:
+            evaluator = evaluate.Evaluator(space_, row_list, Path(args.out), args.cores, settings)
+            start = space.mixer_point(evaluator.start)
+            print(f"optimise: {len(space_.variables)} variables, {len(row_list)} binding rows, {args.cores} cores, "
+                  f"log {Path(args.out) / 'trials.jsonl'}", flush=True)
+            try:
+                loop, pick = run(space_, row_list, evaluator, args.out, start, smoke=args.smoke,
+                                 final=None if args.random else stage.run, random_search=args.random)
+            finally:
+                evaluator.close()
+    except (space.SpaceError, evaluate.EvaluationError, rows.RowError, LoopError, final.FinalError) as error:
         print(f"optimise: {error}", file=sys.stderr)
         return 1
     except rows.NoFeasible as error:
@@ -266,7 +345,13 @@ def main(argv=None):
         return 0
     output = Path(args.out) / "pick.toml"
     table = design.read(pick.details["sizing"])
-    table["chosen_by"] = f"pewit/optimise.py, candidate {pick.count} of {len(loop.candidates)}"
+    if args.random:
+        table["chosen_by"] = (f"make optimise-random, candidate {pick.count} of {len(loop.candidates)}, the least-area "
+                              f"candidate that held every binding row on the schematic with its margin")
+    else:
+        table["chosen_by"] = (f"make optimise of {time.strftime('%Y-%m-%d')}, candidate {pick.count}, the least-area "
+                              f"candidate that held every binding row on its extracted layout at the CI corners "
+                              f"and the crossings")
     design.write(table, output, ["Least-area candidate of an optimiser run", "Written by pewit/optimise.py."])
     print(f"optimise: pick is candidate {pick.count}, {pick.area:.0f} um2, written to {output}", flush=True)
     return 0

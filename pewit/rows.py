@@ -81,9 +81,12 @@ class Candidate:
 
 @dataclass(frozen=True)
 class Verdict:
+    """unseen counts the rows whose places lack a figure, each row by the share of its places that do."""
+
     feasible: bool
     worst_margin: float
     failures: tuple
+    unseen: float = 0.0
 
 
 def finite(value):
@@ -95,6 +98,7 @@ def judge(candidate, rows):
     has, and a line for each failure. A missing, NaN or infinite figure fails its row."""
     failures = []
     margins = []
+    unseen = 0.0
     if candidate.reason:
         failures.append(candidate.reason)
     if not finite(candidate.area):
@@ -106,6 +110,7 @@ def judge(candidate, rows):
             found = table.get(place)
             if not found:
                 failures.append(f"{row.name} has no figure at {place}")
+                unseen += 1 / len(row.places)
                 continue
             if not all(finite(value) for value in found):
                 failures.append(f"{row.name} has a figure at {place} that is not a finite number")
@@ -118,7 +123,7 @@ def judge(candidate, rows):
         if not row.holds(worst):
             failures.append(f"{row.name} {worst:.4g} against {row.required:.4g}")
     worst_margin = min(margins) if margins else -math.inf
-    return Verdict(not failures, worst_margin, tuple(failures))
+    return Verdict(not failures, worst_margin, tuple(failures), unseen)
 
 
 def least_area(candidates, rows):

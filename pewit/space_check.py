@@ -179,25 +179,29 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def run_signoff(folder, name):
-    """Run signoff's drc and lvs on a sizing's folder and return the path of its report.json."""
-    report = SIGNOFF_FOLDER / f"mixer-{name}" / "report.json"
-    report.unlink(missing_ok=True)
-
-    # Give each run its own temporary folder, as each drawing has, so that runs side by side share no
-    # files of fixed names there
-    scratch = folder / "signoff_tmp"
-    scratch.mkdir(exist_ok=True)
-    command = ["signoff", "run", str(CONFIG), "--only", ",".join(CHECKS), "-D", f"build={folder.relative_to(ROOT)}",
-               "-D", f"variant=-{name}"]
+def signoff_process(command, folder, log="signoff.out", seconds=SIGNOFF_SECONDS):
+    """Run one signoff command in the project's root and keep its output in the folder's file LOG. Each run
+    gets its own temporary folder, so that runs side by side share no files of fixed names there."""
+    scratch = Path(folder) / "signoff_tmp"
+    scratch.mkdir(parents=True, exist_ok=True)
     try:
-        done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=SIGNOFF_SECONDS,
+        done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, timeout=seconds,
                               env=dict(os.environ, TMPDIR=str(scratch)), stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise CheckFailed("signoff is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CheckFailed(f"signoff ran past {SIGNOFF_SECONDS} s") from None
-    (folder / "signoff.out").write_text(done.stdout + done.stderr)
+        raise CheckFailed(f"{' '.join(command[:2])} ran past {seconds} s") from None
+    (Path(folder) / log).write_text(done.stdout + done.stderr)
+    return done
+
+
+def run_signoff(folder, name):
+    """Run signoff's drc and lvs on a sizing's folder and return the path of its report.json."""
+    report = SIGNOFF_FOLDER / f"mixer-{name}" / "report.json"
+    report.unlink(missing_ok=True)
+    command = ["signoff", "run", str(CONFIG), "--only", ",".join(CHECKS), "-D", f"build={folder.relative_to(ROOT)}",
+               "-D", f"variant=-{name}"]
+    done = signoff_process(command, folder)
     signoff_ran(done.returncode, done.stdout, done.stderr)
     return report
 

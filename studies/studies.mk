@@ -8,3 +8,11 @@
 # since the leakage deck includes it, even though the study's configuration points at the copies.
 leakage-parts: $(VENV)/.done $(NETLIST)
 	$(PYTHON) studies/leakage_parts.py
+
+.PHONY: area-margin
+
+# Plot the area against the worst margin of make optimise and make optimise-random, and print the least
+# areas that the README compares. matplotlib is installed for this study only.
+area-margin: $(VENV)/.done
+	$(PYTHON) -m pip install --quiet -e ".[study]"
+	$(PYTHON) studies/area_margin.py

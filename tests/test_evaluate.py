@@ -178,7 +178,7 @@ def test_rows_and_their_places():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("[rows.hbt_vce]\nmargin = -0.1\nscale = 0.16\nscreen = 0.0\n", "", "hbt_vce"),
+    ("[rows.hbt_vce]\nmargin = -0.05\nscale = 0.16\nscreen = 0.0\n", "", "hbt_vce"),
     ("# Variables\n", "[rows.noise_figure]\nmargin = 0.0\nscale = 1.0\n\n# Variables\n", "noise_figure"),
 ])
 def test_rows_must_match_the_specification(tmp_path, old, new, message):

@@ -258,3 +258,17 @@ def test_bad_limits_fail(tmp_path, text, margins, message):
     print(f"limits file expected to fail with: {message}")
     with pytest.raises(rows.RowError, match=message):
         rows.binding_rows(path, places, margins, scales)
+
+
+def test_unseen_counts_each_row_by_its_share_of_places():
+    leakage = rows.Row("leakage", "leakage.dbc", -35.0, "max", tuple(f"seed {n}" for n in range(1, 5)))
+    found = rows.Candidate(1, "tpe", {}, 10.0)
+    found.add(GAIN.name, "tt", 6.0)
+    found.add(leakage.name, "seed 1", -40.0)
+    verdict = rows.judge(found, [GAIN, leakage])
+    print(f"gain at tt of tt and slow_hot, leakage at 1 of 4 seeds: unseen {verdict.unseen}")
+    assert verdict.unseen == pytest.approx(0.5 + 0.75)
+    found.add(GAIN.name, "slow_hot", 6.0)
+    for seed in range(2, 5):
+        found.add(leakage.name, f"seed {seed}", -40.0)
+    assert rows.judge(found, [GAIN, leakage]).unseen == 0.0

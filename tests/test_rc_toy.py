@@ -135,3 +135,54 @@ def test_repeated_points_are_not_evaluated_again(tmp_path):
     print(f"{len(repeats)} of {len(loop.candidates)} candidates repeated an earlier point")
     assert toy.calls == len(loop.candidates) - len(repeats)
     assert repeats
+
+
+def test_random_search_takes_the_count_of_both_stages(tmp_path):
+    toy_space = space.read(SPACE)
+    lines = []
+    loop, pick = optimise.run(toy_space, ROWS, Toy(), tmp_path, say=lines.append, random_search=True)
+    print(lines[0])
+    print(f"random search: {len(loop.candidates)} candidates, least feasible area {pick.area:.3f} um2 against "
+          f"{exact()[3]:.3f}")
+    assert len(loop.candidates) == optimise.baseline_count(toy_space)
+    assert {candidate.stage for candidate in loop.candidates} == {"rand"}
+    assert rows.judge(pick, ROWS).feasible and pick.area >= exact()[3]
+
+
+def test_random_search_is_repeatable_and_starts_from_the_start(tmp_path):
+    start = {"r_ohms": 50000.0, "c_ff": 60.0, "units": 1}
+    first = optimise.run(space.read(SPACE), ROWS, Toy(), tmp_path / "first", start, say=lambda text: None,
+                         random_search=True)[0]
+    second = optimise.run(space.read(SPACE), ROWS, Toy(), tmp_path / "second", start, say=lambda text: None,
+                          random_search=True)[0]
+    assert first.candidates[0].values == start
+    assert [candidate.values for candidate in first.candidates] == [candidate.values for candidate in second.candidates]
+
+
+def test_final_stage_gives_the_pick(tmp_path):
+    seen = []
+
+    def final(candidates):
+        seen.append(len(candidates))
+        return max((candidate for candidate in candidates if rows.judge(candidate, ROWS).feasible),
+                   key=lambda candidate: candidate.area)
+
+    toy_space = space.read(SPACE)
+    loop, pick = optimise.run(toy_space, ROWS, Toy(), tmp_path, say=lambda text: None, final=final)
+    print(f"the final stage saw {seen[0]} candidates and picked {pick.area:.3f} um2 over the least "
+          f"{loop.pick().area:.3f}")
+    assert seen == [len(loop.candidates)]
+    assert pick.area > loop.pick().area
+
+
+def test_a_candidate_that_stopped_early_ranks_behind_one_with_every_figure(tmp_path):
+    loop = optimise.Loop(space.read(SPACE), ROWS, Toy(), tmp_path / "trials.jsonl", say=print)
+    stopped = rows.Candidate(1, "tpe", {}, 500.0)
+    stopped.add("corner_frequency", "tt", CORNER_MHZ + 0.1)
+    complete = rows.Candidate(2, "tpe", {}, 500.0)
+    complete.add("corner_frequency", "tt", CORNER_MHZ + 50.0)
+    complete.add("core_area", "layout", 500.0)
+    near, far = loop.objectives(stopped)[2], loop.objectives(complete)[2]
+    print(f"constraint of a near miss without its area figure {near:.3f}, of a far miss with every figure {far:.3f}")
+    assert far == pytest.approx(5.0)
+    assert near > far

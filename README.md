@@ -150,8 +150,8 @@ The leakage of the samples far under the row still moves with longer settling. S
 verdict does not rest on it. The P1dB also moves with longer settling, at 0.5 ps by 0.006 to 0.012 dB lower for
 each further 0.5 ns from 1 to 2 ns.
 
-Every figure in this README that a bench prints comes from these decks, except the optimiser's cost tables and the
-emitter label table, which ran with the decks of 82b00e8 and are marked so.
+Every figure in this README that a bench prints comes from these decks, except the emitter label table, which ran
+with the decks of 82b00e8 and is marked so.
 
 ### Second simulations
 
@@ -197,6 +197,31 @@ layout had read -36.9 dBc at worst at LO 23 GHz, with a median of -46.0 dBc.
 
 Over 200 samples the worst is 0.3 dB under the row, where the 40 samples of sign-off leave 2.1 dB. Treat the row's
 margin as thin.
+
+### Crossings
+
+`make crossings` runs the conversion, compression, supply and ifbw benches on the extracted layout at the four
+crossings of the specification's corner table (slow_cold, fast_hot_low, res_fast_hbt_slow and res_slow_hbt_fast)
+through `signoff sim`, outside CI. `pewit/crossings.py` then reads the run's values.csv and judges each binding row
+that those benches print at each crossing by its worst figure there. It prints every figure against its limit and
+writes `build/crossings/report.md`. It exits with status 1 when a row misses, when a figure is missing, when a
+line can't be read or when a figure comes from the schematic. signoff sim exits with a non-zero status whenever a
+row misses, so make goes on to the report, which decides.
+
+The first run, on the hand sizing on 2026-12-24 beside a run of `make optimise`, took 3 minutes on 8 cores. It
+missed the P1dB row at slow_cold by 0.006 dB, as the table shows, and `signoff/pending` lists the miss as
+`crossing:slow_cold:input_p1db`.
+
+| Row | Limit | slow_cold | fast_hot_low | res_fast_hbt_slow | res_slow_hbt_fast |
+|---|---|---|---|---|---|
+| conversion_gain | at least 5 dB | 6.826 | 7.641 | 5.882 | 9.139 |
+| input_p1db | at least -12.3 dBm | -12.306, missed | -11.155 | -10.374 | -12.288 |
+| supply_current | at most 3 mA | 2.010 | 2.486 | 2.602 | 2.214 |
+| if_bandwidth | at least 6 GHz | 7.895 | 8.911 | 9.129 | 7.861 |
+| hbt_vce | at most 1.6 V | 1.198 | 1.090 | 1.159 | 1.129 |
+
+slow_cold has the highest VBE and the lowest vcc, and the P1dB there sits 0.87 dB under the -11.44 dBm that the
+CI sign-off of the hand sizing read at slow_hot. The optimiser's P1dB margin keeps that gap (see Evaluation).
 
 ### Leakage study
 
@@ -530,9 +555,11 @@ files all fail.
 ## Optimiser
 
 `make optimise` sizes the mixer for the least drawn area that holds every binding row of the specification. It
-reads the search space in `design/space.toml`, starts from the committed sizing, and writes its trial log, its
-Pareto set and its pick to `build/optimise/`. It runs on the schematic, outside CI. The loop has not yet chosen
-`design/mixer.toml`, which is still the hand sizing, and `signoff/pending` says so.
+reads the search space in `design/space.toml` and starts from the hand sizing. Both of its stages run on the
+schematic, and a final stage then judges the least-area candidates on their extracted layouts, at the CI corners
+and at the crossings. It runs outside CI and writes its trial log, its Pareto set, the final stage's report and its
+pick to `build/optimise/`. No run has yet found a candidate that holds every row on its extracted layout (see
+Runs), so `design/mixer.toml` is still the hand sizing, and `signoff/pending` says so.
 
 ### Search space
 
@@ -580,17 +607,40 @@ corner as `miss:space_load_ohms_high`.
 
 ### Stages
 
-Stage one is Optuna's TPE sampler, seed 1, in batches of four with the constant liar, and its first trial is the
-committed sizing. It minimises the drawn area under one constraint, the worst normalised margin. Stage two is
-pymoo's NSGA-II, seed 1, over the drawn area and the worst normalised margin, with the same constraint. Its first
-population holds stage one's feasible candidates by least area, then its least violating ones. The counts in
-`design/space.toml` are the plan's, 150 TPE candidates, then a population of 16 for 12 generations. A point met
-before takes its earlier figures and is logged as a repeat.
+Stage one is Optuna's TPE sampler, seed 1, multivariate, in batches of eight with the constant liar, and its first
+trial is the hand sizing. It minimises the drawn area under one constraint. Stage two is pymoo's NSGA-II, seed 1,
+over the drawn area and the worst normalised margin, under the same constraint. Its first population holds stage
+one's feasible candidates by least area, then its least violating ones, and is logged as repeats. A point met
+before takes its earlier figures and is logged as a repeat too. `design/space.toml` sets 80 TPE candidates and a
+population of 16 for 9 generations, 224 candidates in all.
 
-The pick is the least-area candidate over both stages that holds every binding row at every place it is judged at.
-Among equal areas it takes the earlier candidate. A missing or NaN figure makes a candidate infeasible, and a run
-with no feasible candidate ends with an error and no pick. `pewit/rows.py` holds the rows, the judgement and the
-pick.
+The constraint is the negated worst normalised margin over the figures that the candidate has, plus 10 for each
+row's worth of places without a figure. A candidate stops at its first failing step, so without that term one that
+misses a corner row by a hair would rank ahead of one that holds every corner and misses the leakage. The first two
+runs had no such term, and their second stage settled on candidates that missed the supply current at fast_cold by 1
+to 7 uA and never reached the leakage bench (see Runs).
+
+The pick is the final stage's. `pewit/rows.py` holds the rows, the judgement and the least-area choice that the
+final stage makes among the candidates that hold.
+
+### Final stage
+
+`pewit/final.py` takes the least-area candidates that hold every row on the schematic, four of them by
+`design/space.toml`, and skips any whose sizing file repeats an earlier one. For each it renders the netlist, takes
+the GDS that the evaluator drew, and runs `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` in its own
+build folder under `build/optimise/final/`. The spec check simulates every bench on the extracted netlist at the
+three CI corners and the leakage bench on the 40 samples at tt, and every binding row is judged there at its
+limit. The candidates that hold then run `signoff sim` of conversion, compression, supply and ifbw at the four
+crossings, judged as `make crossings` judges them. The candidates run side by side, with the cores shared out
+among them.
+
+The pick is the least-area candidate that holds at both. The trial log gets a line for each final candidate with
+its schematic, extracted and crossing figures side by side and the shift of each row, and `final.md` tabulates
+them. The largest shift of each row is the margin that the schematic needs on the next run.
+
+`make optimise-final` runs the final stage again on the trial log of an earlier run, and `make optimise-random`
+runs the baseline, a random search of the same 224 candidates through the same schematic steps, without a final
+stage.
 
 ### Evaluation
 
@@ -612,19 +662,26 @@ are. The candidates of a batch share one pool of threads, one per core, so that 
 cores busy. A run that fails or prints a line that can't be read rejects the candidate with the reason in the log.
 ngspice or KLayout missing from PATH, or a run past an hour, stops the whole loop.
 
-The rows are judged on the schematic with a margin for what the layout costs. Each margin is the committed sizing's
-shift from schematic to extracted figure at its least favourable CI corner, from the figures under Figures and
-`signoff sim` runs on the schematic on 2026-12-23, and `design/space.toml` names each one.
+The rows are judged on the schematic with a margin for what the layout costs. Each margin is the hand sizing's
+shift from schematic to extracted figure at its least favourable CI corner, from `signoff sim --schematic` against
+the clean-clone CI sign-off of d80ab43. The P1dB margin also keeps the 0.87 dB by which `make crossings` read the
+hand sizing's P1dB at slow_cold under the CI sign-off's at slow_hot. `design/space.toml` names each shift. The
+final stage of the third run measured larger shifts on the candidates that the search prefers (see Runs).
 
 | Row | Limit | Required of the schematic | Normalised by | Hand screen allows |
 |---|---|---|---|---|
 | conversion_gain | at least 5 dB | at least 8.0 dB | 1 dB | 1.0 dB below the limit |
-| input_p1db | at least -12.3 dBm | at least -13.8 dBm | 1 dB | 2.5 dB below |
-| supply_current | at most 3 mA | at most 3.15 mA | 0.3 mA | 0.5 mA above |
-| if_bandwidth | at least 6 GHz | at least 10.5 GHz | 0.6 GHz | none |
-| lo_leakage | at most -35 dBc | at most -31 dBc | 1 dB | not screened |
+| input_p1db | at least -12.3 dBm | at least -13.5 dBm | 1 dB | 2.5 dB below |
+| supply_current | at most 3 mA | at most 3.12 mA | 0.3 mA | 0.5 mA above |
+| if_bandwidth | at least 6 GHz | at least 9.2 GHz | 0.6 GHz | none |
+| lo_leakage | at most -35 dBc | at most -35.4 dBc | 1 dB | not screened |
 | core_area | at most 48000 um2 | at most 48000 um2 | 4800 um2 | not screened |
-| hbt_vce | at most 1.6 V | at most 1.7 V | 0.16 V | none |
+| hbt_vce | at most 1.6 V | at most 1.65 V | 0.16 V | none |
+
+The first two runs held the leakage at -37.4 dBc on the schematic, so that the pick would read -37 dBc on its
+extracted layout, 2 dB under the row, for the samples beyond the 40 of the row. The 13 candidates of those runs
+that reached the leakage bench missed it by 1.7 to 6.3 dB, and none held every row. The third run asks only for
+the row and the shift. `make mc` reads a pick's samples beyond the 40.
 
 A run writes these files.
 
@@ -633,7 +690,74 @@ A run writes these files.
 | `trials.jsonl` | One line per candidate: count, stage, variables, area, verdict, worst margin, figures by place, the reason it stopped, the drawn values and the run times |
 | `candidate_NNNN/` | The sizing file, GDS and run folders of each candidate |
 | `pareto.csv` | NSGA-II's last non-dominated set, area and worst margin first |
-| `pick.toml` | The pick as a sizing file |
+| `final/candidate_NNNN/` | The netlist, GDS, signoff folder and crossings folder of each final candidate |
+| `final.md` | The final stage's verdicts, and each final candidate's schematic and extracted figures and shifts side by side |
+| `pick.toml` | The pick as a sizing file, written only when a final candidate holds every row |
+
+### Runs
+
+These runs were made on 2026-12-24, each with seed 1 and the hand sizing as its first candidate. The first two
+held the leakage at -37.4 dBc on the schematic and had no term for unseen rows in the constraint. The third used the
+space file as it is committed. The second repeated the first's 176 candidates before it went on.
+
+| Run | Candidates | Simulated | Through all three corners | Through the leakage | Feasible on the schematic | Final stage |
+|---|---|---|---|---|---|---|
+| First `make optimise`, TPE 80, NSGA-II 16 by 6 | 176 | 119 | 61 | 10 | 0 | not reached |
+| Second `make optimise`, TPE 80, NSGA-II 16 by 11 | 256 | 198 | 128 | 13 | 0 | not reached |
+| Third `make optimise`, TPE 80, NSGA-II 16 by 9 | 224 | 172 | 152 | 57 | 44 | 4 extracted, none held |
+| `make optimise-random`, seed 1 | 224 | 3 | 0 | 0 | 0 | none |
+
+In the first two runs, stage two settled on candidates that missed the supply current at fast_cold by 1 to 7 uA
+and never reached the leakage bench, while each of the 23 candidates that did reach it missed -37.4 dBc by 1.7 to
+6.3 dB. The third run found its first schematic-feasible candidate at count 64 and its least area, 12304 um2, at
+count 193. The random search stopped 221 of its 224 candidates at the mapping or the hand screen, and none of its
+three simulated candidates held the rows at tt.
+
+| Sizing | Drawn area | Run |
+|---|---|---|
+| Hand sizing on the compact floor plan | 11070 um2 | The clean-clone `.ci/run` of d80ab43 |
+| Least schematic-feasible area of TPE and NSGA-II | 12304 um2, candidate 193 | Third `make optimise` |
+| Least schematic-feasible area of the random search | none of 224 candidates | `make optimise-random` |
+| Least extracted-feasible area, the pick | none of 4 candidates | Final stage of the third `make optimise` |
+
+`doc/area_margin.png` plots the drawn area of every simulated candidate of the third run and of the random search
+against its worst normalised margin on the schematic, with the four final candidates ringed. `make area-margin`
+draws it and prints the figures of the table above.
+
+![Area against worst normalised margin](doc/area_margin.png)
+
+The optimiser's least area is larger than the hand sizing's, and the trial log of the third run shows why. The hand
+sizing, candidate 1, read -13.58 dBm of P1dB at tt against the -13.5 dBm that its margin asks of the schematic, and
+`make crossings` read its extracted P1dB at slow_cold 0.006 dB under the row, so it can't be the pick as it stands.
+Only five simulated candidates were smaller than 12304 um2, and each missed a row. Candidate 195, at 11904 um2,
+missed the leakage by 0.004 dB at seed 12. Every one of the 44 schematic-feasible candidates has three
+transconductor units and four quad units, where the hand sizing has two of each, with sinks of 6.5 to 9.1 times the
+first sizing's gate area against 4, and RE of 33 to 36 ohm against 28.
+
+The final stage took the four least-area candidates through signoff, and each missed the gain on its extracted
+layout. Their figures at the least favourable CI corner, from `build/optimise/final.md`, are these.
+
+| Candidate | Drawn area | Gain, schematic | Gain, extracted | IF corner, schematic | IF corner, extracted | Worst leakage, schematic | Worst leakage, extracted |
+|---|---|---|---|---|---|---|---|
+| 193 | 12304 um2 | 8.17 dB | 3.67 dB | 9.63 GHz | 6.31 GHz | -35.58 dBc | -38.08 dBc |
+| 214 | 12304 um2 | 8.03 dB | 3.37 dB | 9.60 GHz | 6.13 GHz | -35.87 dBc | -41.06 dBc |
+| 217 | 12304 um2 | 8.17 dB | 3.65 dB | 9.63 GHz | 6.32 GHz | -35.62 dBc | -38.29 dBc |
+| 222 | 12621 um2 | 9.35 dB | 4.23 dB | 9.41 GHz | 5.97 GHz | -35.48 dBc | -40.74 dBc |
+
+Their gain fell 4.5 to 5.1 dB from schematic to extracted layout, where the hand sizing's falls 3.0 dB and the run
+allowed 3.0 dB. Their P1dB rose 2.0 to 2.1 dB, their leakage fell 2.5 to 5.3 dB, their supply current fell 0.12 mA
+and their IF corner fell 3.3 to 3.5 GHz. The shift of the gain grows with the device counts, so a fixed margin
+taken from the hand sizing does not hold for the candidates that the search prefers. The LO leakage study saw the
+same on the hand sizing, whose gain at 44 GHz at slow_hot fell to 2.4 dB with four quad units. A margin of 5.1 dB
+would not be enough either. No candidate of the three runs held 10.1 dB of gain at all three corners together with
+the IF corner and the supply current under the shifts above. The next run needs a schematic that carries the
+layout's wiring on the gain path, or an extraction of each candidate before it is ranked, and `signoff/pending`
+keeps the sizing open until then.
+
+`studies/seed_check.py` held candidate 193's 40 leakage seeds from the trial log against `signoff sim
+signoff/mixer.toml leakage --schematic --samples 40` on the netlist that the final stage rendered for it, on
+2026-12-24. All 40 seeds agreed to within 0.0001 dB at every LO point, against the 0.01 dB that it allows, so the
+evaluator's seed N is signoff's sample N.
 
 ### Tests
 
@@ -641,8 +765,10 @@ A run writes these files.
 
 | Test | What it holds |
 |---|---|
-| `tests/test_rc_toy.py` | Both stages and the pick on an RC problem whose least area lies on its corner-frequency row, worked in closed form in the test |
-| `tests/test_pick.py` | The rows, the judgement and the pick on unequal lists in both orders, each row just past its required value, a tie, a NaN and a missing figure, and a list with nothing feasible |
+| `tests/test_rc_toy.py` | Both stages and the pick on an RC problem whose least area lies on its corner-frequency row, worked in closed form in the test, the random search's count, seed and start, the final stage's hook, and the rank of a candidate that stopped early |
+| `tests/test_pick.py` | The rows, the judgement and the pick on unequal lists in both orders, each row just past its required value, a tie, a NaN and a missing figure, a list with nothing feasible, and the count of rows without a figure |
+| `tests/test_final.py` | The final stage's settings, its choice of the least-area distinct candidates in any order, each row just past its limit on the extracted layout, the shift in each sense, the reading of signoff's files, and its log line and report on a candidate run through stand-in signoff steps |
+| `tests/test_crossings.py` | The crossings report's reading of values.csv, each row just past its limit at a crossing, the worst over unequal figures in both orders, and a missing, garbled or schematic figure, which fail |
 | `tests/test_space.py` | The space file, the unit-cube coding, and the mapping and its clips on the committed sizing |
 | `tests/test_corners.py` | The corner set, each corner's changed fields and bounds, and the corner that the mapping refuses, listed as a miss |
 | `tests/test_space_check.py` | The reading of signoff's report and of the generator's area in `make space-check`, on fixtures in `tests/cases/` |
@@ -657,46 +783,31 @@ within 0.01 dB at each LO point and differs from sample 1 by more than 3 dB, and
 
 ### Cost and budget
 
-The runs in this section used the decks of commit 82b00e8, before the benches were made cheaper (see Step,
-settling and cost), so each bench step costs less now and the budget below is to be worked out again.
-
-`make optimise-smoke` takes four stage-one candidates end to end at tt only, with two leakage seeds. Its candidates
-can't be feasible, since the other corners and seeds are not run, and it writes no pick. Its run on 2026-12-23 took
-3 minutes 21 seconds on 8 cores. Candidate 1, the committed sizing, held every row at tt, candidate 2 missed the
-P1dB and the IF corner at tt, and candidates 3 and 4 stopped at the hand screen.
-
-| Step | Processor time per run |
-|---|---|
-| Map and screen, all four candidates | 14 to 17 s |
-| Layout, candidates 1 and 2 | 30 to 34 s |
-| conversion, candidates 1 and 2 | 46 to 61 s |
-| compression, candidates 1 and 2 | 116 to 127 s |
-| supply, candidates 1 and 2 | 6 to 10 s |
-| ifbw, each of four parts, candidates 1 and 2 | 56 to 81 s |
-| leakage, one seed, candidate 1 | 16 to 18 s |
-
-`studies/candidate_cost.py` takes the committed sizing alone through every step, with the three corners and all 40
-seeds. Its run on 2026-12-23 took 419 s of wall time on 8 cores and these processor times. It ran before the
-evaluator logged the screen's time, which the smoke run gives.
+`studies/candidate_cost.py` took the hand sizing alone through every schematic step, with the three corners and all
+40 seeds, on 2026-12-24 with the present decks. It took 104 s of wall time on 8 cores and 414 processor-seconds.
 
 | Step | Runs | Processor time |
 |---|---|---|
-| Layout | 1 | 27 s |
-| conversion | 3 | 150 s |
-| compression | 3 | 368 s |
-| supply | 3 | 25 s |
-| ifbw | 12 | 769 s |
-| leakage | 40 | 837 s |
-| All | 62 | 2176 s |
+| Map and screen | 1 | 11 s |
+| Layout | 1 | 6 s |
+| conversion | 3 | 31 s |
+| compression | 3 | 63 s |
+| supply | 3 | 6 s |
+| ifbw | 12 | 59 s |
+| leakage | 40 | 237 s |
+| All | 63 | 414 s |
 
-A run takes longer when the cores are busy, so a leakage seed took 16 to 18 s in the smoke run and 20 to 24 s here.
-2 hours on 8 cores hold 57600 processor-seconds. A candidate costs about 15 s if the screen stops it, about 445 s if
-it stops after tt, and about 2190 s if it holds every row. The plan's counts, 150 and 16 by 12, would take 26 hours
-if every candidate held. Suppose that a stage-one candidate costs what the smoke run's four would cost on average in
-a whole run, about 660 s, and that half of stage two's candidates hold while the rest stop after tt, about 1320 s
-each. The plan's counts then take about 12 hours. The budget that fits 2 hours on those terms is 36 TPE candidates
-and a population of 8 for 3 generations, about 55000 processor-seconds. `design/space.toml` keeps the plan's counts
-until the benches are cheaper or the budget is chosen for the sizing run.
+The counts in `design/space.toml` were planned from the second run, whose 256 candidates took 78 minutes on 8
+cores, 19 of them for stage one. The third run took longer than planned, 2 hours 12 minutes of wall time and 1000
+processor-minutes, of which the schematic stages took 1 hour 56 minutes and the final stage 16 minutes. Its
+constraint sent more candidates through all three corners and the leakage, 152 and 57 against 128 and 13 in the
+second run. The random search ran beside it at the lowest priority and took 39 processor-minutes. The final stage
+ran its four candidates side by side on 2 cores each, in 909 to 966 s apiece. Within 90 minutes on 8 cores, about
+720 processor-minutes, a run of the third run's kind holds about 140 schematic candidates besides a final stage of
+four.
+
+`make optimise-smoke` takes four stage-one candidates end to end at tt only, with two leakage seeds. Its candidates
+can't be feasible, since the other corners and seeds are not run, and it writes no pick.
 
 ## Figures
 
@@ -786,7 +897,7 @@ take the two short units as transistors, so the extracted netlist has no Q3.
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its floor-plan packer, picture script, guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator and loop, and the space's corner set and its check |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its floor-plan packer, picture script, guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator, loop and final stage, the crossings report, and the space's corner set and its check |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
 | `studies/` | One-off scripts behind figures in this README and the LO leakage study, with the tests of the study's code in `studies/tests/` |
