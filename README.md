@@ -722,7 +722,8 @@ three simulated candidates held the rows at tt.
 
 `doc/area_margin.png` plots the drawn area of every simulated candidate of the third run and of the random search
 against its worst normalised margin on the schematic, with the four final candidates ringed. `make area-margin`
-draws it and prints the figures of the table above.
+draws it and prints the figures of the table above. It installs matplotlib into `.venv` for this plot alone, from
+the project's `study` extra.
 
 ![Area against worst normalised margin](doc/area_margin.png)
 
