@@ -617,8 +617,8 @@ population of 16 for 9 generations, 224 candidates in all.
 The constraint is the negated worst normalised margin over the figures that the candidate has, plus 10 for each
 row's worth of places without a figure. A candidate stops at its first failing step, so without that term one that
 misses a corner row by a hair would rank ahead of one that holds every corner and misses the leakage. The first two
-runs had no such term, and their second stage settled on candidates that missed the supply current at fast_cold by 1
-to 7 uA and never reached the leakage bench (see Runs).
+runs had no such term, and their second stage settled on candidates that missed the supply current at fast_cold,
+most of them by a few uA, and never reached the leakage bench (see Runs).
 
 The pick is the final stage's. `pewit/rows.py` holds the rows, the judgement and the least-area choice that the
 final stage makes among the candidates that hold.
@@ -707,9 +707,9 @@ space file as it is committed. The second repeated the first's 176 candidates be
 | Third `make optimise`, TPE 80, NSGA-II 16 by 9 | 224 | 172 | 152 | 57 | 44 | 4 extracted, none held |
 | `make optimise-random`, seed 1 | 224 | 3 | 0 | 0 | 0 | none |
 
-In the first two runs, stage two settled on candidates that missed the supply current at fast_cold by 1 to 7 uA
-and never reached the leakage bench, while each of the 23 candidates that did reach it missed -37.4 dBc by 1.7 to
-6.3 dB. The third run found its first schematic-feasible candidate at count 64 and its least area, 12304 um2, at
+In the first two runs, stage two settled on candidates that missed the supply current at fast_cold, most of them
+by 1 to 7 uA, and never reached the leakage bench, while each of the 13 distinct candidates that did reach it
+missed -37.4 dBc by 1.7 to 6.3 dB. The third run found its first schematic-feasible candidate at count 64 and its least area, 12304 um2, at
 count 193. The random search stopped 221 of its 224 candidates at the mapping or the hand screen, and none of its
 three simulated candidates held the rows at tt.
 
