@@ -14,7 +14,6 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -95,27 +94,16 @@ def read_values(path, netlist=NETLIST):
 def binding_rows(limits=LIMITS, benches=BENCHES, places=CROSSINGS):
     """The binding rows of a limits file that the benches print, each judged at places with no margin,
     and the unit of each row."""
-    path = Path(limits)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise ValuesError(f"{path}: no such limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValuesError(f"{path}: not TOML: {error}") from None
     found, units = [], {}
-    for spec in table.get("spec", []):
-        if spec.get("stretch") or str(spec.get("figure", "")).split(".")[0] not in benches:
-            continue
-        senses = [sense for sense in ("min", "max") if sense in spec]
-        if not isinstance(spec.get("name"), str) or len(senses) != 1:
-            raise ValuesError(f"{path}: a binding row lacks a name or exactly one of min and max")
-        try:
-            found.append(rows.Row(spec["name"], spec["figure"], spec[senses[0]], senses[0], tuple(places)))
-        except rows.RowError as error:
-            raise ValuesError(f"{path}: {error}") from None
-        units[spec["name"]] = spec.get("unit", "")
+    try:
+        for spec, sense in rows.binding_specs(limits):
+            if spec["figure"].split(".")[0] in benches:
+                found.append(rows.Row(spec["name"], spec["figure"], spec[sense], sense, tuple(places)))
+                units[spec["name"]] = spec.get("unit", "")
+    except rows.RowError as error:
+        raise ValuesError(str(error)) from None
     if not found:
-        raise ValuesError(f"{path}: no binding row of the benches {', '.join(benches)}")
+        raise ValuesError(f"{limits}: no binding row of the benches {', '.join(benches)}")
     return found, units
 
 

@@ -139,20 +139,19 @@ class Loop:
 
     # Stages
 
-    def stage_one(self, start=None):
-        """TPE with a constraint, seeded, in batches, with the start point as its first trial."""
-        stages = self.space.stages
+    def sampled(self, sampler, stage, total, start=None):
+        """Ask an Optuna sampler for total candidates in batches of stage one's size, the start point first,
+        and tell it each one's area and constraint."""
         optuna.logging.set_verbosity(optuna.logging.WARNING)
-        sampler = optuna.samplers.TPESampler(seed=stages["seed"], constant_liar=True, multivariate=True)
         study = optuna.create_study(direction="minimize", sampler=sampler)
         if start is not None:
             study.enqueue_trial(self.space.clip(start))
         found = distributions(self.space)
         done = 0
-        while done < stages["tpe_trials"]:
-            size = min(stages["tpe_batch"], stages["tpe_trials"] - done)
+        while done < total:
+            size = min(self.space.stages["tpe_batch"], total - done)
             trials = [study.ask(found) for _ in range(size)]
-            candidates = self.evaluate("tpe", [dict(trial.params) for trial in trials])
+            candidates = self.evaluate(stage, [dict(trial.params) for trial in trials])
             for trial, candidate in zip(trials, candidates):
                 area, _, constraint = self.objectives(candidate)
                 trial.set_constraint("worst_margin", constraint)
@@ -160,25 +159,17 @@ class Loop:
             done += size
         return study
 
+    def stage_one(self, start=None):
+        """TPE with a constraint, seeded, in batches, with the start point as its first trial."""
+        stages = self.space.stages
+        sampler = optuna.samplers.TPESampler(seed=stages["seed"], constant_liar=True, multivariate=True)
+        return self.sampled(sampler, "tpe", stages["tpe_trials"], start)
+
     def random_stage(self, start=None):
         """Random search over the space, seeded, in the batches of stage one and as many candidates as both
         stages evaluate, with the start point as its first trial."""
-        stages = self.space.stages
-        optuna.logging.set_verbosity(optuna.logging.WARNING)
-        study = optuna.create_study(direction="minimize", sampler=optuna.samplers.RandomSampler(seed=stages["seed"]))
-        if start is not None:
-            study.enqueue_trial(self.space.clip(start))
-        found = distributions(self.space)
-        total = baseline_count(self.space)
-        done = 0
-        while done < total:
-            size = min(stages["tpe_batch"], total - done)
-            trials = [study.ask(found) for _ in range(size)]
-            candidates = self.evaluate("rand", [dict(trial.params) for trial in trials])
-            for trial, candidate in zip(trials, candidates):
-                study.tell(trial, self.objectives(candidate)[0])
-            done += size
-        return study
+        sampler = optuna.samplers.RandomSampler(seed=self.space.stages["seed"])
+        return self.sampled(sampler, "rand", baseline_count(self.space), start)
 
     def initial_population(self, size):
         """Stage one's feasible candidates by least area, then its least-violating ones, as unit-cube rows."""

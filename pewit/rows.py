@@ -136,12 +136,9 @@ def least_area(candidates, rows):
 
 # Limits table
 
-def binding_rows(limits, places, margins, scales):
-    """The binding rows of a limits file, each with its places, margin and scale.
-
-    places(spec) gives the places of a row from its entry in the limits file. Every binding row must
-    have a margin and a scale, and no other row may be named, so that a row added to the specification
-    can't be left out of a search unseen."""
+def binding_specs(limits):
+    """The binding [[spec]] entries of a limits file, each with the sense of its limit. Each must have a name, a
+    figure and exactly one of min and max."""
     path = Path(limits)
     try:
         table = tomllib.loads(path.read_text())
@@ -153,15 +150,27 @@ def binding_rows(limits, places, margins, scales):
     for spec in table.get("spec", []):
         if spec.get("stretch"):
             continue
-        name = spec.get("name")
         senses = [sense for sense in ("min", "max") if sense in spec]
-        if not isinstance(name, str) or len(senses) != 1 or not isinstance(spec.get("figure"), str):
+        if not isinstance(spec.get("name"), str) or len(senses) != 1 or not isinstance(spec.get("figure"), str):
             raise RowError(f"{path}: a binding row lacks a name, a figure or exactly one of min and max")
+        found.append((spec, senses[0]))
+    return found
+
+
+def binding_rows(limits, places, margins, scales):
+    """The binding rows of a limits file, each with its places, margin and scale.
+
+    places(spec) gives the places of a row from its entry in the limits file. Every binding row must
+    have a margin and a scale, and no other row may be named, so that a row added to the specification
+    can't be left out of a search unseen."""
+    path = Path(limits)
+    found = []
+    for spec, sense in binding_specs(path):
+        name = spec["name"]
         for what, given in (("margin", margins), ("scale", scales)):
             if name not in given:
                 raise RowError(f"binding row {name} of {path} is given no {what}")
-        found.append(Row(name, spec["figure"], spec[senses[0]], senses[0], tuple(places(spec)), margins[name],
-                         scales[name]))
+        found.append(Row(name, spec["figure"], spec[sense], sense, tuple(places(spec)), margins[name], scales[name]))
     if not found:
         raise RowError(f"{path}: no binding rows")
     unknown = (set(margins) | set(scales)) - {row.name for row in found}
