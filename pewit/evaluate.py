@@ -119,9 +119,35 @@ def mixer_rows(space_, limits=LIMITS):
             raise space.SpaceError(f"{space_.path}: rows.{name} needs a margin and a scale")
         margins[name], scales[name] = entry["margin"], entry["scale"]
     try:
-        return rows.binding_rows(limits, places, margins, scales)
+        return rows.binding_rows(limits, places, margins, scales, family_margins(space_))
     except rows.RowError as error:
         raise space.SpaceError(str(error)) from None
+
+
+def family_margins(space_):
+    """{row: [((name, value) pairs, margin)]} from the [[family]] entries of a space file. Each entry names
+    values of the space's variables, each inside its range, and the margins that candidates taking all of
+    them get in place of the rows' own."""
+    found = {}
+    variables = {variable.name: variable for variable in space_.variables}
+    for index, entry in enumerate(space_.table.get("family", []), start=1):
+        where = f"{space_.path}: family {index}"
+        if not isinstance(entry, dict) or set(entry) != {"values", "margins"}:
+            raise space.SpaceError(f"{where} must hold values and margins and nothing else")
+        values, margins = entry["values"], entry["margins"]
+        if not isinstance(values, dict) or not values or not isinstance(margins, dict) or not margins:
+            raise space.SpaceError(f"{where}: values and margins must be tables with entries")
+        for name, value in values.items():
+            variable = variables.get(name)
+            if variable is None:
+                raise space.SpaceError(f"{where}: {name} is not a variable of the space")
+            space.number(value, f"{where}: values.{name}")
+            if variable.clip(value) != value:
+                raise space.SpaceError(f"{where}: {name} = {value} is not a value of the variable")
+        match = tuple(sorted(values.items()))
+        for row, margin in margins.items():
+            found.setdefault(row, []).append((match, margin))
+    return found
 
 
 def spice_options(config=CONFIG):
@@ -434,7 +460,7 @@ class Evaluator:
     def stop_if_missed(self, candidate, places):
         """Reject a candidate that misses a row at any of these places, naming the place of each worst figure."""
         missed = []
-        for row in self.rows:
+        for row in rows.for_values(self.rows, candidate.values):
             found = [(value, place) for place in places for value in candidate.figures.get(row.name, {}).get(place, [])]
             if not found:
                 continue

@@ -82,7 +82,7 @@ def settings(space_):
 
 def extracted_rows(row_list):
     """The rows as judged on the extracted layout, each at its limit."""
-    return [dataclasses.replace(row, margin=0.0) for row in row_list]
+    return [dataclasses.replace(row, margin=0.0, by_values=()) for row in row_list]
 
 
 def chosen(candidates, row_list, count):
@@ -364,7 +364,8 @@ def report(outcomes, schematic_rows, extracted_rows_, crossing_rows):
     ]
     crossing = {row.name: row for row in crossing_rows}
     for outcome in outcomes:
-        for schematic_row, extracted_row in zip(schematic_rows, extracted_rows_):
+        judged = rows.for_values(schematic_rows, outcome.candidate.values)
+        for schematic_row, extracted_row in zip(judged, extracted_rows_):
             before = worst(schematic_row, outcome.candidate.figures)
             after = worst(extracted_row, outcome.extracted)
             at_crossings = worst(crossing[schematic_row.name], outcome.crossings) \
@@ -374,12 +375,14 @@ def report(outcomes, schematic_rows, extracted_rows_, crossing_rows):
                          f"{number(shift_asked(schematic_row, before, after))} | {number(at_crossings)} |")
     lines += [
         "",
-        "| Row | Largest shift over the candidates | Margin of this run |",
+        "| Row | Largest shift over the candidates | Margins that this run asked of them |",
         "|---|---|---|",
     ]
     for row in schematic_rows:
         shifts = [shift_asked(row, worst(row, outcome.candidate.figures), worst(row, outcome.extracted))
                   for outcome in outcomes]
         shifts = [value for value in shifts if value is not None]
-        lines.append(f"| {row.name} | {number(max(shifts)) if shifts else '-'} | {row.margin:g} |")
+        asked = sorted({row.for_values(outcome.candidate.values).margin for outcome in outcomes} or {row.margin})
+        lines.append(f"| {row.name} | {number(max(shifts)) if shifts else '-'} | "
+                     f"{', '.join(f'{margin:g}' for margin in asked)} |")
     return lines

@@ -4,10 +4,13 @@
 
 A row holds where its worst figure over every place it must be judged at (corners, mismatch seeds, the
 layout) meets its required value, which is the limit moved by the row's margin. A margin is counted in
-the row's own sense, so a positive margin is stricter than the limit. The normalised margin of a row is
-its distance from the required value over the row's scale, positive where the row holds.
+the row's own sense, so a positive margin is stricter than the limit. A row may carry other margins for
+candidates whose variables take given values, such as a device family whose layout shift was measured. The
+normalised margin of a row is its distance from the required value over the row's scale, positive where the
+row holds.
 """
 
+import dataclasses
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -33,6 +36,7 @@ class Row:
     places: tuple
     margin: float = 0.0
     scale: float = 1.0
+    by_values: tuple = ()
 
     def __post_init__(self):
         if self.sense not in ("min", "max"):
@@ -44,6 +48,19 @@ class Row:
                 raise RowError(f"row {self.name}: {name} is {value!r}, not a finite number")
         if self.scale <= 0:
             raise RowError(f"row {self.name}: scale {self.scale} must be positive")
+        for match, margin in self.by_values:
+            if not match:
+                raise RowError(f"row {self.name}: a margin of by_values names no values")
+            if not finite(margin):
+                raise RowError(f"row {self.name}: margin {margin!r} for {dict(match)} is not a finite number")
+
+    def for_values(self, values):
+        """The row as judged for a candidate with these variables: the margin of the first entry of by_values
+        whose every value the candidate takes, or else its own."""
+        for match, margin in self.by_values:
+            if all(name in values and values[name] == value for name, value in match):
+                return dataclasses.replace(self, margin=margin, by_values=())
+        return self
 
     @property
     def required(self):
@@ -103,7 +120,7 @@ def judge(candidate, rows):
         failures.append(candidate.reason)
     if not finite(candidate.area):
         failures.append(f"area {candidate.area!r} is not a finite number")
-    for row in rows:
+    for row in for_values(rows, candidate.values):
         table = candidate.figures.get(row.name, {})
         values = []
         for place in row.places:
@@ -124,6 +141,11 @@ def judge(candidate, rows):
             failures.append(f"{row.name} {worst:.4g} against {row.required:.4g}")
     worst_margin = min(margins) if margins else -math.inf
     return Verdict(not failures, worst_margin, tuple(failures), unseen)
+
+
+def for_values(rows, values):
+    """The rows as judged for a candidate with these variables."""
+    return [row.for_values(values) for row in rows]
 
 
 def least_area(candidates, rows):
@@ -157,12 +179,14 @@ def binding_specs(limits):
     return found
 
 
-def binding_rows(limits, places, margins, scales):
+def binding_rows(limits, places, margins, scales, by_values=None):
     """The binding rows of a limits file, each with its places, margin and scale.
 
     places(spec) gives the places of a row from its entry in the limits file. Every binding row must
     have a margin and a scale, and no other row may be named, so that a row added to the specification
-    can't be left out of a search unseen."""
+    can't be left out of a search unseen. by_values gives a row's other margins as ((name, value) pairs,
+    margin) entries."""
+    by_values = by_values or {}
     path = Path(limits)
     found = []
     for spec, sense in binding_specs(path):
@@ -170,10 +194,11 @@ def binding_rows(limits, places, margins, scales):
         for what, given in (("margin", margins), ("scale", scales)):
             if name not in given:
                 raise RowError(f"binding row {name} of {path} is given no {what}")
-        found.append(Row(name, spec["figure"], spec[sense], sense, tuple(places(spec)), margins[name], scales[name]))
+        found.append(Row(name, spec["figure"], spec[sense], sense, tuple(places(spec)), margins[name], scales[name],
+                         tuple(by_values.get(name, ()))))
     if not found:
         raise RowError(f"{path}: no binding rows")
-    unknown = (set(margins) | set(scales)) - {row.name for row in found}
+    unknown = (set(margins) | set(scales) | set(by_values)) - {row.name for row in found}
     if unknown:
         raise RowError(f"{', '.join(sorted(unknown))} is not a binding row of {path}")
     return found

@@ -178,13 +178,50 @@ def test_rows_and_their_places():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("[rows.hbt_vce]\nmargin = -0.05\nscale = 0.16\nscreen = 0.0\n", "", "hbt_vce"),
+    ("[rows.hbt_vce]\nmargin = 0.09\nscale = 0.16\nscreen = 0.0\n", "", "hbt_vce"),
     ("# Variables\n", "[rows.noise_figure]\nmargin = 0.0\nscale = 1.0\n\n# Variables\n", "noise_figure"),
 ])
 def test_rows_must_match_the_specification(tmp_path, old, new, message):
     print(f"rows {new or 'without hbt_vce'!r} must fail naming {message}")
     with pytest.raises(space.SpaceError, match=message):
         evaluate.mixer_rows(edited_space(tmp_path, old, new))
+
+
+FAMILY = ("[[family]]\nvalues = { transconductor_units = 2, quad_units = 2 }\n"
+          "margins = { conversion_gain = 1.5, if_bandwidth = 2.0 }\n\n# Variables\n")
+
+
+def test_family_margins_apply_to_their_family_only(tmp_path):
+    found = evaluate.mixer_rows(edited_space(tmp_path, "# Variables\n", FAMILY))
+    gain, corner, current = (row_named(found, name) for name in ("conversion_gain", "if_bandwidth", "supply_current"))
+    family = {"transconductor_nx": 1, "transconductor_units": 2, "quad_nx": 1, "quad_units": 2}
+    other = family | {"quad_units": 4}
+    print(f"gain required {gain.for_values(family).required:g} in the family and "
+          f"{gain.for_values(other).required:g} outside it")
+    assert gain.for_values(family).required == 5 + 1.5
+    assert corner.for_values(family).required == 6 + 2.0
+    assert gain.for_values(other).required == gain.required
+    assert corner.for_values(other).required == corner.required
+    assert current.for_values(family) == current
+
+
+@pytest.mark.parametrize("new, message", [
+    ("[[family]]\nvalues = { quad_units = 2 }\n", "must hold values and margins"),
+    ("[[family]]\nvalues = { quad_units = 2 }\nmargins = { conversion_gain = 1.0 }\nnote = 1\n",
+     "must hold values and margins"),
+    ("[[family]]\nvalues = {}\nmargins = { conversion_gain = 1.0 }\n", "tables with entries"),
+    ("[[family]]\nvalues = { quad_count = 2 }\nmargins = { conversion_gain = 1.0 }\n", "quad_count is not a variable"),
+    ("[[family]]\nvalues = { quad_units = 5 }\nmargins = { conversion_gain = 1.0 }\n", "is not a value of"),
+    ("[[family]]\nvalues = { quad_units = 0 }\nmargins = { conversion_gain = 1.0 }\n", "is not a value of"),
+    ("[[family]]\nvalues = { quad_units = 2.5 }\nmargins = { conversion_gain = 1.0 }\n", "is not a value of"),
+    ("[[family]]\nvalues = { quad_units = \"two\" }\nmargins = { conversion_gain = 1.0 }\n", "values.quad_units is .two., not a finite"),
+    ("[[family]]\nvalues = { quad_units = 2 }\nmargins = { noise_figure = 1.0 }\n", "noise_figure"),
+    ("[[family]]\nvalues = { quad_units = 2 }\nmargins = { conversion_gain = nan }\n", "not a finite number"),
+])
+def test_bad_family_fails(tmp_path, new, message):
+    print(f"family entry {new!r} must fail naming {message}")
+    with pytest.raises(space.SpaceError, match=message):
+        evaluate.mixer_rows(edited_space(tmp_path, "# Variables\n", new + "\n# Variables\n"))
 
 
 # Decks
@@ -294,9 +331,33 @@ def test_exactly_the_required_value_goes_on(name):
     evaluator.stop_if_missed(candidate, ("tt",))
 
 
+HAND_FAMILY = {"transconductor_nx": 1, "transconductor_units": 2, "quad_nx": 1, "quad_units": 2, "cascode_nx": 1,
+               "cascode_units": 1}
+
+
+@pytest.mark.parametrize("values, gain, stops", [
+    (HAND_FAMILY, 8.0, False),
+    (HAND_FAMILY, 7.999, True),
+    (HAND_FAMILY | {"quad_units": 4}, 11.2, False),
+    (HAND_FAMILY | {"quad_units": 4}, 11.199, True),
+    (HAND_FAMILY | {"cascode_units": 2}, 11.6, False),
+    (HAND_FAMILY | {"cascode_units": 2}, 11.599, True),
+])
+def test_early_stop_takes_the_family_margin(values, gain, stops):
+    evaluator = bare_evaluator()
+    candidate = rows.Candidate(1, "tpe", values)
+    candidate.add("conversion_gain", "tt", gain)
+    print(f"family {values}, gain {gain} at tt: {'stops' if stops else 'goes on'}")
+    if stops:
+        with pytest.raises(Rejected, match="conversion_gain"):
+            evaluator.stop_if_missed(candidate, ("tt",))
+    else:
+        evaluator.stop_if_missed(candidate, ("tt",))
+
+
 def test_figure_elsewhere_is_not_judged():
     evaluator = bare_evaluator()
-    candidate = rows.Candidate(1, "tpe", {})
+    candidate = rows.Candidate(1, "tpe", HAND_FAMILY)
     candidate.add("conversion_gain", "tt", 9.0)
     candidate.add("conversion_gain", "slow_hot", 1.0)
     print("a gain of 1 dB at slow_hot must not stop a check at tt")
@@ -511,5 +572,5 @@ def test_area_matches_the_gds(agreement):
     print(f"evaluator area {agreement['area']:.2f} um2, KLayout box {width:.3f} x {height:.3f} um = "
           f"{width * height:.2f} um2")
     assert abs(agreement["area"] - width * height) <= AREA_TOLERANCE
-    assert (round(width, 2), round(height, 2)) == (84.70, 130.70)
+    assert (round(width, 2), round(height, 2)) == (86.70, 130.70)
     print(f"agreement: the runs took {agreement['seconds']:.0f} s")

@@ -34,8 +34,13 @@ def figures(worsts, area):
     return found
 
 
+# The committed sizing's device family, which has margins of its own in the space file
+FAMILY = {"transconductor_nx": 1, "transconductor_units": 2, "quad_nx": 1, "quad_units": 2, "cascode_nx": 1,
+          "cascode_units": 1}
+
+
 def candidate(count, area, worsts=SCHEMATIC, sizing=None, **details):
-    found = rows.Candidate(count, "tpe", {"x": count}, area, figures(worsts, area))
+    found = rows.Candidate(count, "tpe", FAMILY | {"x": count}, area, figures(worsts, area))
     found.details = dict(details, sizing=str(sizing) if sizing else None)
     return found
 
@@ -181,7 +186,11 @@ def test_report_and_log_put_the_figures_side_by_side(mixer, tmp_path):
     print(gain)
     assert gain == "| 7 | conversion_gain | 8 | 8.500 | 5 | 5.600 | 2.900 | 5.600 |"
     largest = next(line for line in lines if line.startswith("| lo_leakage | "))
-    assert largest == "| lo_leakage | 0.500 | 0.4 |"
+    assert largest == "| lo_leakage | 0.500 | 1.7 |"
+
+    # Ask the family's gain margin of 3 dB, not the 6.6 dB of an unmeasured family
+    asked = next(line for line in lines if line.startswith("| conversion_gain | 2.900 "))
+    assert asked == "| conversion_gain | 2.900 | 3 |"
 
 
 def test_trial_log_loads_back_without_its_final_lines(tmp_path):

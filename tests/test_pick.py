@@ -272,3 +272,56 @@ def test_unseen_counts_each_row_by_its_share_of_places():
     for seed in range(2, 5):
         found.add(leakage.name, f"seed {seed}", -40.0)
     assert rows.judge(found, [GAIN, leakage]).unseen == 0.0
+
+
+# Margins by values
+
+FAMILY = rows.Row("conversion_gain", "conversion.gain_db", 5.0, "min", ("tt",), 3.0, 1.0,
+                  (((("quad_units", 2), ("transconductor_units", 2)), 1.0),))
+
+
+@pytest.mark.parametrize("values, required", [
+    ({"quad_units": 2, "transconductor_units": 2}, 6.0),
+    ({"quad_units": 4, "transconductor_units": 2}, 8.0),
+    ({"quad_units": 2, "transconductor_units": 3}, 8.0),
+    ({"quad_units": 2}, 8.0),
+    ({}, 8.0),
+])
+def test_family_margin_applies_where_every_value_matches(values, required):
+    found = rows.Candidate(1, "tpe", values, 10.0)
+    found.add(FAMILY.name, "tt", required)
+    print(f"candidate {values}: gain {required} holds and {required - 0.01} does not")
+    assert FAMILY.for_values(values).required == required
+    assert rows.judge(found, [FAMILY]).feasible
+    found.figures[FAMILY.name]["tt"] = [required - 0.01]
+    verdict = rows.judge(found, [FAMILY])
+    assert not verdict.feasible
+    assert verdict.failures == (f"conversion_gain {required - 0.01:.4g} against {required:.4g}",)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 2.0), (2.0, 1.0)])
+def test_first_matching_family_gives_the_margin(first, second):
+    wide = (("quad_units", 2),)
+    narrow = (("quad_units", 2), ("transconductor_units", 2))
+    row = rows.Row("gain", "gain", 5.0, "min", ("tt",), 3.0, 1.0, ((narrow, first), (wide, second)))
+    print(f"entries {first} then {second}: the narrower entry, listed first, gives {first}")
+    assert row.for_values({"quad_units": 2, "transconductor_units": 2}).margin == first
+    assert row.for_values({"quad_units": 2, "transconductor_units": 1}).margin == second
+
+
+@pytest.mark.parametrize("by_values, message", [
+    ((((), 1.0),), "names no values"),
+    ((((("quad_units", 2),), math.nan),), "is not a finite number"),
+])
+def test_bad_family_margin_fails(by_values, message):
+    print(f"a row with by_values {by_values} fails")
+    with pytest.raises(rows.RowError, match=message):
+        rows.Row("row", "figure", 1.0, "min", ("tt",), 0.0, 1.0, by_values)
+
+
+def test_family_margin_of_a_row_that_is_not_binding_fails(tmp_path):
+    path = write_limits(tmp_path / "pick_family.toml", TWO_ROWS)
+    margins = {"conversion_gain": 1.0, "supply_current": 0.1}
+    with pytest.raises(rows.RowError, match="noise_figure is not a binding row"):
+        rows.binding_rows(path, places, margins, {name: 1.0 for name in margins},
+                          {"noise_figure": [((("quad_units", 2),), 1.0)]})
