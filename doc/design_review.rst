@@ -106,10 +106,9 @@ so, and ``signoff/pending`` holds the missing part.
      - The optimiser's trial log, ``trials.jsonl``, which ``make optimise`` writes with a line for each candidate
        that gives its stage, the step at which it stopped and the run time of each step. ``studies/candidate_cost.py``
        on 2026-12-24 took the hand sizing through every schematic step in 414 processor-seconds. The counts in
-       ``design/space.toml`` were planned from the second ``make optimise`` of 2026-12-24, which took 78 minutes on
-       8 cores, to end within 90 minutes with the final stage. The third run took 2 hours 12 minutes, because more
-       of its candidates reached the leakage, and the README's Cost and budget section works out what fits.
-       ``signoff/pending`` lists the optimised sizing as open.
+       ``design/space.toml`` were cut after the third ``make optimise`` of 2026-12-24 took 2 hours 12 minutes on 8
+       cores. The fourth run, with 144 candidates and the family margins, took 39 minutes with its final stage and
+       chose the committed sizing, as the README's Cost and budget section records.
    * - 10
      - The crossings were to run only the shortest bench, which is the supply bench. A mixer whose sinks leave
        saturation at slow_cold (3.135 V, -40 C, highest VBE) draws less current and passes it, while its gain and
@@ -120,8 +119,9 @@ so, and ``signoff/pending`` holds the missing part.
        sink VDS there.
      - ``make crossings``, whose report fails on a miss, a missing figure or a garbled line. Its run on the hand
        sizing on 2026-12-24 held every row at every crossing but the P1dB at slow_cold, -12.306 dBm against
-       -12.3 dBm, which ``signoff/pending`` lists as ``crossing:slow_cold:input_p1db``. The optimiser's final stage
-       runs the same benches at the same crossings on each candidate that holds on its extracted layout.
+       -12.3 dBm. The optimiser's final stage runs the same benches at the same crossings on each candidate that
+       holds on its extracted layout, and its pick, the committed sizing, held every row at every crossing in
+       ``make crossings`` on 2026-12-24, the P1dB at res_slow_hbt_fast by 0.26 dB.
    * - 11
      - A per-side trim that exists only in the leakage bench would sign off a leakage that a fabricated mixer, with
        no trim pin or stored setting, cannot reach. A search at each LO point could also pick a different value at

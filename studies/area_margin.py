@@ -31,7 +31,7 @@ def entries(path):
 
 def least(found, stages):
     feasible = [entry for entry in found if entry["stage"] in stages and entry["feasible"]
-                and "repeat_of" not in entry["details"]]
+                and "repeat_of" not in entry.get("details", {})]
     return min(feasible, key=lambda entry: (entry["area"], entry["count"])) if feasible else None
 
 

@@ -427,7 +427,7 @@ def test_imbalance_leakage_refuses_empty_input(impedance, imbalance, tone):
 
 @pytest.mark.parametrize("group, name, ohms, corner", [("reference", "ohms", 1000.0, "tt"),
                                                      ("reference", "ohms", 3000.0, "fast_cold"),
-                                                     ("follower_bias", "ohms", 500.0, "tt")])
+                                                     ("follower_bias", "ohms", 400.0, "tt")])
 def test_negative_vce_stops_with_a_hand_error(group, name, ohms, corner):
     table = design.read(SIZING)
     table["load"]["ohms"] = 2500.0 if group == "reference" else table["load"]["ohms"]

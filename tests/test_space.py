@@ -104,8 +104,8 @@ def test_committed_space_reads():
     mixer_space = space.read(SPACE)
     print(f"{len(mixer_space.variables)} variables, stages {mixer_space.stages}")
     assert len(mixer_space.variables) == 19
-    assert mixer_space.stages == {"seed": 1, "tpe_trials": 80, "tpe_batch": 8, "nsga_population": 16,
-                                  "nsga_generations": 9}
+    assert mixer_space.stages == {"seed": 1, "tpe_trials": 48, "tpe_batch": 8, "nsga_population": 16,
+                                  "nsga_generations": 6}
     assert space.check_mixer(mixer_space) is mixer_space
     assert set(mixer_space.names) == set(MOVES)
 

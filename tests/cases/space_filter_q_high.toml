@@ -2,7 +2,7 @@
 # variable at the committed point.
 # pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
 # rather than edit it.
-# Drawn with the LO common mode at 0.6591 of vcc, the filter pole at 19.853 GHz and its Q at 1.1995.
+# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 19.855 GHz and its Q at 1.1994.
 
 chosen_by = "pewit/corners.py, corner set of design/space.toml, corner filter_q_high"
 
@@ -32,11 +32,11 @@ width = 4.3
 
 [reference]
 fingers = 2
-ohms = 18495.4
+ohms = 17337.699999999993
 width = 0.5
 
 [bleed]
-ohms = 15004.099999999991
+ohms = 14549.299999999992
 width = 1.0
 
 [base_divider]
@@ -49,8 +49,8 @@ ohms = 3000.0
 width = 0.5
 
 [lo_divider]
-top_ohms = 22500.0
-bottom_ohms = 43500.0
+top_ohms = 23361.5
+bottom_ohms = 42638.5
 width = 0.5
 
 [lo_feed]
@@ -63,7 +63,7 @@ width = 0.5
 
 [coupling]
 rf_femtofarads = 250.0
-lo_femtofarads = 250.0
+lo_femtofarads = 241.2
 
 [cascode]
 nx = 1
@@ -84,7 +84,7 @@ femtofarads = 500.0
 first_ohms = 200.0
 second_ohms = 200.0
 width = 1.0
-feedback_femtofarads = 63.59
+feedback_femtofarads = 63.58
 ground_femtofarads = 2.15
 
 [follower]
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 10003.400000000001
+ohms = 10501.599999999995
 width = 0.5
 
 [follower_collector]

@@ -32,11 +32,11 @@ width = 4.3
 
 [reference]
 fingers = 2
-ohms = 18507.199999999993
+ohms = 17348.5
 width = 0.5
 
 [bleed]
-ohms = 10110.599999999999
+ohms = 9592.500000000005
 width = 1.0
 
 [base_divider]
@@ -63,7 +63,7 @@ width = 0.5
 
 [coupling]
 rf_femtofarads = 250.0
-lo_femtofarads = 250.0
+lo_femtofarads = 241.2
 
 [cascode]
 nx = 1
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 10004.200000000004
+ohms = 10501.999999999993
 width = 0.5
 
 [follower_collector]

@@ -32,11 +32,11 @@ width = 4.3
 
 [reference]
 fingers = 2
-ohms = 18496.20000000001
+ohms = 17337.599999999995
 width = 0.5
 
 [bleed]
-ohms = 19040.600000000002
+ohms = 18053.899999999987
 width = 1.0
 
 [base_divider]
@@ -63,7 +63,7 @@ width = 0.5
 
 [coupling]
 rf_femtofarads = 250.0
-lo_femtofarads = 250.0
+lo_femtofarads = 241.2
 
 [cascode]
 nx = 1
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 10004.000000000004
+ohms = 10501.89999999999
 width = 0.5
 
 [follower_collector]

@@ -2,7 +2,7 @@
 # low bound (load_ohms 2500, tail_current_ma 0.3), with every other variable at the committed point.
 # pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
 # rather than edit it.
-# Drawn with the LO common mode at 0.6591 of vcc, the filter pole at 13.441 GHz and its Q at 0.5010.
+# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 13.443 GHz and its Q at 0.5009.
 
 chosen_by = "pewit/corners.py, corner set of design/space.toml, corner load_ohms_high_tail_low"
 
@@ -32,11 +32,11 @@ width = 4.3
 
 [reference]
 fingers = 2
-ohms = 63668.8
+ohms = 63667.60000000001
 width = 0.5
 
 [bleed]
-ohms = 43946.79999999998
+ohms = 44942.00000000002
 width = 1.0
 
 [base_divider]
@@ -49,8 +49,8 @@ ohms = 3000.0
 width = 0.5
 
 [lo_divider]
-top_ohms = 22500.0
-bottom_ohms = 43500.0
+top_ohms = 23361.5
+bottom_ohms = 42638.5
 width = 0.5
 
 [lo_feed]
@@ -63,7 +63,7 @@ width = 0.5
 
 [coupling]
 rf_femtofarads = 250.0
-lo_femtofarads = 250.0
+lo_femtofarads = 241.2
 
 [cascode]
 nx = 1
@@ -84,7 +84,7 @@ femtofarads = 500.0
 first_ohms = 200.0
 second_ohms = 200.0
 width = 1.0
-feedback_femtofarads = 31.86
+feedback_femtofarads = 31.85
 ground_femtofarads = 2.15
 
 [follower]
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 8542.400000000003
+ohms = 9044.199999999995
 width = 0.5
 
 [follower_collector]

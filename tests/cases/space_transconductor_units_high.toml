@@ -2,7 +2,7 @@
 # (transconductor_units 4), with every other variable at the committed point.
 # pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
 # rather than edit it.
-# Drawn with the LO common mode at 0.6591 of vcc, the filter pole at 19.864 GHz and its Q at 0.7403.
+# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 19.864 GHz and its Q at 0.7403.
 
 chosen_by = "pewit/corners.py, corner set of design/space.toml, corner transconductor_units_high"
 
@@ -32,11 +32,11 @@ width = 4.3
 
 [reference]
 fingers = 2
-ohms = 18557.0
+ohms = 17397.600000000006
 width = 0.5
 
 [bleed]
-ohms = 15004.4
+ohms = 14542.699999999992
 width = 1.0
 
 [base_divider]
@@ -49,8 +49,8 @@ ohms = 3000.0
 width = 0.5
 
 [lo_divider]
-top_ohms = 22500.0
-bottom_ohms = 43500.0
+top_ohms = 23361.5
+bottom_ohms = 42638.5
 width = 0.5
 
 [lo_feed]
@@ -63,7 +63,7 @@ width = 0.5
 
 [coupling]
 rf_femtofarads = 250.0
-lo_femtofarads = 250.0
+lo_femtofarads = 241.2
 
 [cascode]
 nx = 1
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 10004.000000000004
+ohms = 10492.2
 width = 0.5
 
 [follower_collector]

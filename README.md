@@ -160,43 +160,45 @@ sizing and holds each figure against a second source. It is part of `make test`.
 
 | Figure | Second source | Allowed | Found |
 |---|---|---|---|
-| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.59 against -13.60 dBm, 0.008 dB apart |
-| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.59 against -13.65 dBm, 0.06 dB apart |
-| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1154 against 1.1154 V |
-| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 9.42 against 9.28 GHz, ratio 1.015 |
-| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.86 to 1.05 dB under the formula at LO 23, 35 and 47 GHz |
-| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.017 to 0.028 dB under the single tones |
+| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.35 against -13.35 dBm, 0.008 dB apart |
+| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.35 against -13.33 dBm, 0.02 dB apart |
+| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1117 against 1.1117 V |
+| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 9.34 against 9.22 GHz, ratio 1.013 |
+| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.87 to 1.10 dB under the formula at LO 23, 35 and 47 GHz |
+| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.015 to 0.029 dB under the single tones |
 
 The Found column comes from a run of `tests/test_benches.py` on 2026-12-24, on the schematic of the committed
-sizing with CIF1 and CIF2. The hand formula for a DC imbalance reads high, in part because the quad does not
+sizing, the optimiser's pick. The hand formula for a DC imbalance reads high, in part because the quad does not
 switch as a square wave at these LO frequencies. A swapped LO and RF tone would read the RF feedthrough in place of
 the planted leakage.
 
-The multi-tone comparison catches a wrong tone level or a tone read from the wrong bin, but not a product that
-lands on a tone. A planted group of 3, 5 and 7 GHz, whose product 2 x 42 - 40 GHz lands on the RF tone of 3 GHz,
-read 0.021 to 0.029 dB under the single tones, inside the 0.03 dB that the other tones' drive takes off every tone.
-The test stays in as a listed
-miss in `signoff/pending`, and the tone plan check, which finds that product, guards the groups.
+The multi-tone comparison catches a wrong tone level or a tone read from the wrong bin, but not a product that lands
+on a tone. A planted group of 3, 5 and 7 GHz, whose product 2 x 42 - 40 GHz lands on the RF tone of 3 GHz, read
+0.019 to 0.027 dB under the single tones in the same run, inside the 0.03 dB that the other tones' drive takes off
+every tone. The test stays in as a listed miss in `signoff/pending`, and the tone plan check, which finds that
+product, guards the groups.
 
 ### Leakage over 200 samples
 
 `make mc` runs the leakage bench on 200 mismatch samples of the extracted layout through `signoff sim`, outside CI,
 and writes `build/mc/leakage.md` with the worst, the median and the count of samples over -35 dBc at each LO point.
-It took 16 minutes on 8 cores, beside a run of `make space-check`. signoff sim exits with a non-zero status whenever
+signoff sim exits with a non-zero status whenever
 a sample misses the row, so `make mc` goes on to the report, which fails unless every sample gave a value at every
 LO point.
 
-The run of `make mc` on 2026-12-24, on the compact floor plan with CIF1 and CIF2, gave these figures. The first
-layout had read -36.9 dBc at worst at LO 23 GHz, with a median of -46.0 dBc.
+The run of `make mc` on the optimiser's pick on 2026-12-24 took 12 minutes on 8 cores, beside a run of `make test`,
+and gave these figures.
+On the hand sizing, an earlier run had read -35.3 dBc at worst at LO 23 GHz (sample 108), with a median of -47.5
+dBc.
 
 | LO | Worst | Median | Samples over -35 dBc |
 |---|---|---|---|
-| 23 GHz | -35.3 dBc (sample 108) | -47.5 dBc | 0 of 200 |
-| 35 GHz | -40.0 dBc | -51.1 dBc | 0 of 200 |
-| 47 GHz | -40.8 dBc | -52.4 dBc | 0 of 200 |
+| 23 GHz | -35.7 dBc (sample 32) | -48.0 dBc | 0 of 200 |
+| 35 GHz | -41.6 dBc (sample 32) | -52.2 dBc | 0 of 200 |
+| 47 GHz | -41.9 dBc (sample 151) | -52.1 dBc | 0 of 200 |
 
-Over 200 samples the worst is 0.3 dB under the row, where the 40 samples of sign-off leave 2.1 dB. Treat the row's
-margin as thin.
+The worst of the 200 samples is sample 32, which is one of the 40 of sign-off, so the larger draw found nothing
+worse than sign-off did. It sits 0.7 dB under the row. Treat the row's margin as thin.
 
 ### Crossings
 
@@ -208,20 +210,22 @@ writes `build/crossings/report.md`. It exits with status 1 when a row misses, wh
 line can't be read or when a figure comes from the schematic. signoff sim exits with a non-zero status whenever a
 row misses, so make goes on to the report, which decides.
 
-The first run, on the hand sizing on 2026-12-24 beside a run of `make optimise`, took 3 minutes on 8 cores. It
-missed the P1dB row at slow_cold by 0.006 dB, as the table shows, and `signoff/pending` lists the miss as
-`crossing:slow_cold:input_p1db`.
+The run on the optimiser's pick on 2026-12-24 took 3 minutes on 8 cores, beside `make space-cases`, and met every
+row at every crossing.
+Its figures equal those that the optimiser's final stage read for the same candidate.
 
 | Row | Limit | slow_cold | fast_hot_low | res_fast_hbt_slow | res_slow_hbt_fast |
 |---|---|---|---|---|---|
-| conversion_gain | at least 5 dB | 6.826 | 7.641 | 5.882 | 9.139 |
-| input_p1db | at least -12.3 dBm | -12.306, missed | -11.155 | -10.374 | -12.288 |
-| supply_current | at most 3 mA | 2.010 | 2.486 | 2.602 | 2.214 |
-| if_bandwidth | at least 6 GHz | 7.895 | 8.911 | 9.129 | 7.861 |
-| hbt_vce | at most 1.6 V | 1.198 | 1.090 | 1.159 | 1.129 |
+| conversion_gain | at least 5 dB | 7.072 | 7.881 | 6.054 | 9.414 |
+| input_p1db | at least -12.3 dBm | -11.977 | -10.896 | -10.042 | -12.044 |
+| supply_current | at most 3 mA | 2.072 | 2.561 | 2.678 | 2.287 |
+| if_bandwidth | at least 6 GHz | 7.777 | 8.769 | 8.998 | 7.743 |
+| hbt_vce | at most 1.6 V | 1.215 | 1.163 | 1.165 | 1.178 |
 
-slow_cold has the highest VBE and the lowest vcc, and the P1dB there sits 0.87 dB under the -11.44 dBm that the
-CI sign-off of the hand sizing read at slow_hot. The optimiser's P1dB margin keeps that gap (see Evaluation).
+The thinnest crossing is the P1dB at res_slow_hbt_fast, 0.26 dB over the row. The first run, on the hand sizing,
+read -12.306 dBm at slow_cold, 0.006 dB under the row, and 0.87 dB under the -11.44 dBm that the hand sizing's CI
+sign-off read at slow_hot. slow_cold has the highest VBE and the lowest vcc. The optimiser's P1dB margins keep that
+gap (see Evaluation).
 
 ### Leakage study
 
@@ -273,24 +277,23 @@ Every figure must agree within a ratio of 1.2 either way, so that a factor of 2 
 
 | Figure | Ratio of hand to ngspice, least and greatest over the six cases |
 |---|---|
-| Tail current per side | 0.982 to 1.004 |
-| Bleed current | 0.983 to 1.005 |
-| Load current | 0.985 to 1.063 |
+| Tail current per side | 0.985 to 1.004 |
+| Bleed current | 0.982 to 1.005 |
+| Load current | 0.988 to 1.063 |
 | Follower current | 0.997 to 1.008 |
-| Supply current | 0.989 to 1.003 |
+| Supply current | 0.991 to 1.003 |
 | Transconductor VCE | 0.967 to 1.005 |
 | Quad VCE | 1.000 to 1.007 |
-| Cascode VCE | 0.966 to 1.010 |
-| Follower VCE | 0.973 to 1.007 |
+| Cascode VCE | 0.965 to 1.010 |
+| Follower VCE | 0.976 to 1.007 |
 | Conversion gain at 20 GHz | 0.947 to 1.075 |
 | IF corner | 0.996 to 1.097 |
 
-These ratios come from a run of `tests/test_hand_agreement.py` on 2026-12-24, with CIF1 and CIF2 in every case.
-The other rows read as on 2026-12-22, when the gain's greatest ratio was 1.074 and the IF corner's range 1.002 to
-1.103. The hand gain lies within 0.5 dB of the schematic's either way. Against the extracted figures under Figures,
-at 20 GHz, it is 0.6 dB high at tt, 1.6 dB high at slow_hot and 0.6 dB low at fast_cold, because the model knows no
-layout parasitic but the load-node wiring.
-Keep that margin when you screen a sizing by hand.
+These ratios come from a run of `tests/test_hand_agreement.py` on 2026-12-24, with CIF1 and CIF2 in every case and
+the optimiser's pick as the committed sizing. The hand gain lies within 0.7 dB of the schematic's either way.
+Against the extracted figures under Figures, at 20 GHz, it is 0.6 dB high at tt, 1.6 dB high at slow_hot and 0.7 dB
+low at fast_cold, because the model knows no layout parasitic but the load-node wiring. Keep that margin when you
+screen a sizing by hand.
 
 The fault `hand_rl_half` in `signoff/mixer.toml` applies `tests/faults/hand_rl_half.patch`, which halves RL in the
 rendered netlist only, and signoff's faults check confirms that `make hand-check` then fails.
@@ -333,10 +336,10 @@ lose its place and go to the top or the side. In a trial drawing on 2026-12-24, 
 CK of 180 fF in place of 120 fF moved RFE1 and RFE2 above the filter row and grew the cell from 10986 to 12341 um2.
 
 The generator prints the area that the device boxes cover, counting an overlap once, and the utilisation, that
-area over the cell's. For the committed sizing it printed `layout: wrote build/gds/mixer.gds, 84.700 x 130.700 um,
-11070 um2` and `layout: devices cover 4615 um2, utilisation 41.7%` (`make layout` on 2026-12-24). The layout before
-the compact floor plan was 137.20 by 200.70 um, 27536 um2, with side columns for the couplings and the bleeds and
-the cascode divider and CC stacked on top of the filter row.
+area over the cell's. For the committed sizing it printed `layout: wrote build/gds/mixer.gds, 86.700 x 130.700 um,
+11332 um2` and `layout: devices cover 4598 um2, utilisation 40.6%` (`make layout` on 2026-12-24). The hand sizing
+drew 84.70 by 130.70 um, 11070 um2. The layout before the compact floor plan was 137.20 by 200.70 um, 27536 um2,
+with side columns for the couplings and the bleeds and the cascode divider and CC stacked on top of the filter row.
 
 | Feature | How it is drawn |
 |---|---|
@@ -434,75 +437,81 @@ area, against the box of the drawn GDS to 1 um2, and writes `build/space/report.
 The mapping refused sample 5, whose LO common mode can't keep the followers under 1.6 V of VCE at fast_cold by
 hand, and wrote the other 15. They are a score of the generator over the space, not a proof that every point draws.
 
-`make space-check SPACE_JOBS=2` on 2026-12-24 drew all 55 sizings with the compact floor plan, the 40 corners and
-the 15 drawn points, clean in 11 min, beside a run of `make mc`, and the generator's area equalled the GDS's to
-0.01 um2 in every one. The space is not cut. The table puts each area beside the one that the first floor plan drew
-on 2026-12-23, which had no CIF1 and CIF2. The utilisation is the generator's printed figure.
+`make space-check SPACE_JOBS=3` on 2026-12-24, with the corner set written from the optimiser's sizing, drew all
+55 sizings, the 40 corners and the 15 drawn points, in 6 minutes on 8 cores. The generator's area equalled the
+GDS's to 0.01 um2 in every one, LVS passed in every one, and DRC passed in all but `rf_coupling_ff_high`, with CRF1
+and CRF2 of 1000 fF. There KLayout found three Metal3 spacing markers (M3.b, 0.21 um) near (19.78, 73.1) um, so the
+router left two Metal3 shapes too close beside the large CRF2. `signoff/pending` lists it as
+`miss:space_rf_coupling_ff_high_drc`. The same corner drew clean at the hand sizing's point, in the earlier run
+described below. The utilisation is the generator's printed figure.
 
-| Sizing | Before, W x H (um) | Before (um2) | Compact, W x H (um) | Compact (um2) | Utilisation | DRC | LVS |
-|---|---|---|---|---|---|---|---|
-| `bleed_share_high` | 128.20 x 191.95 | 24608 | 86.70 x 130.70 | 11332 | 39.5% | pass | pass |
-| `bleed_share_low` | 163.70 x 200.20 | 32773 | 86.70 x 130.70 | 11332 | 43.6% | pass | pass |
-| `cascode_nx_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.9% | pass | pass |
-| `cascode_shunt_ff_high` | 137.20 x 200.70 | 27536 | 101.70 x 145.95 | 14843 | 32.8% | pass | pass |
-| `cascode_shunt_ff_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 39.9% | pass | pass |
-| `cascode_units_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 42.5% | pass | pass |
-| `counts_high` | 180.20 x 200.70 | 36166 | 152.70 x 130.70 | 19958 | 29.4% | pass | pass |
-| `counts_low` | 137.20 x 200.70 | 27536 | 83.20 x 130.70 | 10874 | 40.1% | pass | pass |
-| `degeneration_ohms_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 42.3% | pass | pass |
-| `degeneration_ohms_low` | 137.20 x 200.70 | 27536 | 108.70 x 130.70 | 14207 | 32.8% | pass | pass |
-| `filter_high_high` | 140.70 x 200.70 | 28238 | 89.70 x 135.70 | 12172 | 38.5% | pass | pass |
-| `filter_high_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
-| `filter_low_high` | 137.20 x 200.70 | 27536 | 84.70 x 135.20 | 11451 | 40.7% | pass | pass |
-| `filter_low_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.6% | pass | pass |
-| `filter_pole_ghz_high` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.7% | pass | pass |
-| `filter_pole_ghz_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.7% | pass | pass |
-| `filter_q_high` | 140.70 x 200.70 | 28238 | 89.70 x 135.70 | 12172 | 38.5% | pass | pass |
-| `filter_q_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
-| `follower_current_ma_high` | 137.20 x 194.95 | 26747 | 84.70 x 130.70 | 11070 | 41.6% | pass | pass |
-| `follower_current_ma_low` | 146.20 x 198.20 | 28977 | 96.70 x 130.70 | 12639 | 37.5% | pass | pass |
-| `lo_common_mode_high` | 132.70 x 200.70 | 26633 | 84.70 x 130.70 | 11070 | 41.2% | pass | pass |
-| `lo_common_mode_low` | 141.70 x 200.70 | 28439 | 84.70 x 130.70 | 11070 | 42.1% | pass | pass |
-| `lo_coupling_ff_high` | 163.20 x 200.70 | 32754 | 117.20 x 130.70 | 15318 | 37.0% | pass | pass |
-| `lo_coupling_ff_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 39.0% | pass | pass |
-| `load_ohms_high_tail_low` | 180.70 x 202.70 | 36628 | 86.70 x 150.45 | 13044 | 40.7% | pass | pass |
-| `load_ohms_low` | 137.20 x 190.70 | 26164 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
-| `load_width_high` | 137.20 x 205.20 | 28153 | 84.70 x 148.95 | 12616 | 40.6% | pass | pass |
-| `quad_nx_high` | 137.20 x 200.70 | 27536 | 89.70 x 130.70 | 11724 | 40.8% | pass | pass |
-| `quad_units_high` | 143.20 x 200.70 | 28740 | 101.70 x 130.70 | 13292 | 37.3% | pass | pass |
-| `quad_units_low` | 137.20 x 200.70 | 27536 | 84.70 x 130.70 | 11070 | 40.2% | pass | pass |
-| `quad_units_three` | 137.20 x 200.70 | 27536 | 89.70 x 130.70 | 11724 | 40.8% | pass | pass |
-| `rf_coupling_ff_high` | 163.20 x 200.70 | 32754 | 110.20 x 130.70 | 14403 | 39.4% | pass | pass |
-| `rf_coupling_ff_low` | 137.20 x 200.70 | 27536 | 83.20 x 133.20 | 11082 | 38.9% | pass | pass |
-| `sink_area_high` | 171.20 x 210.70 | 36072 | 100.20 x 140.70 | 14098 | 41.3% | pass | pass |
-| `sink_area_low` | 132.70 x 195.70 | 25969 | 84.70 x 125.70 | 10647 | 40.1% | pass | pass |
-| `tail_current_ma_high` | 137.20 x 200.20 | 27467 | 84.70 x 130.70 | 11070 | 41.5% | pass | pass |
-| `tail_current_ma_low` | 180.70 x 191.70 | 34640 | 93.20 x 133.20 | 12414 | 40.6% | pass | pass |
-| `transconductor_nx_high` | 137.20 x 200.70 | 27536 | 106.70 x 130.70 | 13946 | 34.2% | pass | pass |
-| `transconductor_units_high` | 137.20 x 200.70 | 27536 | 108.70 x 130.70 | 14207 | 33.7% | pass | pass |
-| `transconductor_units_low` | 137.20 x 200.70 | 27536 | 83.20 x 130.70 | 10874 | 41.7% | pass | pass |
-| `sample_01` | 149.70 x 189.70 | 28398 | 127.70 x 134.20 | 17137 | 32.0% | pass | pass |
-| `sample_02` | 191.70 x 197.70 | 37899 | 136.20 x 140.95 | 19197 | 29.7% | pass | pass |
-| `sample_03` | 162.20 x 211.95 | 34378 | 123.70 x 153.20 | 18951 | 35.2% | pass | pass |
-| `sample_04` | 161.20 x 201.45 | 32474 | 136.70 x 143.95 | 19678 | 33.3% | pass | pass |
-| `sample_06` | 152.70 x 193.95 | 29616 | 133.70 x 135.45 | 18110 | 27.6% | pass | pass |
-| `sample_07` | 154.70 x 199.20 | 30816 | 113.20 x 133.45 | 15107 | 35.7% | pass | pass |
-| `sample_08` | 188.20 x 190.95 | 35937 | 107.20 x 135.70 | 14547 | 38.6% | pass | pass |
-| `sample_09` | 144.70 x 199.95 | 28933 | 83.20 x 154.70 | 12871 | 40.1% | pass | pass |
-| `sample_10` | 169.20 x 191.95 | 32478 | 130.20 x 133.45 | 17375 | 37.0% | pass | pass |
-| `sample_11` | 160.20 x 201.20 | 32232 | 123.70 x 143.45 | 17745 | 36.8% | pass | pass |
-| `sample_12` | 183.70 x 214.95 | 39486 | 140.20 x 156.45 | 21934 | 33.1% | pass | pass |
-| `sample_13` | 157.20 x 192.70 | 30292 | 103.70 x 126.70 | 13139 | 40.6% | pass | pass |
-| `sample_14` | 182.20 x 210.70 | 38390 | 131.20 x 151.70 | 19903 | 32.9% | pass | pass |
-| `sample_15` | 185.20 x 209.70 | 38836 | 107.70 x 138.45 | 14911 | 43.0% | pass | pass |
-| `sample_16` | 182.70 x 201.45 | 36805 | 139.20 x 142.45 | 19829 | 33.6% | pass | pass |
+| Sizing | W x H (um) | Area (um2) | Utilisation | DRC | LVS |
+|---|---|---|---|---|---|
+| `bleed_share_high` | 86.70 x 130.70 | 11332 | 39.4% | pass | pass |
+| `bleed_share_low` | 86.70 x 130.70 | 11332 | 43.4% | pass | pass |
+| `cascode_nx_high` | 86.70 x 130.70 | 11332 | 40.8% | pass | pass |
+| `cascode_shunt_ff_high` | 84.70 x 148.45 | 12574 | 38.6% | pass | pass |
+| `cascode_shunt_ff_low` | 85.70 x 130.70 | 11201 | 39.3% | pass | pass |
+| `cascode_units_high` | 86.70 x 130.70 | 11332 | 41.3% | pass | pass |
+| `counts_high` | 152.70 x 130.70 | 19958 | 29.3% | pass | pass |
+| `counts_low` | 86.70 x 130.70 | 11332 | 38.3% | pass | pass |
+| `degeneration_ohms_high` | 86.70 x 130.70 | 11332 | 41.1% | pass | pass |
+| `degeneration_ohms_low` | 108.70 x 130.70 | 14207 | 32.6% | pass | pass |
+| `filter_high_high` | 88.70 x 135.70 | 12037 | 38.8% | pass | pass |
+| `filter_high_low` | 86.70 x 130.70 | 11332 | 40.4% | pass | pass |
+| `filter_low_high` | 86.70 x 135.20 | 11722 | 39.7% | pass | pass |
+| `filter_low_low` | 86.70 x 130.70 | 11332 | 40.5% | pass | pass |
+| `filter_pole_ghz_high` | 86.70 x 130.70 | 11332 | 40.6% | pass | pass |
+| `filter_pole_ghz_low` | 86.70 x 130.70 | 11332 | 40.6% | pass | pass |
+| `filter_q_high` | 88.70 x 135.70 | 12037 | 38.8% | pass | pass |
+| `filter_q_low` | 86.70 x 130.70 | 11332 | 40.4% | pass | pass |
+| `follower_current_ma_high` | 84.70 x 130.70 | 11070 | 41.4% | pass | pass |
+| `follower_current_ma_low` | 96.70 x 130.70 | 12639 | 37.4% | pass | pass |
+| `lo_common_mode_high` | 87.70 x 130.70 | 11462 | 39.6% | pass | pass |
+| `lo_common_mode_low` | 86.70 x 130.70 | 11332 | 40.9% | pass | pass |
+| `lo_coupling_ff_high` | 117.20 x 130.70 | 15318 | 37.0% | pass | pass |
+| `lo_coupling_ff_low` | 86.70 x 130.70 | 11332 | 38.0% | pass | pass |
+| `load_ohms_high_tail_low` | 86.70 x 150.20 | 13022 | 40.8% | pass | pass |
+| `load_ohms_low` | 84.70 x 130.70 | 11070 | 41.3% | pass | pass |
+| `load_width_high` | 84.70 x 148.95 | 12616 | 40.5% | pass | pass |
+| `quad_nx_high` | 89.20 x 130.70 | 11658 | 40.9% | pass | pass |
+| `quad_units_high` | 101.20 x 130.70 | 13227 | 37.3% | pass | pass |
+| `quad_units_low` | 86.70 x 130.70 | 11332 | 39.1% | pass | pass |
+| `quad_units_three` | 89.20 x 130.70 | 11658 | 40.9% | pass | pass |
+| `rf_coupling_ff_high` | 110.20 x 133.20 | 14679 | 38.5% | fail | pass |
+| `rf_coupling_ff_low` | 86.70 x 130.70 | 11332 | 37.9% | pass | pass |
+| `sample_01` | 127.70 x 134.20 | 17137 | 32.0% | pass | pass |
+| `sample_02` | 136.20 x 140.95 | 19197 | 29.7% | pass | pass |
+| `sample_03` | 123.70 x 153.20 | 18951 | 35.2% | pass | pass |
+| `sample_04` | 136.70 x 143.95 | 19678 | 33.3% | pass | pass |
+| `sample_06` | 133.70 x 135.45 | 18110 | 27.6% | pass | pass |
+| `sample_07` | 113.20 x 133.45 | 15107 | 35.7% | pass | pass |
+| `sample_08` | 107.20 x 135.70 | 14547 | 38.6% | pass | pass |
+| `sample_09` | 83.20 x 154.70 | 12871 | 40.1% | pass | pass |
+| `sample_10` | 130.20 x 133.45 | 17375 | 37.0% | pass | pass |
+| `sample_11` | 123.70 x 143.45 | 17745 | 36.8% | pass | pass |
+| `sample_12` | 140.20 x 156.45 | 21934 | 33.1% | pass | pass |
+| `sample_13` | 103.70 x 126.70 | 13139 | 40.6% | pass | pass |
+| `sample_14` | 131.20 x 151.70 | 19903 | 32.9% | pass | pass |
+| `sample_15` | 107.70 x 138.45 | 14911 | 43.0% | pass | pass |
+| `sample_16` | 139.20 x 142.45 | 19829 | 33.6% | pass | pass |
+| `sink_area_high` | 100.20 x 140.70 | 14098 | 41.2% | pass | pass |
+| `sink_area_low` | 86.70 x 125.70 | 10898 | 39.0% | pass | pass |
+| `tail_current_ma_high` | 86.70 x 130.70 | 11332 | 40.5% | pass | pass |
+| `tail_current_ma_low` | 92.70 x 133.20 | 12348 | 40.8% | pass | pass |
+| `transconductor_nx_high` | 106.70 x 130.70 | 13946 | 34.1% | pass | pass |
+| `transconductor_units_high` | 108.70 x 130.70 | 14207 | 33.6% | pass | pass |
+| `transconductor_units_low` | 86.70 x 130.70 | 11332 | 39.8% | pass | pass |
 
-The compact areas run from 10647 to 21934 um2, 35% to 61% of the first floor plan's, and 54 of the 55 sizings are
-under the 20000 um2 stretch row. The utilisation runs from 27.6% (sample 6) to 43.6%. Large capacitors and long
-resistor chains that find no room beside the column go to the top or the side and leave gaps, so the widest
-sizings use their area least. An earlier run of the same day, before RBL1 and RBL2 were held below the quad block
-and before the sink gate bus was lifted off the gate contacts, failed sample 7, where the router could not take c1
-through the quad block to a bleed drawn above it, and sample 13, where no Via1 fitted between the gate contacts.
+The areas run from 10898 to 21934 um2, and 54 of the 55 sizings are under the 20000 um2 stretch row. The
+utilisation runs from 27.6% (sample 6) to 43.4%. Large capacitors and long resistor chains that find no room beside
+the column go to the top or the side and leave gaps, so the widest sizings use their area least.
+
+An earlier run of 2026-12-24, on the corner set written from the hand sizing, drew all 55 sizings clean. Its areas
+ran from 10647 to 21934 um2, 35% to 61% of the areas that the first floor plan drew on 2026-12-23. A run before it,
+before RBL1 and RBL2 were held below the quad block and before the sink gate bus was lifted off the gate contacts,
+failed sample 7, where the router could not take c1 through the quad block to a bleed drawn above it, and sample
+13, where no Via1 fitted between the gate contacts.
 
 ### Quad symmetry check
 
@@ -543,8 +552,8 @@ the core and the shapes drawn in the top cell as the ring, and prints one line f
 
 The check exits with status 1 and names the first device left outside when a ring is open. A missing file, a file
 that is not a GDSII stream, an unreadable stream or a layout with more than one top cell also fail. On the committed
-sizing it found 94 devices inside a ring of 84.50 by 130.50 um with 856 contacts (`make ring-check` on
-2026-12-24).
+sizing it found 96 devices inside a ring of 86.50 by 130.50 um with 864 contacts (`make ring-check` on
+2026-12-24). RFE1 and RFE2 each take two segments there, where the hand sizing's took one.
 
 `tests/test_guard_ring.py` draws small GDS files and holds the check to each case. A closed ring passes, and its
 printed box and contact counts match the drawing's own arithmetic. A gap of one 5 nm grid step in Activ, pSD or
@@ -555,11 +564,11 @@ files all fail.
 ## Optimiser
 
 `make optimise` sizes the mixer for the least drawn area that holds every binding row of the specification. It
-reads the search space in `design/space.toml` and starts from the hand sizing. Both of its stages run on the
+reads the search space in `design/space.toml` and starts from the committed sizing. Both of its stages run on the
 schematic, and a final stage then judges the least-area candidates on their extracted layouts, at the CI corners
 and at the crossings. It runs outside CI and writes its trial log, its Pareto set, the final stage's report and its
-pick to `build/optimise/`. No run has yet found a candidate that holds every row on its extracted layout (see
-Runs), so `design/mixer.toml` is still the hand sizing, and `signoff/pending` says so.
+pick to `build/optimise/`. The committed sizing is the pick of its fourth run, which started from the hand sizing
+of 6784d2a (see Runs).
 
 ### Search space
 
@@ -591,8 +600,9 @@ The pole pair is mapped onto all four filter parts. CFB is held at the kit's lea
 since a 1.14 um square misses the kit's least MIM area. With the follower and about 4 fF of wiring beside it, the
 filter's ground capacitance is 8.15 fF, which sets the sum of RL, RFA and RFB for the pole and Q. RFA and RFB take
 equal halves of what is left after RL, and CFA follows. The filter width grows from 0.5 um until both resistors are
-one straight segment. In the `make space-cases` run of 2026-12-23 the committed point mapped to RFA = RFB = 454
-ohm, CFA = 19.85 fF and CFB = 2.15 fF, where `design/mixer.toml` has 450 ohm, 20 fF and 2.2 fF.
+one straight segment. In the `make space-cases` run of 2026-12-23 the hand sizing's point mapped to RFA = RFB =
+454 ohm, CFA = 19.85 fF and CFB = 2.15 fF, where the hand sizing had 450 ohm, 20 fF and 2.2 fF. The optimiser's
+sizing takes the mapped values.
 
 Two variables are clipped where the kit or the devices set a bound, and the trial log keeps each clipped value as
 drawn. RFA and RFB are held at 200 ohm or more, so a large RL with a high pole and a high Q gets the least CFB and a
@@ -601,18 +611,18 @@ the committed RL of 420 ohm and 6.7 GHz at 2.5 kohm. An LO common mode is lowere
 under 1.6 V at fast_cold.
 
 Some points of the space can't be biased, and the mapping refuses them. In the same run, RL of 2 to 2.5 kohm at the
-committed tail current of 0.9 mA per side left the cascodes under 0.2 V of VCE at fast_cold by hand at any LO common
-mode of the range. A candidate there stops at the mapping with the reason in the trial log, and `signoff/pending` lists the
-corner as `miss:space_load_ohms_high`.
+hand sizing's tail current of 0.9 mA per side left the cascodes under 0.2 V of VCE at fast_cold by hand at any LO
+common mode of the range, and RL of 2.5 kohm at the committed 0.95 mA does the same. A candidate there stops at the
+mapping with the reason in the trial log, and `signoff/pending` lists the corner as `miss:space_load_ohms_high`.
 
 ### Stages
 
 Stage one is Optuna's TPE sampler, seed 1, multivariate, in batches of eight with the constant liar, and its first
-trial is the hand sizing. It minimises the drawn area under one constraint. Stage two is pymoo's NSGA-II, seed 1,
+trial is the start sizing. It minimises the drawn area under one constraint. Stage two is pymoo's NSGA-II, seed 1,
 over the drawn area and the worst normalised margin, under the same constraint. Its first population holds stage
 one's feasible candidates by least area, then its least violating ones, and is logged as repeats. A point met
-before takes its earlier figures and is logged as a repeat too. `design/space.toml` sets 80 TPE candidates and a
-population of 16 for 9 generations, 224 candidates in all.
+before takes its earlier figures and is logged as a repeat too. `design/space.toml` sets 48 TPE candidates and a
+population of 16 for 6 generations, 144 candidates in all.
 
 The constraint is the negated worst normalised margin over the figures that the candidate has, plus 10 for each
 row's worth of places without a figure. A candidate stops at its first failing step, so without that term one that
@@ -639,7 +649,7 @@ its schematic, extracted and crossing figures side by side and the shift of each
 them. The largest shift of each row is the margin that the schematic needs on the next run.
 
 `make optimise-final` runs the final stage again on the trial log of an earlier run, and `make optimise-random`
-runs the baseline, a random search of the same 224 candidates through the same schematic steps, without a final
+runs the baseline, a random search of the same 144 candidates through the same schematic steps, without a final
 stage.
 
 ### Evaluation
@@ -662,26 +672,59 @@ are. The candidates of a batch share one pool of threads, one per core, so that 
 cores busy. A run that fails or prints a line that can't be read rejects the candidate with the reason in the log.
 ngspice or KLayout missing from PATH, or a run past an hour, stops the whole loop.
 
-The rows are judged on the schematic with a margin for what the layout costs. Each margin is the hand sizing's
-shift from schematic to extracted figure at its least favourable CI corner, from `signoff sim --schematic` against
-the clean-clone CI sign-off of d80ab43. The P1dB margin also keeps the 0.87 dB by which `make crossings` read the
-hand sizing's P1dB at slow_cold under the CI sign-off's at slow_hot. `design/space.toml` names each shift. The
-final stage of the third run measured larger shifts on the candidates that the search prefers (see Runs).
+The rows are judged on the schematic with a margin for what the layout costs. The gain, P1dB and IF corner take
+the margin of the candidate's device family where that family's shift was measured (see Shift by device family),
+and the margin of the row where it was not. The row's own margin is the strictest that any measured family needs,
+so an unmeasured family is judged by the worst case known. The P1dB margins also keep the 0.87 dB by which `make
+crossings` read the hand sizing's P1dB at slow_cold under the CI sign-off's at slow_hot.
 
-| Row | Limit | Required of the schematic | Normalised by | Hand screen allows |
-|---|---|---|---|---|
-| conversion_gain | at least 5 dB | at least 8.0 dB | 1 dB | 1.0 dB below the limit |
-| input_p1db | at least -12.3 dBm | at least -13.5 dBm | 1 dB | 2.5 dB below |
-| supply_current | at most 3 mA | at most 3.12 mA | 0.3 mA | 0.5 mA above |
-| if_bandwidth | at least 6 GHz | at least 9.2 GHz | 0.6 GHz | none |
-| lo_leakage | at most -35 dBc | at most -35.4 dBc | 1 dB | not screened |
-| core_area | at most 48000 um2 | at most 48000 um2 | 4800 um2 | not screened |
-| hbt_vce | at most 1.6 V | at most 1.65 V | 0.16 V | none |
+| Row | Limit | Required of an unmeasured family | Required of the hand sizing's family | Normalised by | Hand screen allows |
+|---|---|---|---|---|---|
+| conversion_gain | at least 5 dB | at least 11.6 dB | at least 8.0 dB | 1 dB | 1.0 dB below the limit |
+| input_p1db | at least -12.3 dBm | at least -12.9 dBm | at least -13.5 dBm | 1 dB | 2.5 dB below |
+| supply_current | at most 3 mA | at most 3.11 mA | the same | 0.3 mA | 0.5 mA above |
+| if_bandwidth | at least 6 GHz | at least 9.6 GHz | at least 9.3 GHz | 0.6 GHz | none |
+| lo_leakage | at most -35 dBc | at most -36.7 dBc | the same | 1 dB | not screened |
+| core_area | at most 48000 um2 | at most 48000 um2 | the same | 4800 um2 | not screened |
+| hbt_vce | at most 1.6 V | at most 1.51 V | the same | 0.16 V | none |
+
+### Shift by device family
+
+A device family is the six device counts of the space, written as transconductor Nx and units, quad Nx and units
+and cascode Nx and units joined by dots. The hand sizing and the pick are family 1.2.1.2.1.1.
+`studies/family_shift.py` draws the committed sizing with only its counts changed, and runs conversion, compression, supply and ifbw at the three CI corners
+through `signoff sim`, once on the extracted layout and once with `--schematic`. A shift is how far the worst
+extracted figure lies on the failing side of the worst schematic figure, as the final stage counts it. Its run of
+2026-12-24 on eight families, made while the hand sizing was the committed one, read these.
+
+| Family | Drawn area | Gain shift | P1dB shift | IF corner shift | Supply shift | Largest VCE shift |
+|---|---|---|---|---|---|---|
+| 1.1.1.1.1.1 | 10874 um2 | 2.03 dB | -1.51 dB | 3.16 GHz | -0.121 mA | -0.006 V |
+| 1.1.1.2.1.1 | 10874 um2 | 2.73 dB | -1.76 dB | 3.15 GHz | -0.117 mA | -0.017 V |
+| 1.2.1.1.1.1 | 11070 um2 | 2.74 dB | -2.12 dB | 3.11 GHz | -0.125 mA | -0.012 V |
+| 1.2.1.2.1.1 | 11070 um2 | 2.69 dB | -2.15 dB | 3.17 GHz | -0.127 mA | -0.057 V |
+| 1.2.1.3.1.1 | 11724 um2 | 4.25 dB | -2.32 dB | 3.15 GHz | -0.124 mA | -0.030 V |
+| 1.2.1.4.1.1 | 13292 um2 | 5.81 dB | -2.53 dB | 3.05 GHz | -0.118 mA | -0.013 V |
+| 1.3.1.2.1.1 | 12639 um2 | 3.82 dB | -2.68 dB | 3.15 GHz | -0.112 mA | -0.006 V |
+| 1.3.1.4.1.1 | 13292 um2 | 6.21 dB | -2.97 dB | 3.04 GHz | -0.121 mA | -0.007 V |
+
+The gain's shift grows with the quad's units, from 2.0 to 2.7 dB with one or two to 4.2 dB with three and 5.8 to
+6.2 dB with four. The IF corner, the supply current and the VCE move about the same in every family. The four
+candidates of family 1.3.1.4.1.1 in the final stage of the third run lost 4.5 to 5.1 dB of gain, less than that
+family drawn with the hand sizing's other values, and their IF corner fell 3.3 to 3.5 GHz, more than here. So the
+shift depends on the other variables too, by up to 1.7 dB of gain within one family. The study ran in about 16
+minutes on 8 cores, four families at a time.
+
+Each [[family]] entry of `design/space.toml` sets a family's gain margin to its largest gain shift and 0.3 dB, its
+IF margin to its largest IF shift and 0.1 GHz, and its P1dB margin to its least P1dB rise less 0.87 dB, each
+rounded to the strict side. The hand sizing's family asks 3.0 dB, -1.2 dB and 3.3 GHz.
 
 The first two runs held the leakage at -37.4 dBc on the schematic, so that the pick would read -37 dBc on its
 extracted layout, 2 dB under the row, for the samples beyond the 40 of the row. The 13 candidates of those runs
-that reached the leakage bench missed it by 1.7 to 6.3 dB, and none held every row. The third run asks only for
-the row and the shift. `make mc` reads a pick's samples beyond the 40.
+that reached the leakage bench missed it by 1.7 to 6.3 dB, and none held every row. The third and fourth runs
+asked the row and a margin of 0.4 dB. The fourth run's pick read its worst leakage 1.64 dB higher on its
+extracted layout than on its schematic, so `design/space.toml` now asks 1.7 dB of the next run. `make mc` reads
+a pick's samples beyond the 40.
 
 A run writes these files.
 
@@ -696,67 +739,78 @@ A run writes these files.
 
 ### Runs
 
-These runs were made on 2026-12-24, each with seed 1 and the hand sizing as its first candidate. The first two
-held the leakage at -37.4 dBc on the schematic and had no term for unseen rows in the constraint. The third used the
-space file as it is committed. The second repeated the first's 176 candidates before it went on.
+These runs were made on 2026-12-24, each with seed 1 and the hand sizing of 6784d2a as its first candidate. The
+first two held the leakage at -37.4 dBc on the schematic and had no term for unseen rows in the constraint. The
+third judged every family by the hand sizing's shifts. The fourth used the family margins of Shift by device
+family and the counts of `design/space.toml`, with a leakage margin of 0.4 dB, and its pick is the committed sizing.
+The second repeated the first's 176 candidates before it went on.
 
 | Run | Candidates | Simulated | Through all three corners | Through the leakage | Feasible on the schematic | Final stage |
 |---|---|---|---|---|---|---|
 | First `make optimise`, TPE 80, NSGA-II 16 by 6 | 176 | 119 | 61 | 10 | 0 | not reached |
 | Second `make optimise`, TPE 80, NSGA-II 16 by 11 | 256 | 198 | 128 | 13 | 0 | not reached |
 | Third `make optimise`, TPE 80, NSGA-II 16 by 9 | 224 | 172 | 152 | 57 | 44 | 4 extracted, none held |
-| `make optimise-random`, seed 1 | 224 | 3 | 0 | 0 | 0 | none |
+| Fourth `make optimise`, TPE 48, NSGA-II 16 by 6 | 144 | 86 | 32 | 1 | 1 | 1 extracted, held, the pick |
+| `make optimise-random` with the third run's space file | 224 | 3 | 0 | 0 | 0 | none |
+| `make optimise-random` with the fourth run's space file | 144 | 2 | 0 | 0 | 0 | none |
 
 In the first two runs, stage two settled on candidates that missed the supply current at fast_cold, most of them
-by 1 to 7 uA, and never reached the leakage bench, while each of the 13 distinct candidates that did reach it
-missed -37.4 dBc by 1.7 to 6.3 dB. The third run found its first schematic-feasible candidate at count 64 and its least area, 12304 um2, at
-count 193. The random search stopped 221 of its 224 candidates at the mapping or the hand screen, and none of its
-three simulated candidates held the rows at tt.
+by 1 to 7 uA, and never reached the leakage bench. In the third, every one of the 44 schematic-feasible candidates
+had three transconductor units and four quad units, and the four that the final stage extracted lost 4.5 to 5.1 dB
+of gain to the layout against the 3.0 dB that the run allowed, and missed the 5 dB row with 3.37 to 4.23 dB. That
+led to the family margins. In the fourth run, candidates of an unmeasured family or of family 1.3.1.4.1.1 need 11.6
+dB of gain on the schematic, and none of them held every row. The run's one schematic-feasible candidate,
+count 85, has the hand sizing's family. The random search stopped 142 of its 144 candidates at the hand screen, and
+neither of the two that it simulated, the hand sizing and one other, held the rows at tt.
+
+A fifth run, with 80 TPE candidates, 12 generations and the leakage margin of 1.7 dB, was stopped at candidate 128
+of 272 after 30 minutes, beside a random search, so that the sign-off runs of this pick could go ahead. None of its
+candidates had held every row on the schematic by then. Its log is not committed.
 
 | Sizing | Drawn area | Run |
 |---|---|---|
 | Hand sizing on the compact floor plan | 11070 um2 | The clean-clone `.ci/run` of d80ab43 |
-| Least schematic-feasible area of TPE and NSGA-II | 12304 um2, candidate 193 | Third `make optimise` |
-| Least schematic-feasible area of the random search | none of 224 candidates | `make optimise-random` |
-| Least extracted-feasible area, the pick | none of 4 candidates | Final stage of the third `make optimise` |
+| Least schematic-feasible area of TPE and NSGA-II | 11332 um2, candidate 85 | Fourth `make optimise` |
+| Least schematic-feasible area of the random search | none of 144 candidates | `make optimise-random` with the fourth run's space file |
+| Least extracted-feasible area, the pick | 11332 um2, candidate 85 | Final stage of the fourth `make optimise` |
 
-`doc/area_margin.png` plots the drawn area of every simulated candidate of the third run and of the random search
-against its worst normalised margin on the schematic, with the four final candidates ringed. `make area-margin`
-draws it and prints the figures of the table above. It installs matplotlib into `.venv` for this plot alone, from
-the project's `study` extra.
+`doc/area_margin.png` plots the drawn area of every simulated candidate of the fourth run and of its random search
+against its worst normalised margin on the schematic, with the final candidate ringed. `make area-margin` draws it
+and prints the figures of the table above. It installs matplotlib into `.venv` for this plot alone, from the
+project's `study` extra.
 
 ![Area against worst normalised margin](doc/area_margin.png)
 
-The optimiser's least area is larger than the hand sizing's, and the trial log of the third run shows why. The hand
-sizing, candidate 1, read -13.58 dBm of P1dB at tt against the -13.5 dBm that its margin asks of the schematic, and
-`make crossings` read its extracted P1dB at slow_cold 0.006 dB under the row, so it can't be the pick as it stands.
-Only five simulated candidates were smaller than 12304 um2, and each missed a row. Candidate 195, at 11904 um2,
-missed the leakage by 0.004 dB at seed 12. Every one of the 44 schematic-feasible candidates has three
-transconductor units and four quad units, where the hand sizing has two of each, with sinks of 6.5 to 9.1 times the
-first sizing's gate area against 4, and RE of 33 to 36 ohm against 28.
+The pick is 262 um2 larger than the hand sizing, and the trial log of the fourth run shows why. The hand sizing,
+candidate 1, read -13.58 dBm of P1dB at tt against the -13.5 dBm that its family's margin asks of the schematic, and
+`make crossings` had read its extracted P1dB at slow_cold 0.006 dB under the row, so it can't be the pick as it
+stands. Candidate 85 raised the tail current from 0.90 to 0.95 mA per side, which lifted the P1dB on the schematic
+to -13.35 dBm at worst, and lowered the follower current from 0.217 to 0.205 mA, which raised RFE from 10.0 to 10.5
+kohm. RFE then takes two segments in place of one, each of RFE1 and RFE2 grows from 0.9 to 2.6 um wide, and the
+packer moved RCB out by 1.75 um, which widened the cell from 84.70 to 86.70 um. Only two of the 86 candidates that
+the run simulated were smaller, the hand sizing and candidate 83 at 11282 um2, and both missed the P1dB at tt, with
+-13.58 and -13.61 dBm.
 
-The final stage took the four least-area candidates through signoff, and each missed the gain on its extracted
-layout. Their figures at the least favourable CI corner, from `build/optimise/final.md`, are these.
+The final stage took candidate 85 through signoff, which held every row on its extracted layout at the CI corners
+and with the 40 leakage samples, and then at the four crossings. Its figures at the least favourable CI corner,
+from `build/optimise/final.md`, are these.
 
-| Candidate | Drawn area | Gain, schematic | Gain, extracted | IF corner, schematic | IF corner, extracted | Worst leakage, schematic | Worst leakage, extracted |
-|---|---|---|---|---|---|---|---|
-| 193 | 12304 um2 | 8.17 dB | 3.67 dB | 9.63 GHz | 6.31 GHz | -35.58 dBc | -38.08 dBc |
-| 214 | 12304 um2 | 8.03 dB | 3.37 dB | 9.60 GHz | 6.13 GHz | -35.87 dBc | -41.06 dBc |
-| 217 | 12304 um2 | 8.17 dB | 3.65 dB | 9.63 GHz | 6.32 GHz | -35.62 dBc | -38.29 dBc |
-| 222 | 12621 um2 | 9.35 dB | 4.23 dB | 9.41 GHz | 5.97 GHz | -35.48 dBc | -40.74 dBc |
+| Row | Required on the schematic | Schematic | Extracted | Shift | Margin asked | At the crossings |
+|---|---|---|---|---|---|---|
+| conversion_gain | at least 8.0 dB | 8.74 dB | 6.19 dB | 2.56 dB | 3.0 dB | 6.05 dB |
+| input_p1db | at least -13.5 dBm | -13.35 dBm | -11.23 dBm | -2.11 dB | -1.2 dB | -12.04 dBm |
+| supply_current | at most 3.11 mA | 3.097 mA | 2.960 mA | -0.137 mA | -0.11 mA | 2.678 mA |
+| if_bandwidth | at least 9.3 GHz | 9.34 GHz | 6.19 GHz | 3.15 GHz | 3.3 GHz | 7.74 GHz |
+| lo_leakage | at most -35.4 dBc | -37.31 dBc | -35.67 dBc | 1.64 dB | 0.4 dB | not run |
+| hbt_vce | at most 1.51 V | 1.256 V | 1.226 V | -0.030 V | 0.09 V | 1.215 V |
 
-Their gain fell 4.5 to 5.1 dB from schematic to extracted layout, where the hand sizing's falls 3.0 dB and the run
-allowed 3.0 dB. Their P1dB rose 2.0 to 2.1 dB, their leakage fell 2.5 to 5.3 dB, their supply current fell 0.12 mA
-and their IF corner fell 3.3 to 3.5 GHz. The shift of the gain grows with the device counts, so a fixed margin
-taken from the hand sizing does not hold for the candidates that the search prefers. The LO leakage study saw the
-same on the hand sizing, whose gain at 44 GHz at slow_hot fell to 2.4 dB with four quad units. A margin of 5.1 dB
-would not be enough either. No candidate of the three runs held 10.1 dB of gain at all three corners together with
-the IF corner and the supply current under the shifts above. The next run needs a schematic that carries the
-layout's wiring on the gain path, or an extraction of each candidate before it is ranked, and `signoff/pending`
-keeps the sizing open until then.
+Every shift but the leakage's lay inside the margin that the run asked, and the gain, P1dB and IF corner shifts lay
+within 0.13 dB, 0.04 dB and 0.03 GHz of those that `studies/family_shift.py` had read on the hand sizing, a second
+measurement of the same family by another route. The leakage rose 1.64 dB, four times its margin, and the pick
+holds that row by 0.67 dB. `design/space.toml` asks 1.7 dB of the next run.
 
-`studies/seed_check.py` held candidate 193's 40 leakage seeds from the trial log against `signoff sim
-signoff/mixer.toml leakage --schematic --samples 40` on the netlist that the final stage rendered for it, on
+`studies/seed_check.py` held candidate 193's 40 leakage seeds of the third run from its trial log against `signoff
+sim signoff/mixer.toml leakage --schematic --samples 40` on the netlist that the final stage rendered for it, on
 2026-12-24. All 40 seeds agreed to within 0.0001 dB at every LO point, against the 0.01 dB that it allows, so the
 evaluator's seed N is signoff's sample N.
 
@@ -767,13 +821,14 @@ evaluator's seed N is signoff's sample N.
 | Test | What it holds |
 |---|---|
 | `tests/test_rc_toy.py` | Both stages and the pick on an RC problem whose least area lies on its corner-frequency row, worked in closed form in the test, the random search's count, seed and start, the final stage's hook, and the rank of a candidate that stopped early |
-| `tests/test_pick.py` | The rows, the judgement and the pick on unequal lists in both orders, each row just past its required value, a tie, a NaN and a missing figure, a list with nothing feasible, and the count of rows without a figure |
-| `tests/test_final.py` | The final stage's settings, its choice of the least-area distinct candidates in any order, each row just past its limit on the extracted layout, the shift in each sense, the reading of signoff's files, and its log line and report on a candidate run through stand-in signoff steps |
+| `tests/test_pick.py` | The rows, the judgement and the pick on unequal lists in both orders, each row just past its required value, a tie, a NaN and a missing figure, a list with nothing feasible, the count of rows without a figure, and a family's margin where every value matches and the row's own elsewhere |
+| `tests/test_final.py` | The final stage's settings, its choice of the least-area distinct candidates in any order, each row just past its limit on the extracted layout, the shift in each sense, the reading of signoff's files, and its log line and report, with the family's margins, on a candidate run through stand-in signoff steps |
 | `tests/test_crossings.py` | The crossings report's reading of values.csv, each row just past its limit at a crossing, the worst over unequal figures in both orders, and a missing, garbled or schematic figure, which fail |
 | `tests/test_space.py` | The space file, the unit-cube coding, and the mapping and its clips on the committed sizing |
 | `tests/test_corners.py` | The corner set, each corner's changed fields and bounds, and the corner that the mapping refuses, listed as a miss |
+| `studies/tests/test_family_shift.py` | The family study's reading of a family, the worst corner of each netlist in either order, the shift in each sense, and a missing figure, which fails |
 | `tests/test_space_check.py` | The reading of signoff's report and of the generator's area in `make space-check`, on fixtures in `tests/cases/` |
-| `tests/test_evaluate.py` | The screen, the early stop, the decks and the area reading, and the committed sizing through the evaluator against `signoff sim` on the same netlist and against its GDS |
+| `tests/test_evaluate.py` | The screen, the early stop with each family's margin, the family entries of the space file and the bad ones that fail, the decks and the area reading, and the committed sizing through the evaluator against `signoff sim` on the same netlist and against its GDS |
 
 In `make test` on 2026-12-23, the RC toy's exact minimum is R = 32573.5 ohm and C = 48.860 fF in one unit, 70.147
 um2. The loop picked candidate 333 of 560, with R = 30015.6 ohm and C = 53.578 fF in one unit, 70.734 um2. The test
@@ -798,43 +853,45 @@ within 0.01 dB at each LO point and differs from sample 1 by more than 3 dB, and
 | leakage | 40 | 237 s |
 | All | 63 | 414 s |
 
-The counts in `design/space.toml` were planned from the second run, whose 256 candidates took 78 minutes on 8
-cores, 19 of them for stage one. The third run took longer than planned, 2 hours 12 minutes of wall time and 1000
-processor-minutes, of which the schematic stages took 1 hour 56 minutes and the final stage 16 minutes. Its
-constraint sent more candidates through all three corners and the leakage, 152 and 57 against 128 and 13 in the
-second run. The random search ran beside it at the lowest priority and took 39 processor-minutes. The final stage
-ran its four candidates side by side on 2 cores each, in 909 to 966 s apiece. Within 90 minutes on 8 cores, about
-720 processor-minutes, a run of the third run's kind holds about 140 schematic candidates besides a final stage of
-four.
+The third run took 2 hours 12 minutes of wall time and 1000 processor-minutes, of which the schematic stages took
+1 hour 56 minutes and the final stage 16 minutes, against the 90 minutes planned. Its constraint sent 152
+candidates through all three corners and 57 through the leakage. The counts of the fourth run were cut to 144
+candidates from that run's cost. With the family margins, most candidates stopped at tt, and only 32 reached all
+three corners. The fourth run took 39 minutes of wall time on 8 cores, 32 of them for the schematic stages, whose
+runs took 242 processor-minutes, and 7 for the final stage, whose one candidate ran signoff's spec check in 225 s
+and the crossings in 114 s on all 8 cores. Its random search ran after it, alone, in 4 minutes and 29
+processor-minutes.
 
 `make optimise-smoke` takes four stage-one candidates end to end at tt only, with two leakage seeds. Its candidates
 can't be feasible, since the other corners and seeds are not run, and it writes no pick.
 
 ## Figures
 
-These figures come from the spec check of the clean-clone `.ci/run` on 2026-12-24, on the compact floor plan, on
-the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except
-the faults check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry,
-stand in `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet
-built and the sizing that the optimiser has not yet chosen, are still open too, so no release is cut. The faults
-check takes the longest part of `.ci/run`, since signoff runs each of its two 40-sample leakage entries on one core.
+These figures come from the spec check of the clean-clone `.ci/run` of c6870e2 on 2026-12-24, on the optimiser's
+sizing, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except the faults
+check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
+`signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built,
+are still open too, so no release is cut. The faults check takes the longest part of `.ci/run`, since signoff runs
+each of its two 40-sample leakage entries on one core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
-| tt | 9.14 dB | 7.68 dB | -11.29 dBm | 2.40 mA | 8.46 GHz | 1.12 V |
-| slow_hot | 8.28 dB | 5.90 dB | -11.44 dBm | 2.00 mA | 6.25 GHz | 1.06 V |
-| fast_cold | 9.50 dB | 8.67 dB | -11.34 dBm | 2.87 mA | 11.69 GHz | 1.20 V |
+| tt | 9.35 dB | 7.91 dB | -10.99 dBm | 2.47 mA | 8.33 GHz | 1.19 V |
+| slow_hot | 8.54 dB | 6.19 dB | -11.23 dBm | 2.05 mA | 6.19 GHz | 1.10 V |
+| fast_cold | 9.66 dB | 8.84 dB | -10.95 dBm | 2.96 mA | 11.44 GHz | 1.23 V |
 | Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
-The drawn area is 84.70 um by 130.70 um, or 11070 um2, guard ring included, against a limit of 48000 um2, and it
-meets the stretch row of 20000 um2. The first layout drew 27536 um2. The thin margins are the supply current at
-fast_cold, the IF corner at slow_hot and the gain at 44 GHz at slow_hot. The input P1dB rests on how Magic extracts
-the emitter nets. Text labels on e1 and e2, which change no drawn shape, moved it by 0.2 to 0.5 dB on the first
-layout, in the runs that the section on planted faults describes.
+The drawn area is 86.70 um by 130.70 um, or 11332 um2, guard ring included, against a limit of 48000 um2, and it
+meets the stretch row of 20000 um2. The hand sizing drew 11070 um2 and the first layout 27536 um2. The thin margins
+are the supply current at fast_cold, 0.04 mA under the row, the IF corner at slow_hot, 0.19 GHz over it, and the
+LO leakage, 0.67 dB under it. The input P1dB rests on how Magic extracts the emitter nets. Text labels on e1 and e2,
+which change no drawn shape, moved it by 0.2 to 0.5 dB on the first layout, in the runs that the section on planted
+faults describes.
 
-The LO leakage meets its row. In the same run the worst of the 40 samples was -37.1 dBc (sample 14, LO 23 GHz), and
-the medians were -47.9, -52.3 and -53.4 dBc at LO 23, 35 and 47 GHz. The LO leakage study records how the design got
-there, and the section What the compact floor plan moved gives the steps that the compact floor plan took.
+The LO leakage meets its row. In the same run the worst of the 40 samples was -35.67 dBc (sample 32, LO 23 GHz), and
+the medians were -48.5, -52.4 and -52.7 dBc at LO 23, 35 and 47 GHz. The LO leakage study records how the design got
+there, the section What the compact floor plan moved gives the steps that the compact floor plan took, and the
+section Runs says how the optimiser moved the sizing from there.
 
 ## Planted faults
 
@@ -847,19 +904,20 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 |---|---|---|---|---|
 | quad_half_emitter | Both units of Q3 drawn with a 0.45 um emitter | quad_half_emitter_drc | drc | Caught by V1.c1, M2.c1, pSD.b, V2.c1 and V2.c. Rule npn13G2.a reports nothing |
 | | | quad_half_emitter_lvs | lvs | Caught. Magic finds no npn13G2 in the two short units |
-| | | quad_half_emitter_leakage | lo_leakage | Caught, -7.1 to 2.5 dBc, since the extracted netlist has no Q3 |
-| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain rises 0.13 to 0.54 dB, and its least point, 6.43 dB, meets the row |
-| | | bleed_open_leakage | lo_leakage | Caught, -29.3 to -18.4 dBc |
-| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 3.11 to 5.55 mA, over the row at every corner |
+| | | quad_half_emitter_leakage | lo_leakage | Caught, -11.0 to 1.6 dBc, since the extracted netlist has no Q3 |
+| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain reads 5.43 to 7.88 dB against 6.19 to 9.66 dB clean, and its least point meets the row |
+| | | bleed_open_leakage | lo_leakage | Caught, -31.2 to -19.1 dBc |
+| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 3.20 to 5.82 mA, over the row at every corner |
 | emitter_degeneration_short | RE1 and RE2 covered with Metal1 | emitter_degeneration_short | input_p1db | Missed. The compression bench cannot run on this copy |
 | | | emitter_degeneration_short_lvs | lvs | Caught. LVS finds RE1 and RE2 missing |
 | rsil_spacing | RL1 and RL2 moved in until their inner segments are 0.15 um apart | rsil_spacing | drc | Caught by Gat.b, the 0.18 um GatPoly space of their heads |
 | guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
 | hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
 
-The results come from the faults check of the clean-clone `.ci/run` on 2026-12-24, on the compact floor plan.
-Cutting RBL1 off now raises the gain, since that side's whole tail then runs through the quad, where on the first
-layout it lowered the gain by 0.13 to 0.90 dB.
+The results come from the faults check of the clean-clone `.ci/run` of c6870e2 on 2026-12-24, on the optimiser's
+sizing. Cutting RBL1 off lowers the gain there, and its least figure falls from 6.19 to 5.43 dB, both at slow_hot.
+On the hand sizing it had raised the gain by 0.13 to 0.54 dB, and on the first layout it had lowered it by 0.13 to
+0.90 dB. The check reports only the least and greatest figures, so the change at each point is not known.
 
 The emitter_degeneration_short entry for input_p1db is listed in `signoff/pending` with a 'tool:' reason, and the
 LVS entry stands in for it. When a layout fails LVS, signoff names only the nets that are labelled in the top cell,
