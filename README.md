@@ -867,7 +867,7 @@ can't be feasible, since the other corners and seeds are not run, and it writes 
 
 ## Figures
 
-These figures come from the spec check of the clean-clone `.ci/run` of c6870e2 on 2026-12-24, on the optimiser's
+These figures come from the spec check of the clean-clone `.ci/run` of 9a6b7c9 on 2026-12-25, on the optimiser's
 sizing, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except the faults
 check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
 `signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built,
@@ -914,7 +914,7 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 | guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
 | hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
 
-The results come from the faults check of the clean-clone `.ci/run` of c6870e2 on 2026-12-24, on the optimiser's
+The results come from the faults check of the clean-clone `.ci/run` of 9a6b7c9 on 2026-12-25, on the optimiser's
 sizing. Cutting RBL1 off lowers the gain there, and its least figure falls from 6.19 to 5.43 dB, both at slow_hot.
 On the hand sizing it had raised the gain by 0.13 to 0.54 dB, and on the first layout it had lowered it by 0.13 to
 0.90 dB. The check reports only the least and greatest figures, so the change at each point is not known.
