@@ -14,7 +14,7 @@ LAYOUT_SOURCES := $(wildcard pewit/layout/*.py) pewit/design.py
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all venv netlist layout picture ring-check signoff test sim hand hand-check mc crossings optimise \
-	optimise-smoke optimise-random optimise-final space-cases space-check clean
+	optimise-smoke optimise-random optimise-final space-cases space-check kpex extraction-compare clean
 
 all: signoff
 
@@ -123,6 +123,46 @@ SPACE_JOBS := 4
 
 space-check: $(VENV)/.done
 	$(PYTHON) -m pewit.space_check tests/cases/space_*.toml --out build/space --jobs $(SPACE_JOBS)
+
+# Extract the built GDS with klayout-pex's 2.5D engine in RC mode, then name its nets after the schematic.
+# klayout-pex needs Python 3.12 or newer, and the main venv is 3.11, so it gets a venv of its own from the
+# system's Python 3.13. Its copy of the schematic carries the quad rows' four dummies, since klayout-pex
+# counts the devices of each class against it. MIM capacitors stay kit devices (--blackbox). Its klayout
+# module is pinned as well, since the committed tables must come out the same in CI.
+KPEX_PYTHON ?= /usr/bin/python3.13
+KPEX_VENV := .venv-kpex
+KPEX_PACKAGE := klayout-pex==0.11.1 klayout==0.30.14
+KPEX := build/kpex
+KPEX_RUN := $(KPEX)/run/mixer__mixer
+KPEX_NETLIST := $(KPEX)/mixer.spice
+MAGIC_NETLIST := build/signoff/mixer/netlists/mixer.spice
+EXTRACTION_TABLES := doc/extraction_tables.rst
+
+$(KPEX_VENV)/.done:
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet --upgrade pip
+	$(KPEX_VENV)/bin/python -m pip install --quiet $(KPEX_PACKAGE)
+	touch $@
+
+$(KPEX_NETLIST): $(NETLIST) $(GDS) pewit/extraction.py $(KPEX_VENV)/.done
+	rm -rf $(KPEX)/run
+	mkdir -p $(KPEX)
+	$(PYTHON) -m pewit.extraction schematic $(NETLIST) -o $(KPEX)/schematic.spice
+	$(KPEX_VENV)/bin/kpex extract --pdk ihp-sg13g2 --2.5D --mode RC --blackbox true --threads 1 --gds $(GDS) \
+		--schematic $(KPEX)/schematic.spice --out-dir $(KPEX)/run > $(KPEX)/kpex.txt 2>&1 \
+		|| { tail -n 40 $(KPEX)/kpex.txt; exit 1; }
+	$(PYTHON) -m pewit.extraction name --lvs $(KPEX_RUN)/mixer_extracted.cir \
+		--rc $(KPEX_RUN)/mixer_k25d_pex_netlist.spice --schematic $(NETLIST) -o $@
+
+kpex: $(KPEX_NETLIST)
+
+# Compare klayout-pex's netlist with the Magic netlist that make signoff leaves, and fail when the tables
+# of the extraction document no longer match the built layout
+extraction-compare: $(KPEX_NETLIST)
+	@test -f $(MAGIC_NETLIST) || { echo "extraction: $(MAGIC_NETLIST) is missing, run make signoff first"; exit 1; }
+	$(PYTHON) -m pewit.extraction compare --magic $(MAGIC_NETLIST) --kpex $(KPEX_NETLIST) -o $(KPEX)/tables.rst
+	@diff -u $(EXTRACTION_TABLES) $(KPEX)/tables.rst \
+		|| { echo "extraction: $(EXTRACTION_TABLES) differs from $(KPEX)/tables.rst"; exit 1; }
 
 clean:
 	rm -rf build

@@ -16,3 +16,16 @@ leakage-parts: $(VENV)/.done $(NETLIST)
 area-margin: $(VENV)/.done
 	$(PYTHON) -m pip install --quiet -e ".[study]"
 	$(PYTHON) studies/area_margin.py
+
+.PHONY: extraction-benches
+
+# Run the benches on any extracted netlist of the mixer as signoff runs them, outside CI, to set two
+# extractions side by side. By default it runs Magic's netlist from make signoff. For the one that make kpex
+# names, run make extraction-benches EXTRACTED=build/kpex/mixer.spice LABEL=kpex, and add corners, benches
+# and seeds as in BENCH_ARGS="--bench leakage --seeds 1-40". The figures land in
+# build/studies/extraction_benches/LABEL/values.csv.
+EXTRACTED ?= build/signoff/mixer/netlists/mixer.spice
+LABEL ?= magic
+BENCH_ARGS ?=
+extraction-benches: $(VENV)/.done
+	$(PYTHON) studies/extraction_benches.py $(EXTRACTED) $(LABEL) $(BENCH_ARGS)

@@ -48,6 +48,13 @@ because their samplers give other points in other versions, and a seeded run mus
 pinned to the version of the machine's KLayout, which runs the layout generator, so that the guard-ring check reads
 the GDS with the same database code that wrote it.
 
+`make kpex` extracts the layout a second time with klayout-pex 0.11.1, for the comparison with signoff's Magic
+extraction that `doc/extraction.rst` describes. klayout-pex needs Python 3.12 or newer, so it gets a venv of its own,
+`.venv-kpex`, made from the system's `/usr/bin/python3.13`, into which `make kpex` installs klayout-pex and what it
+depends on from PyPI. Its klayout module is pinned at 0.30.14, the version that klayout-pex recommends over the
+machine's 0.30.8, so that the comparison tables repeat. `.ci/run` installs Debian's python3.13-venv first when that
+Python has no venv module.
+
 Only a run of `signoff run signoff/mixer.toml` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed is on the list of open items, `signoff/pending`, which CI prints. The list also holds the
 project's own rows for what is not built yet, which signoff's verdict does not count.
@@ -893,6 +900,15 @@ the medians were -48.5, -52.4 and -52.7 dBc at LO 23, 35 and 47 GHz. The LO leak
 there, the section What the compact floor plan moved gives the steps that the compact floor plan took, and the
 section Runs says how the optimiser moved the sizing from there.
 
+### Second extraction
+
+`make kpex` extracts the same layout with klayout-pex, and `doc/extraction.rst` sets its parasitics and bench figures
+beside Magic's. Magic gives the wiring between two npn13G2 terminals no resistance, and klayout-pex finds about
+33 ohm between the quad emitters and the transconductor collectors and 14 ohm between the quad collectors and the
+cascode emitters. On klayout-pex's netlist every figure there meets its row with less margin. At slow_hot the gain
+at 44 GHz reads 5.44 dB and the IF corner 6.05 GHz, and the input P1dB at res_slow_hbt_fast reads -12.19 dBm,
+against 6.19 dB, 6.19 GHz and -12.04 dBm on Magic's. The document names the runs.
+
 ## Planted faults
 
 Each `[[fault]]` entry in `signoff/mixer.toml` plants one fault in a copy of the project, and signoff's faults check
@@ -956,10 +972,10 @@ take the two short units as transistors, so the extracted netlist has no Q3.
 
 | Path | Contents |
 |---|---|
-| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its floor-plan packer, picture script, guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator, loop and final stage, the crossings report, and the space's corner set and its check |
+| `pewit/` | The Python package: sizing file, hand model and its agreement check, netlist rendering, spectrum, the benches' second simulations, the leakage report, layout with its floor-plan packer, picture script, guard-ring and quad symmetry checks, the optimiser's space, rows, evaluator, loop and final stage, the crossings report, the space's corner set and its check, and the comparison of the two extractions |
 | `benches/` | ngspice decks |
 | `design/` | The chosen sizing and the optimiser's search space |
 | `studies/` | One-off scripts behind figures in this README and the LO leakage study, with the tests of the study's code in `studies/tests/` |
 | `signoff/` | `mixer.toml`, the locked limits of the mixer and of the second ring's divider and LO buffer, which are not built yet, and `pending` |
-| `doc/` | `design_review.rst`, the project's design review table, `leakage_study.rst`, the LO leakage study, and `floorplan.png`, the floor plan that `make picture` renders |
+| `doc/` | `design_review.rst`, the project's design review table, `leakage_study.rst`, the LO leakage study, `extraction.rst`, the comparison of the two extractions with its generated tables in `extraction_tables.rst`, and `floorplan.png`, the floor plan that `make picture` renders |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for planted faults |
