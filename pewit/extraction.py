@@ -301,7 +301,7 @@ def main_nodes(rc, pairs, schematic):
     """{schematic net: the RC node that takes its bare name}. A port keeps its own node. Any other net takes
     the node at the terminal of the first schematic device on it, as Magic ties device terminals to the bare
     name, else klayout-pex's own main node of the net."""
-    def renamed(node):
+    def schematic_net(node):
         net = raw_net_of(node)
         return pairs.get(net, net)
 
@@ -312,11 +312,11 @@ def main_nodes(rc, pairs, schematic):
         kind = KIT_DEVICES[model]
         wanted = device_key(Device("", model, list(nets)), lambda node: node)
         for device in rc.devices:
-            if device_key(device, renamed) != wanted:
+            if device_key(device, schematic_net) != wanted:
                 continue
-            if kind in ("resistor", "capacitor") and renamed(device.nodes[position]) != net:
+            if kind in ("resistor", "capacitor") and schematic_net(device.nodes[position]) != net:
                 position = 1 - position
-            if kind == "mos" and renamed(device.nodes[position]) != net:
+            if kind == "mos" and schematic_net(device.nodes[position]) != net:
                 position = 2 - position
             chosen[net] = device.nodes[position]
             break
