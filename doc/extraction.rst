@@ -22,14 +22,14 @@ Running the comparison
      - What it does
    * - ``make kpex``
      - Extracts ``build/gds/mixer.gds`` with klayout-pex and writes ``build/kpex/mixer.spice``, the RC netlist with
-       the schematic's net names. It takes about 35 s.
+       the schematic's net names. One run on 2026-12-25 took 34 s on one core.
    * - ``make extraction-compare``
      - Compares that netlist with signoff's Magic netlist, ``build/signoff/mixer/netlists/mixer.spice``, which
        ``make signoff`` leaves. It writes ``build/kpex/tables.rst`` and fails when the committed
        ``doc/extraction_tables.rst`` differs from it. CI runs it after signoff.
    * - ``make extraction-benches EXTRACTED=NETLIST LABEL=NAME BENCH_ARGS="..."``
-     - Runs the benches on any extracted netlist of the mixer, with run decks built as signoff builds them, and writes
-       ``build/studies/extraction_benches/NAME/values.csv``. Outside CI.
+     - Runs the benches on any extracted netlist of the mixer with the optimiser's evaluator, which sets a run up
+       as signoff does, and writes ``build/studies/extraction_benches/NAME/values.csv``. Outside CI.
    * - ``.venv/bin/python -m pewit.extraction order``
      - With ``--kpex build/kpex/mixer.spice --like MAGIC --schematic build/netlist/mixer.spice -o COPY``, writes
        klayout-pex's netlist with its devices in the order of Magic's netlist, for the leakage samples.
@@ -64,7 +64,9 @@ devices follow the schematic's order, so that one layout always gives the same f
 Parasitics of the named nets
 ----------------------------
 
-The tables below are generated from both netlists. A net's total capacitance is the sum of its parasitic
+The tables below are generated from both netlists. They are the output of ``make extraction-compare`` in the
+clean-clone ``.ci/run`` of 9afa39d on 2026-12-25, which found the committed tables unchanged, and the counts of
+resistors quoted below were read from the same two netlists. A net's total capacitance is the sum of its parasitic
 capacitors to every other net, gnd included, and leaves out capacitors between two pieces of the same net and the
 kit's MIM capacitors. A series resistance is the resistance through the parasitic resistors of one net between two
 sets of device terminals, each set tied. The tests in ``tests/test_extraction.py`` check both sums and the
@@ -151,7 +153,8 @@ klayout-pex's netlist meets every row there, with less margin. Its gain is 0.6 t
 and its least gain is 5.44 dB at slow_hot and 44 GHz against the 5 dB row. Its IF corner at slow_hot is 6.05 GHz,
 0.05 GHz over the 6 GHz row. The wire resistance on the quad's nets accounts for a large part of the gain. With the
 parasitic resistors inside c1, c2, k_p and k_n set to 1 mOhm in a copy of klayout-pex's netlist, the gain at tt read
-8.91 dB at 20 GHz and 7.66 dB at 44 GHz, so those wires cost 0.38 to 0.77 dB there.
+8.91 dB at 20 GHz and 7.66 dB at 44 GHz, so those wires cost 0.38 to 0.77 dB there. The copy came from
+``studies/extraction_shorts.py`` and the run from ``studies/extraction_benches.py``, both on 2026-12-25.
 
 LO leakage
 ~~~~~~~~~~
@@ -197,7 +200,8 @@ The input P1dB and the emitter wiring
 
 The schematic and the hand model put the input P1dB under the -12.3 dBm row, and the extracted layout meets it,
 because the emitter wiring adds to RE. The runs below take that wiring out of each netlist, setting the parasitic
-resistors inside e1 and e2 to 1 mOhm, and run the compression bench at tt.
+resistors inside e1 and e2 to 1 mOhm with ``studies/extraction_shorts.py``, and run the compression bench at tt
+with ``studies/extraction_benches.py``, all on 2026-12-25.
 
 .. list-table:: Input P1dB at tt with and without the emitter wiring
    :header-rows: 1

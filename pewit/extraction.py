@@ -393,14 +393,15 @@ def with_dummies(schematic):
 
 
 def netlist_text(netlist, title):
-    """A netlist as SPICE text, parasitics sorted, so that one layout always gives one text."""
+    """A netlist as SPICE text, parasitics sorted, so that one layout always gives one text. The parasitics
+    are named Rw and Cw as in signoff's Magic netlists, which the studies' netlist edits read."""
     lines = [f"* {title}", f".subckt {CELL} " + " ".join(netlist.ports)]
     for device in netlist.devices:
         parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
         lines.append(f"x{device.name.lstrip('x')} " + " ".join(device.nodes) + f" {device.model} {parameters}".rstrip())
-    for letter, elements in (("r", netlist.resistors), ("c", netlist.capacitors)):
+    for prefix, elements in (("Rw", netlist.resistors), ("Cw", netlist.capacitors)):
         for index, (a, b, value) in enumerate(sorted((min(a, b), max(a, b), value) for a, b, value in elements), 1):
-            lines.append(f"{letter}k{index} {a} {b} {value:.9g}")
+            lines.append(f"{prefix}{index} {a} {b} {value:.9g}")
     lines.append(f".ends {CELL}")
     return "\n".join(lines) + "\n"
 

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pewit import agreement, montecarlo, spectrum
+from pewit import agreement, extraction, montecarlo, spectrum
 from pewit.agreement import AgreementError
 
 ROOT = Path(__file__).parent.parent
@@ -190,14 +190,11 @@ def net(node):
     return node.split("__", 1)[0].lower()
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
-
 def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word.lower())
-    if not match:
-        raise ValueError(word)
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    try:
+        return extraction.number(word)
+    except extraction.ExtractionError:
+        raise ValueError(word) from None
 
 
 def elements(text, source):

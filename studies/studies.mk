@@ -19,7 +19,7 @@ area-margin: $(VENV)/.done
 
 .PHONY: extraction-benches
 
-# Run the benches on any extracted netlist of the mixer as signoff runs them, outside CI, to set two
+# Run the benches on any extracted netlist of the mixer with the evaluator's decks, outside CI, to set two
 # extractions side by side. By default it runs Magic's netlist from make signoff. For the one that make kpex
 # names, run make extraction-benches EXTRACTED=build/kpex/mixer.spice LABEL=kpex, and add corners, benches
 # and seeds as in BENCH_ARGS="--bench leakage --seeds 1-40". The figures land in

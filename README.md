@@ -907,7 +907,10 @@ beside Magic's. Magic gives the wiring between two npn13G2 terminals no resistan
 33 ohm between the quad emitters and the transconductor collectors and 14 ohm between the quad collectors and the
 cascode emitters. On klayout-pex's netlist every figure there meets its row with less margin. At slow_hot the gain
 at 44 GHz reads 5.44 dB and the IF corner 6.05 GHz, and the input P1dB at res_slow_hbt_fast reads -12.19 dBm,
-against 6.19 dB, 6.19 GHz and -12.04 dBm on Magic's. The document names the runs.
+against 6.19 dB, 6.19 GHz and -12.04 dBm on Magic's. The resistances come from `make extraction-compare` in the
+clean-clone `.ci/run` of 9afa39d on 2026-12-25. The bench figures on both netlists come from
+`studies/extraction_benches.py` on 2026-12-25, whose figures on Magic's netlist match the spec check of the
+clean-clone `.ci/run` of 866b20a. The document gives each run.
 
 ## Planted faults
 
