@@ -70,7 +70,8 @@ hand-check: $(VENV)/.done
 sim: $(NETLIST)
 	signoff sim signoff/mixer.toml $(BENCH) --schematic
 
-# Run the leakage bench on 200 mismatch samples of the extracted layout, outside CI
+# Run the leakage bench on 200 mismatch samples of the extracted layout at tt, outside CI. The report reads one
+# corner, so the run names tt in place of the row's three
 MC_SAMPLES := 200
 MC_VALUES := build/signoff/mixer.sim.leakage/spec/values.csv
 
@@ -78,7 +79,7 @@ MC_VALUES := build/signoff/mixer.sim.leakage/spec/values.csv
 # fails unless every sample gave a value at every LO point
 mc: $(NETLIST) $(GDS)
 	rm -f $(MC_VALUES)
-	-signoff sim signoff/mixer.toml leakage --samples $(MC_SAMPLES)
+	-signoff sim signoff/mixer.toml leakage --samples $(MC_SAMPLES) --corner tt
 	$(PYTHON) -m pewit.montecarlo $(MC_VALUES) --samples $(MC_SAMPLES) -o build/mc/leakage.md
 
 # Run conversion, compression, supply and ifbw on the extracted layout at the four crossings, outside CI,

@@ -190,3 +190,8 @@ so, and ``signoff/pending`` holds the missing part.
      - moderate
      - The bleed share stays low, about 0.15 at tt in the committed sizing.
      - The input_p1db row at the three CI corners.
+   * - 19
+     - The bcs corners raise the IF chain's poles, so fast_cold read -30.5 dBc of leakage.
+     - serious
+     - CK, the filter and CIF were resized, moving the filter's poles from 19.9 to 11.8 GHz.
+     - The lo_leakage row at three corners.

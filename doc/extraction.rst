@@ -9,7 +9,9 @@ and which of signoff's figures rest on Magic's way of extracting.
 
 The comparison has two parts. The first reads both extracted netlists and compares the parasitics of the named nets.
 The second runs the project's benches on both netlists and compares the figures. Every figure below names the run
-that made it. The layout is the committed sizing of commit 866b20a, which this document's commit leaves unchanged.
+that made it. The generated tables come from the committed layout. The bench figures and the resistor counts come
+from the layout of commit 866b20a, whose IF chain was resized afterwards, so that the two extractions of the
+committed layout have not been run through the benches.
 
 Running the comparison
 ----------------------
@@ -64,9 +66,9 @@ devices follow the schematic's order, so that one layout always gives the same f
 Parasitics of the named nets
 ----------------------------
 
-The tables below are generated from both netlists. They are the output of ``make extraction-compare`` in the
-clean-clone ``.ci/run`` of 9afa39d on 2026-12-25, which found the committed tables unchanged, and the counts of
-resistors quoted below were read from the same two netlists. A net's total capacitance is the sum of its parasitic
+The tables below are generated from both netlists of the committed layout by ``make extraction-compare``, which
+every ``.ci/run`` repeats and holds against them. The counts of resistors quoted below were read from the two
+netlists of the layout of 866b20a. A net's total capacitance is the sum of its parasitic
 capacitors to every other net, gnd included, and leaves out capacitors between two pieces of the same net and the
 kit's MIM capacitors. A series resistance is the resistance through the parasitic resistors of one net between two
 sets of device terminals, each set tied. The tests in ``tests/test_extraction.py`` check both sums and the
@@ -94,7 +96,7 @@ trap that the plan lists. klayout-pex gives each transistor terminal its own nod
   units sit. klayout-pex reads 4.65 and 5.07 ohm from each unit of Q1 alone and 3.43 ohm from both together, so the
   difference is the two units' straps in parallel, which Magic cannot see.
 - CRF1 and CRF2 to the transconductor bases, and CLO1 and CLO2 to the quad bases. Magic lumps each of these nets into
-  one resistor of 56.4 or 57.4 ohm between the capacitor's plate and a node that holds the bases, while klayout-pex
+  one resistor of 56.6 or 57.4 ohm between the capacitor's plate and a node that holds the bases, while klayout-pex
   resolves them into 21 or 22 resistors that read 32.6 to 42.8 ohm. Why Magic's lumped figure is higher was not
   found, and this difference stays listed here.
 - RS1 and RS2 to the gnd pin. Magic reads 2.38 ohm and klayout-pex 4.12 ohm. Why they differ was not found

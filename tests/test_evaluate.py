@@ -572,5 +572,5 @@ def test_area_matches_the_gds(agreement):
     print(f"evaluator area {agreement['area']:.2f} um2, KLayout box {width:.3f} x {height:.3f} um = "
           f"{width * height:.2f} um2")
     assert abs(agreement["area"] - width * height) <= AREA_TOLERANCE
-    assert (round(width, 2), round(height, 2)) == (86.70, 130.70)
+    assert (round(width, 2), round(height, 2)) == (86.70, 132.70)
     print(f"agreement: the runs took {agreement['seconds']:.0f} s")

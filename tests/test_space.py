@@ -445,8 +445,8 @@ def test_pole_pair_with_resistors_at_the_floor_is_clipped(committed, monkeypatch
 
 def test_large_load_clips_the_committed_pole_pair(committed, monkeypatch):
     _, _, point, _ = committed
-    table, drawn = held_sizing(committed, monkeypatch, {"load_ohms": 1000.0})
-    print(f"RL 1000 ohm draws the committed pair of {point['filter_pole_ghz']:.2f} GHz and Q {point['filter_q']:.3f} "
+    table, drawn = held_sizing(committed, monkeypatch, {"load_ohms": 1500.0})
+    print(f"RL 1500 ohm draws the committed pair of {point['filter_pole_ghz']:.2f} GHz and Q {point['filter_q']:.3f} "
           f"at {drawn['filter_pole_ghz']:.2f} GHz and Q {drawn['filter_q']:.3f}, with {table['filter']}")
     assert table["filter"]["first_ohms"] == space.FILTER_LEAST_OHMS
     assert drawn["filter_pole_ghz"] < point["filter_pole_ghz"] and drawn["filter_q"] < point["filter_q"]

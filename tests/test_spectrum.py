@@ -529,17 +529,19 @@ def test_compression_deck_strides_as_spectrum_walks():
         assert re.search(rf"if drop >= {drop}\n(\s+if stride > {step}\n)?\s+let const.stride = {step}", text)
 
 
-@pytest.mark.parametrize("name, step, length", [
-    ("conversion.sp", spectrum.STEP, spectrum.SETTLE + spectrum.WINDOW),
-    ("supply.sp", spectrum.STEP, spectrum.SETTLE + spectrum.WINDOW),
-    ("leakage.sp", spectrum.STEP, spectrum.LEAKAGE_SETTLE + spectrum.WINDOW),
-    ("ifbw.sp", spectrum.STEP, spectrum.SETTLE + spectrum.IF_SWEEP_WINDOW),
-    ("compression.sp", spectrum.COMPRESSION_STEP, spectrum.SETTLE + spectrum.WINDOW),
+# The leakage deck writes the 0.5 ps grid that spectrum reads but lets ngspice step up to 1.5 ps, which the
+# README's section Step, settling and cost measures
+@pytest.mark.parametrize("name, step, length, largest", [
+    ("conversion.sp", spectrum.STEP, spectrum.SETTLE + spectrum.WINDOW, spectrum.STEP),
+    ("supply.sp", spectrum.STEP, spectrum.SETTLE + spectrum.WINDOW, spectrum.STEP),
+    ("leakage.sp", spectrum.STEP, spectrum.LEAKAGE_SETTLE + spectrum.WINDOW, 1.5e-12),
+    ("ifbw.sp", spectrum.STEP, spectrum.SETTLE + spectrum.IF_SWEEP_WINDOW, spectrum.STEP),
+    ("compression.sp", spectrum.COMPRESSION_STEP, spectrum.SETTLE + spectrum.WINDOW, spectrum.COMPRESSION_STEP),
 ])
-def test_decks_run_at_the_step_and_length_that_spectrum_reads(name, step, length):
+def test_decks_run_at_the_step_and_length_that_spectrum_reads(name, step, length, largest):
     text = (CASES.parent.parent / "benches" / name).read_text()
     lines = [line.strip() for line in re.findall(r"^\s*tran .*$", text, flags=re.M)]
-    assert lines == [f"tran {step * 1e12:g}p {length * 1e9:g}n 0 {step * 1e12:g}p"]
+    assert lines == [f"tran {step * 1e12:g}p {length * 1e9:g}n 0 {largest * 1e12:g}p"]
 
 
 # Drops on a linear and a log axis

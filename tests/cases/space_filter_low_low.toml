@@ -70,7 +70,7 @@ nx = 1
 units = 1
 
 [cascode_shunt]
-femtofarads = 120.0
+femtofarads = 31.4
 
 [cascode_divider]
 top_ohms = 18000.0
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 10492.50000000001
+ohms = 10492.700000000004
 width = 0.5
 
 [follower_collector]
@@ -100,4 +100,4 @@ ohms = 1000.0
 width = 1.0
 
 [output_shunt]
-femtofarads = 16.0
+femtofarads = 6.27

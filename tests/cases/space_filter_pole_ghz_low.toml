@@ -2,7 +2,7 @@
 # every other variable at the committed point.
 # pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
 # rather than edit it.
-# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 8.000 GHz and its Q at 0.7403.
+# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 8.000 GHz and its Q at 0.9321.
 
 chosen_by = "pewit/corners.py, corner set of design/space.toml, corner filter_pole_ghz_low"
 
@@ -70,7 +70,7 @@ nx = 1
 units = 1
 
 [cascode_shunt]
-femtofarads = 120.0
+femtofarads = 31.4
 
 [cascode_divider]
 top_ohms = 18000.0
@@ -81,10 +81,10 @@ width = 0.5
 femtofarads = 500.0
 
 [filter]
-first_ohms = 1438.8
-second_ohms = 1438.8
+first_ohms = 1099.5
+second_ohms = 1099.5
 width = 0.5
-feedback_femtofarads = 18.16
+feedback_femtofarads = 29.07
 ground_femtofarads = 2.15
 
 [follower]
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 10492.599999999995
+ohms = 10492.2
 width = 0.5
 
 [follower_collector]
@@ -100,4 +100,4 @@ ohms = 1000.0
 width = 1.0
 
 [output_shunt]
-femtofarads = 16.0
+femtofarads = 6.27

@@ -2,7 +2,7 @@
 # (follower_current_ma 0.3), with every other variable at the committed point.
 # pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
 # rather than edit it.
-# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 19.864 GHz and its Q at 0.7403.
+# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 11.811 GHz and its Q at 0.9320.
 
 chosen_by = "pewit/corners.py, corner set of design/space.toml, corner follower_current_ma_high"
 
@@ -70,7 +70,7 @@ nx = 1
 units = 1
 
 [cascode_shunt]
-femtofarads = 120.0
+femtofarads = 31.4
 
 [cascode_divider]
 top_ohms = 18000.0
@@ -81,10 +81,10 @@ width = 0.5
 femtofarads = 500.0
 
 [filter]
-first_ohms = 454.0
-second_ohms = 454.0
+first_ohms = 677.0
+second_ohms = 677.0
 width = 0.5
-feedback_femtofarads = 19.85
+feedback_femtofarads = 30.0
 ground_femtofarads = 2.15
 
 [follower]
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 7120.200000000003
+ohms = 7119.900000000006
 width = 0.5
 
 [follower_collector]
@@ -100,4 +100,4 @@ ohms = 1000.0
 width = 1.0
 
 [output_shunt]
-femtofarads = 16.0
+femtofarads = 6.27

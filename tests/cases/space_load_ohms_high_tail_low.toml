@@ -2,7 +2,7 @@
 # low bound (load_ohms 2500, tail_current_ma 0.3), with every other variable at the committed point.
 # pewit/corners.py generated this file from design/space.toml. Write the set again with make space-cases
 # rather than edit it.
-# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 13.443 GHz and its Q at 0.5009.
+# Drawn with the LO common mode at 0.6460 of vcc, the filter pole at 9.237 GHz and its Q at 0.7290.
 
 chosen_by = "pewit/corners.py, corner set of design/space.toml, corner load_ohms_high_tail_low"
 
@@ -70,7 +70,7 @@ nx = 1
 units = 1
 
 [cascode_shunt]
-femtofarads = 120.0
+femtofarads = 31.4
 
 [cascode_divider]
 top_ohms = 18000.0
@@ -84,7 +84,7 @@ femtofarads = 500.0
 first_ohms = 200.0
 second_ohms = 200.0
 width = 1.0
-feedback_femtofarads = 31.85
+feedback_femtofarads = 67.45
 ground_femtofarads = 2.15
 
 [follower]
@@ -92,7 +92,7 @@ nx = 1
 units = 1
 
 [follower_bias]
-ohms = 9044.199999999995
+ohms = 9044.100000000004
 width = 0.5
 
 [follower_collector]
@@ -100,4 +100,4 @@ ohms = 1000.0
 width = 1.0
 
 [output_shunt]
-femtofarads = 16.0
+femtofarads = 6.27

@@ -103,4 +103,4 @@ ohms = 1000.0
 width = 1.0
 
 [output_shunt]
-femtofarads = 16.0
+femtofarads = 6.27

@@ -73,7 +73,7 @@ every tone on the 1 GHz grid. The IF sweep keeps a 2 ns window, because its tone
 | compression | RF 30 GHz, LO 33 GHz, RF from -30 dBm in strides of 4, 2 and 1 dB, to -5 dBm at most | 0.25 ps | 0.5 ns | `ip1db_dbm`, `vce_max_v` |
 | supply | RF 30 GHz at -30 dBm with the LO on | 0.5 ps | 0.5 ns | `idd_ma` |
 | ifbw | LO fixed at 47 GHz, RF = LO - IF, 26 IFs from 1 to 27 GHz in six multi-tone runs | 0.5 ps | 0.5 ns | `if_bw_ghz` |
-| leakage | LO 23, 35 and 47 GHz, RF 3 GHz below at -30 dBm | 0.5 ps | 1 ns | `lo_leakage_dbc` and `rf_feedthrough_dbc` at each point |
+| leakage | LO 23, 35 and 47 GHz, RF 3 GHz below at -30 dBm | 0.5 ps, with internal steps up to 1.5 ps | 1 ns | `lo_leakage_dbc` and `rf_feedthrough_dbc` at each point |
 
 The gain is the differential IF amplitude at 3 GHz over the differential RF amplitude at the RF pins. The leakage
 is the differential IF-pin amplitude at the LO frequency over the IF tone, and the feedthrough is the same at the RF
@@ -157,6 +157,24 @@ The leakage of the samples far under the row still moves with longer settling. S
 verdict does not rest on it. The P1dB also moves with longer settling, at 0.5 ps by 0.006 to 0.012 dB lower for
 each further 0.5 ns from 1 to 2 ns.
 
+The leakage deck still writes its waveforms on the 0.5 ps grid, but it lets ngspice take internal steps of up to
+1.5 ps, since signoff runs its 40 samples at three corners in the spec check and again in each of the two leakage
+entries of the faults check, where one core takes all 120 runs of an entry. `studies/leakage_step.py` reruns
+chosen samples of a spec folder with larger steps and reads each run's processor time from the kernel. Its run
+of 2026-12-25, on the extracted layout of the committed sizing with 0.5 ps decks and three runs at a time, read
+these moves from the 0.5 ps figures.
+
+| Largest step | Processor time per sample | Largest move at LO 23 GHz | Largest move at LO 47 GHz |
+|---|---|---|---|
+| 0.5 ps | 20.0 to 25.7 s | | |
+| 1 ps | 11.4 to 15.8 s | 0.017 dB | 0.073 dB |
+| 1.5 ps | 8.5 to 13.5 s | 0.060 dB | 0.173 dB |
+| 2 ps | 7.2 to 10.8 s | 0.113 dB | 0.337 dB |
+
+It ran the worst sample of each corner, 15 at all three, and samples 28 at fast_cold and 2 at tt. At 1.5 ps every
+move of the three worst samples read lower leakage, by 0.03 dB at most at LO 23 GHz, where the row binds. A
+clean-clone `.ci/run` of the 1 ps deck, held to two cores with taskset, took 64 minutes.
+
 Every figure in this README that a bench prints comes from these decks, except the emitter label table, which ran
 with the decks of 82b00e8 and is marked so.
 
@@ -167,21 +185,21 @@ sizing and holds each figure against a second source. It is part of `make test`.
 
 | Figure | Second source | Allowed | Found |
 |---|---|---|---|
-| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.35 against -13.35 dBm, 0.008 dB apart |
-| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.35 against -13.33 dBm, 0.02 dB apart |
-| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1117 against 1.1117 V |
-| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 9.34 against 9.22 GHz, ratio 1.013 |
-| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 0.87 to 1.10 dB under the formula at LO 23, 35 and 47 GHz |
-| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.015 to 0.029 dB under the single tones |
+| `ip1db_dbm` at slow_hot | A sweep of separate decks over the same powers, each measured by ngspice's `.four` over the last IF period | 0.2 dB | -13.06 against -13.07 dBm, 0.009 dB apart |
+| `ip1db_dbm` at slow_hot | The hand model's degenerated pair, clipped at the quad current | 1.5 dB | -13.06 against -13.33 dBm, 0.26 dB apart |
+| `vce_max_v` at slow_hot | `.meas` of the largest VCE of each device in the same decks | 5 mV | 1.1289 against 1.1290 V |
+| `if_bw_ghz` at slow_hot | `.ac` of the IF chain with the quad frozen in one switching state and the current driven into k_p and k_n | ratio 1.15 | 9.16 against 9.09 GHz, ratio 1.008 |
+| `lo_leakage_dbc` at tt, 8 uA drawn from c1 | (4/pi) x imbalance x the IF chain's transimpedance at the LO, from the same frozen `.ac`, over the IF tone | 2 dB | 1.08 to 1.39 dB under the formula at LO 23, 35 and 47 GHz |
+| Gain of the IF sweep's first group at tt, at IF 1, 6.5 and 27 GHz | The same deck run on each of the three IFs alone | 0.03 dB | 0.012 to 0.018 dB under the single tones |
 
-The Found column comes from a run of `tests/test_benches.py` on 2026-12-24, on the schematic of the committed
-sizing, the optimiser's pick. The hand formula for a DC imbalance reads high, in part because the quad does not
+The Found column comes from a run of `tests/test_benches.py` on 2026-12-25, on the schematic of the committed
+sizing. The hand formula for a DC imbalance reads high, in part because the quad does not
 switch as a square wave at these LO frequencies. A swapped LO and RF tone would read the RF feedthrough in place of
 the planted leakage.
 
 The multi-tone comparison catches a wrong tone level or a tone read from the wrong bin, but not a product that lands
 on a tone. A planted group of 3, 5 and 7 GHz, whose product 2 x 42 - 40 GHz lands on the RF tone of 3 GHz, read
-0.019 to 0.027 dB under the single tones in the same run, inside the 0.03 dB that the other tones' drive takes off
+0.017 to 0.025 dB under the single tones in the same run, inside the 0.03 dB that the other tones' drive takes off
 every tone. The test stays in as a listed miss in `signoff/pending`, and the tone plan check, which finds that
 product, guards the groups.
 
@@ -217,19 +235,18 @@ writes `build/crossings/report.md`. It exits with status 1 when a row misses, wh
 line can't be read or when a figure comes from the schematic. signoff sim exits with a non-zero status whenever a
 row misses, so make goes on to the report, which decides.
 
-The run on the optimiser's pick on 2026-12-24 took 3 minutes on 8 cores, beside `make space-cases`, and met every
-row at every crossing.
-Its figures equal those that the optimiser's final stage read for the same candidate.
+The same runs on the committed sizing, made with `signoff sim` as `make crossings` makes them on 2026-12-25 and
+judged by `pewit/crossings.py`, took 4 minutes on six cores and met every row at every crossing.
 
 | Row | Limit | slow_cold | fast_hot_low | res_fast_hbt_slow | res_slow_hbt_fast |
 |---|---|---|---|---|---|
-| conversion_gain | at least 5 dB | 7.072 | 7.881 | 6.054 | 9.414 |
-| input_p1db | at least -12.3 dBm | -11.977 | -10.896 | -10.042 | -12.044 |
-| supply_current | at most 3 mA | 2.072 | 2.561 | 2.678 | 2.287 |
-| if_bandwidth | at least 6 GHz | 7.777 | 8.769 | 8.998 | 7.743 |
-| hbt_vce | at most 1.6 V | 1.215 | 1.163 | 1.165 | 1.178 |
+| conversion_gain | at least 5 dB | 7.757 | 8.289 | 6.505 | 9.995 |
+| input_p1db | at least -12.3 dBm | -11.808 | -10.690 | -9.940 | -11.706 |
+| supply_current | at most 3 mA | 2.066 | 2.553 | 2.669 | 2.281 |
+| if_bandwidth | at least 6 GHz | 7.490 | 8.545 | 8.828 | 7.282 |
+| hbt_vce | at most 1.6 V | 1.230 | 1.154 | 1.193 | 1.183 |
 
-The thinnest crossing is the P1dB at res_slow_hbt_fast, 0.26 dB over the row. The first run, on the hand sizing,
+The thinnest crossing is the P1dB at slow_cold, 0.49 dB over the row. The first run, on the hand sizing,
 read -12.306 dBm at slow_cold, 0.006 dB under the row, and 0.87 dB under the -11.44 dBm that the hand sizing's CI
 sign-off read at slow_hot. slow_cold has the highest VBE and the lowest vcc. The optimiser's P1dB margins keep that
 gap (see Evaluation).
@@ -296,9 +313,9 @@ Every figure must agree within a ratio of 1.2 either way, so that a factor of 2 
 | Conversion gain at 20 GHz | 0.947 to 1.075 |
 | IF corner | 0.996 to 1.097 |
 
-These ratios come from a run of `tests/test_hand_agreement.py` on 2026-12-24, with CIF1 and CIF2 in every case and
-the optimiser's pick as the committed sizing. The hand gain lies within 0.7 dB of the schematic's either way.
-Against the extracted figures under Figures, at 20 GHz, it is 0.6 dB high at tt, 1.6 dB high at slow_hot and 0.7 dB
+These ratios come from a run of `tests/test_hand_agreement.py` on 2026-12-25, with CIF1 and CIF2 in every case and
+the committed sizing of this README. The hand gain lies within 0.7 dB of the schematic's either way.
+Against the extracted figures under Figures, at 20 GHz, it is 0.3 dB high at tt, 1.2 dB high at slow_hot and 0.8 dB
 low at fast_cold, because the model knows no layout parasitic but the load-node wiring. Keep that margin when you
 screen a sizing by hand.
 
@@ -343,8 +360,8 @@ lose its place and go to the top or the side. In a trial drawing on 2026-12-24, 
 CK of 180 fF in place of 120 fF moved RFE1 and RFE2 above the filter row and grew the cell from 10986 to 12341 um2.
 
 The generator prints the area that the device boxes cover, counting an overlap once, and the utilisation, that
-area over the cell's. For the committed sizing it printed `layout: wrote build/gds/mixer.gds, 86.700 x 130.700 um,
-11332 um2` and `layout: devices cover 4598 um2, utilisation 40.6%` (`make layout` on 2026-12-24). The hand sizing
+area over the cell's. For the committed sizing it printed `layout: wrote build/gds/mixer.gds, 86.700 x 132.700 um,
+11505 um2` and `layout: devices cover 4461 um2, utilisation 38.8%` (`make layout` on 2026-12-25). The hand sizing
 drew 84.70 by 130.70 um, 11070 um2. The layout before the compact floor plan was 137.20 by 200.70 um, 27536 um2,
 with side columns for the couplings and the bleeds and the cascode divider and CC stacked on top of the filter row.
 
@@ -444,71 +461,71 @@ area, against the box of the drawn GDS to 1 um2, and writes `build/space/report.
 The mapping refused sample 5, whose LO common mode can't keep the followers under 1.6 V of VCE at fast_cold by
 hand, and wrote the other 15. They are a score of the generator over the space, not a proof that every point draws.
 
-`make space-check SPACE_JOBS=3` on 2026-12-24, with the corner set written from the optimiser's sizing, drew all
-55 sizings, the 40 corners and the 15 drawn points, in 6 minutes on 8 cores. The generator's area equalled the
-GDS's to 0.01 um2 in every one, LVS passed in every one, and DRC passed in all but `rf_coupling_ff_high`, with CRF1
-and CRF2 of 1000 fF. There KLayout found three Metal3 spacing markers (M3.b, 0.21 um) near (19.78, 73.1) um, so the
-router left two Metal3 shapes too close beside the large CRF2. `signoff/pending` lists it as
+`make space-check` on 2026-12-25, with the corner set written from the committed sizing, drew all 55 sizings, the
+40 corners and the 15 drawn points, in 6 minutes with four at a time on six cores that other runs shared. The
+generator's area equalled the GDS's to 0.01 um2 in every one, LVS passed in every one, and DRC passed in all but
+`rf_coupling_ff_high`, with CRF1 and CRF2 of 1000 fF. There KLayout found three Metal3 spacing markers (M3.b,
+0.21 um) near (19.78, 73.2) um, so the router left two Metal3 shapes too close beside the large CRF2. `signoff/pending` lists it as
 `miss:space_rf_coupling_ff_high_drc`. The same corner drew clean at the hand sizing's point, in the earlier run
 described below. The utilisation is the generator's printed figure.
 
 | Sizing | W x H (um) | Area (um2) | Utilisation | DRC | LVS |
 |---|---|---|---|---|---|
-| `bleed_share_high` | 86.70 x 130.70 | 11332 | 39.4% | pass | pass |
-| `bleed_share_low` | 86.70 x 130.70 | 11332 | 43.4% | pass | pass |
-| `cascode_nx_high` | 86.70 x 130.70 | 11332 | 40.8% | pass | pass |
-| `cascode_shunt_ff_high` | 84.70 x 148.45 | 12574 | 38.6% | pass | pass |
-| `cascode_shunt_ff_low` | 85.70 x 130.70 | 11201 | 39.3% | pass | pass |
-| `cascode_units_high` | 86.70 x 130.70 | 11332 | 41.3% | pass | pass |
-| `counts_high` | 152.70 x 130.70 | 19958 | 29.3% | pass | pass |
-| `counts_low` | 86.70 x 130.70 | 11332 | 38.3% | pass | pass |
-| `degeneration_ohms_high` | 86.70 x 130.70 | 11332 | 41.1% | pass | pass |
-| `degeneration_ohms_low` | 108.70 x 130.70 | 14207 | 32.6% | pass | pass |
-| `filter_high_high` | 88.70 x 135.70 | 12037 | 38.8% | pass | pass |
-| `filter_high_low` | 86.70 x 130.70 | 11332 | 40.4% | pass | pass |
-| `filter_low_high` | 86.70 x 135.20 | 11722 | 39.7% | pass | pass |
-| `filter_low_low` | 86.70 x 130.70 | 11332 | 40.5% | pass | pass |
-| `filter_pole_ghz_high` | 86.70 x 130.70 | 11332 | 40.6% | pass | pass |
-| `filter_pole_ghz_low` | 86.70 x 130.70 | 11332 | 40.6% | pass | pass |
-| `filter_q_high` | 88.70 x 135.70 | 12037 | 38.8% | pass | pass |
-| `filter_q_low` | 86.70 x 130.70 | 11332 | 40.4% | pass | pass |
-| `follower_current_ma_high` | 84.70 x 130.70 | 11070 | 41.4% | pass | pass |
-| `follower_current_ma_low` | 96.70 x 130.70 | 12639 | 37.4% | pass | pass |
-| `lo_common_mode_high` | 87.70 x 130.70 | 11462 | 39.6% | pass | pass |
-| `lo_common_mode_low` | 86.70 x 130.70 | 11332 | 40.9% | pass | pass |
-| `lo_coupling_ff_high` | 117.20 x 130.70 | 15318 | 37.0% | pass | pass |
-| `lo_coupling_ff_low` | 86.70 x 130.70 | 11332 | 38.0% | pass | pass |
-| `load_ohms_high_tail_low` | 86.70 x 150.20 | 13022 | 40.8% | pass | pass |
-| `load_ohms_low` | 84.70 x 130.70 | 11070 | 41.3% | pass | pass |
-| `load_width_high` | 84.70 x 148.95 | 12616 | 40.5% | pass | pass |
-| `quad_nx_high` | 89.20 x 130.70 | 11658 | 40.9% | pass | pass |
-| `quad_units_high` | 101.20 x 130.70 | 13227 | 37.3% | pass | pass |
-| `quad_units_low` | 86.70 x 130.70 | 11332 | 39.1% | pass | pass |
-| `quad_units_three` | 89.20 x 130.70 | 11658 | 40.9% | pass | pass |
-| `rf_coupling_ff_high` | 110.20 x 133.20 | 14679 | 38.5% | fail | pass |
-| `rf_coupling_ff_low` | 86.70 x 130.70 | 11332 | 37.9% | pass | pass |
-| `sample_01` | 127.70 x 134.20 | 17137 | 32.0% | pass | pass |
-| `sample_02` | 136.20 x 140.95 | 19197 | 29.7% | pass | pass |
-| `sample_03` | 123.70 x 153.20 | 18951 | 35.2% | pass | pass |
-| `sample_04` | 136.70 x 143.95 | 19678 | 33.3% | pass | pass |
-| `sample_06` | 133.70 x 135.45 | 18110 | 27.6% | pass | pass |
-| `sample_07` | 113.20 x 133.45 | 15107 | 35.7% | pass | pass |
-| `sample_08` | 107.20 x 135.70 | 14547 | 38.6% | pass | pass |
-| `sample_09` | 83.20 x 154.70 | 12871 | 40.1% | pass | pass |
-| `sample_10` | 130.20 x 133.45 | 17375 | 37.0% | pass | pass |
-| `sample_11` | 123.70 x 143.45 | 17745 | 36.8% | pass | pass |
-| `sample_12` | 140.20 x 156.45 | 21934 | 33.1% | pass | pass |
-| `sample_13` | 103.70 x 126.70 | 13139 | 40.6% | pass | pass |
-| `sample_14` | 131.20 x 151.70 | 19903 | 32.9% | pass | pass |
-| `sample_15` | 107.70 x 138.45 | 14911 | 43.0% | pass | pass |
-| `sample_16` | 139.20 x 142.45 | 19829 | 33.6% | pass | pass |
-| `sink_area_high` | 100.20 x 140.70 | 14098 | 41.2% | pass | pass |
-| `sink_area_low` | 86.70 x 125.70 | 10898 | 39.0% | pass | pass |
-| `tail_current_ma_high` | 86.70 x 130.70 | 11332 | 40.5% | pass | pass |
-| `tail_current_ma_low` | 92.70 x 133.20 | 12348 | 40.8% | pass | pass |
-| `transconductor_nx_high` | 106.70 x 130.70 | 13946 | 34.1% | pass | pass |
-| `transconductor_units_high` | 108.70 x 130.70 | 14207 | 33.6% | pass | pass |
-| `transconductor_units_low` | 86.70 x 130.70 | 11332 | 39.8% | pass | pass |
+| `bleed_share_high` | 86.70 x 132.70 | 11505 | 37.6% | pass | pass |
+| `bleed_share_low` | 89.70 x 132.70 | 11903 | 40.1% | pass | pass |
+| `cascode_nx_high` | 86.70 x 132.70 | 11505 | 39.0% | pass | pass |
+| `cascode_shunt_ff_high` | 84.70 x 149.20 | 12637 | 38.5% | pass | pass |
+| `cascode_shunt_ff_low` | 85.70 x 132.70 | 11372 | 38.7% | pass | pass |
+| `cascode_units_high` | 86.70 x 132.70 | 11505 | 39.5% | pass | pass |
+| `counts_high` | 152.70 x 132.70 | 20263 | 28.2% | pass | pass |
+| `counts_low` | 85.20 x 132.70 | 11306 | 37.2% | pass | pass |
+| `degeneration_ohms_high` | 86.70 x 132.70 | 11505 | 39.3% | pass | pass |
+| `degeneration_ohms_low` | 108.70 x 132.70 | 14424 | 31.2% | pass | pass |
+| `filter_high_high` | 88.70 x 129.95 | 11527 | 39.2% | pass | pass |
+| `filter_high_low` | 86.70 x 129.70 | 11245 | 39.3% | pass | pass |
+| `filter_low_high` | 86.70 x 133.95 | 11613 | 38.7% | pass | pass |
+| `filter_low_low` | 86.70 x 129.70 | 11245 | 39.4% | pass | pass |
+| `filter_pole_ghz_high` | 86.70 x 129.70 | 11245 | 39.8% | pass | pass |
+| `filter_pole_ghz_low` | 86.70 x 132.70 | 11505 | 38.8% | pass | pass |
+| `filter_q_high` | 86.70 x 134.20 | 11635 | 38.6% | pass | pass |
+| `filter_q_low` | 86.70 x 129.70 | 11245 | 39.4% | pass | pass |
+| `follower_current_ma_high` | 84.70 x 132.70 | 11240 | 39.6% | pass | pass |
+| `follower_current_ma_low` | 96.70 x 132.70 | 12832 | 35.7% | pass | pass |
+| `lo_common_mode_high` | 86.70 x 132.70 | 11505 | 38.3% | pass | pass |
+| `lo_common_mode_low` | 86.70 x 132.70 | 11505 | 39.1% | pass | pass |
+| `lo_coupling_ff_high` | 108.20 x 132.70 | 14358 | 38.5% | pass | pass |
+| `lo_coupling_ff_low` | 86.70 x 132.70 | 11505 | 36.3% | pass | pass |
+| `load_ohms_high_tail_low` | 86.70 x 152.45 | 13217 | 39.4% | pass | pass |
+| `load_ohms_low` | 84.70 x 132.70 | 11240 | 39.5% | pass | pass |
+| `load_width_high` | 84.70 x 149.70 | 12680 | 39.2% | pass | pass |
+| `quad_nx_high` | 89.20 x 132.70 | 11837 | 39.1% | pass | pass |
+| `quad_units_high` | 101.20 x 132.70 | 13429 | 35.7% | pass | pass |
+| `quad_units_low` | 85.20 x 132.70 | 11306 | 38.0% | pass | pass |
+| `quad_units_three` | 89.20 x 132.70 | 11837 | 39.1% | pass | pass |
+| `rf_coupling_ff_high` | 110.20 x 132.70 | 14624 | 37.7% | fail | pass |
+| `rf_coupling_ff_low` | 86.70 x 132.70 | 11505 | 36.2% | pass | pass |
+| `sample_01` | 127.70 x 134.20 | 17137 | 31.9% | pass | pass |
+| `sample_02` | 136.20 x 140.95 | 19197 | 29.6% | pass | pass |
+| `sample_03` | 123.70 x 153.20 | 18951 | 35.1% | pass | pass |
+| `sample_04` | 136.70 x 143.95 | 19678 | 33.2% | pass | pass |
+| `sample_06` | 133.70 x 135.45 | 18110 | 27.5% | pass | pass |
+| `sample_07` | 113.20 x 132.45 | 14993 | 35.8% | pass | pass |
+| `sample_08` | 107.20 x 135.70 | 14547 | 38.5% | pass | pass |
+| `sample_09` | 83.20 x 154.70 | 12871 | 40.0% | pass | pass |
+| `sample_10` | 130.20 x 133.45 | 17375 | 36.9% | pass | pass |
+| `sample_11` | 123.70 x 143.45 | 17745 | 36.7% | pass | pass |
+| `sample_12` | 140.20 x 156.45 | 21934 | 33.0% | pass | pass |
+| `sample_13` | 103.70 x 125.70 | 13035 | 40.8% | pass | pass |
+| `sample_14` | 131.20 x 151.70 | 19903 | 32.8% | pass | pass |
+| `sample_15` | 107.70 x 137.45 | 14803 | 43.2% | pass | pass |
+| `sample_16` | 139.20 x 142.45 | 19829 | 33.5% | pass | pass |
+| `sink_area_high` | 100.20 x 142.70 | 14299 | 39.7% | pass | pass |
+| `sink_area_low` | 86.70 x 127.70 | 11072 | 37.1% | pass | pass |
+| `tail_current_ma_high` | 86.70 x 132.70 | 11505 | 38.7% | pass | pass |
+| `tail_current_ma_low` | 94.20 x 132.70 | 12500 | 39.2% | pass | pass |
+| `transconductor_nx_high` | 106.70 x 132.70 | 14159 | 32.6% | pass | pass |
+| `transconductor_units_high` | 108.70 x 132.70 | 14424 | 32.1% | pass | pass |
+| `transconductor_units_low` | 86.70 x 132.70 | 11505 | 38.0% | pass | pass |
 
 The areas run from 10898 to 21934 um2, and 54 of the 55 sizings are under the 20000 um2 stretch row. The
 utilisation runs from 27.6% (sample 6) to 43.4%. Large capacitors and long resistor chains that find no room beside
@@ -575,7 +592,7 @@ reads the search space in `design/space.toml` and starts from the committed sizi
 schematic, and a final stage then judges the least-area candidates on their extracted layouts, at the CI corners
 and at the crossings. It runs outside CI and writes its trial log, its Pareto set, the final stage's report and its
 pick to `build/optimise/`. The committed sizing is the pick of its fourth run, which started from the hand sizing
-of 6784d2a (see Runs).
+of 6784d2a, with its IF chain resized by hand (see Runs).
 
 ### Search space
 
@@ -609,7 +626,8 @@ filter's ground capacitance is 8.15 fF, which sets the sum of RL, RFA and RFB fo
 equal halves of what is left after RL, and CFA follows. The filter width grows from 0.5 um until both resistors are
 one straight segment. In the `make space-cases` run of 2026-12-23 the hand sizing's point mapped to RFA = RFB =
 454 ohm, CFA = 19.85 fF and CFB = 2.15 fF, where the hand sizing had 450 ohm, 20 fF and 2.2 fF. The optimiser's
-sizing takes the mapped values.
+pick took the mapped values. The committed filter of RFA = RFB = 677 ohm, CFA = 30 fF and CFB = 2.15 fF lies on the
+same mapping, at a pole of 11.8 GHz and a Q of 0.93.
 
 Two variables are clipped where the kit or the devices set a bound, and the trial log keeps each clipped value as
 drawn. RFA and RFB are held at 200 ohm or more, so a large RL with a high pole and a high Q gets the least CFB and a
@@ -749,8 +767,9 @@ A run writes these files.
 These runs were made on 2026-12-24, each with seed 1 and the hand sizing of 6784d2a as its first candidate. The
 first two held the leakage at -37.4 dBc on the schematic and had no term for unseen rows in the constraint. The
 third judged every family by the hand sizing's shifts. The fourth used the family margins of Shift by device
-family and the counts of `design/space.toml`, with a leakage margin of 0.4 dB, and its pick is the committed sizing.
-The second repeated the first's 176 candidates before it went on.
+family and the counts of `design/space.toml`, with a leakage margin of 0.4 dB. The second repeated the first's 176
+candidates before it went on. The committed sizing is the fourth run's pick with CK1, CK2, the Sallen-Key filter
+and CIF1, CIF2 resized by hand. Every run judged the leakage row at tt only, and the pick missed it at fast_cold.
 
 | Run | Candidates | Simulated | Through all three corners | Through the leakage | Feasible on the schematic | Final stage |
 |---|---|---|---|---|---|---|
@@ -905,12 +924,12 @@ section Runs says how the optimiser moved the sizing from there.
 `make kpex` extracts the same layout with klayout-pex, and `doc/extraction.rst` sets its parasitics and bench figures
 beside Magic's. Magic gives the wiring between two npn13G2 terminals no resistance, and klayout-pex finds about
 33 ohm between the quad emitters and the transconductor collectors and 14 ohm between the quad collectors and the
-cascode emitters. On klayout-pex's netlist every figure there meets its row with less margin. At slow_hot the gain
-at 44 GHz reads 5.44 dB and the IF corner 6.05 GHz, and the input P1dB at res_slow_hbt_fast reads -12.19 dBm,
-against 6.19 dB, 6.19 GHz and -12.04 dBm on Magic's. The resistances come from `make extraction-compare` in the
-clean-clone `.ci/run` of 9afa39d on 2026-12-25. The bench figures on both netlists come from
-`studies/extraction_benches.py` on 2026-12-25, whose figures on Magic's netlist match the spec check of the
-clean-clone `.ci/run` of 866b20a. The document gives each run.
+cascode emitters. The benches ran on both netlists of the layout of 866b20a, before its IF chain was resized, and
+on klayout-pex's every figure there met its row with less margin. At slow_hot the gain at 44 GHz read 5.44 dB and
+the IF corner 6.05 GHz, and the input P1dB at res_slow_hbt_fast read -12.19 dBm, against 6.19 dB, 6.19 GHz and
+-12.04 dBm on Magic's. The resistances come from `make extraction-compare` on the committed layout. The bench
+figures on both netlists come from `studies/extraction_benches.py` on 2026-12-25, whose figures on Magic's netlist
+matched the spec check of the clean-clone `.ci/run` of 866b20a. The document gives each run.
 
 ## Planted faults
 
