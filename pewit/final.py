@@ -4,7 +4,7 @@
 
 Each chosen candidate gets a build folder FINAL/candidate_NNNN with its rendered netlist and the GDS that
 the evaluator drew. signoff runs drc, lvs, pex and spec on it, which simulates every bench on the extracted
-netlist at the three CI corners and the leakage bench on the 40 mismatch samples at tt. Every binding row is
+netlist at the three CI corners, the leakage bench on 40 mismatch samples at each of them. Every binding row is
 judged there at its limit. The candidates that hold then run the conversion, compression, supply and ifbw
 benches at the four crossings, judged at the limits. The pick is the least-area candidate that holds at both.
 

@@ -125,7 +125,7 @@ by up to 1.4 dB, so the leakage bench keeps 1 ns.
 `studies/bench_cost.py` reruns every deck of a signoff spec folder one by one and reads the processor time of each
 run from the kernel. These times come from its runs on 2026-12-23 on two spec folders of the same extracted
 netlist. Before is the spec check of `.ci/run` on a clean clone of 82b00e8, and after is `signoff run
-signoff/mixer.toml --only spec` with the present decks. The wall times of the original runs, read from their
+signoff/mixer.toml --only spec` with the decks of that day. The wall times of the original runs, read from their
 folders' file times, are a second reading, 214, 35, 638, 1352 and 1391 s before and 95, 13, 184, 136 and 708 s
 after, bench by bench in the table's order.
 
@@ -172,11 +172,13 @@ these moves from the 0.5 ps figures.
 | 2 ps | 7.2 to 10.8 s | 0.113 dB | 0.337 dB |
 
 It ran the worst sample of each corner, 15 at all three, and samples 28 at fast_cold and 2 at tt. At 1.5 ps every
-move of the three worst samples read lower leakage, by 0.03 dB at most at LO 23 GHz, where the row binds. A
-clean-clone `.ci/run` of the 1 ps deck, held to two cores with taskset, took 64 minutes.
+move of the three worst samples read lower leakage, by 0.03 dB at most at LO 23 GHz, where the row binds. Held
+to two cores with taskset, a clean-clone `.ci/run` of 84bff66 with the deck at 1 ps took 64 minutes, and the
+clean-clone `.ci/run` of 0e998db, with the 1.5 ps deck, took 51 minutes and 5754 processor-seconds.
 
 Every figure in this README that a bench prints comes from these decks, except the emitter label table, which ran
-with the decks of 82b00e8 and is marked so.
+with the decks of 82b00e8 and is marked so, and the leakage figures of runs made before 2026-12-25, whose leakage
+deck stepped at 0.5 ps.
 
 ### Second simulations
 
@@ -205,25 +207,24 @@ product, guards the groups.
 
 ### Leakage over 200 samples
 
-`make mc` runs the leakage bench on 200 mismatch samples of the extracted layout through `signoff sim`, outside CI,
-and writes `build/mc/leakage.md` with the worst, the median and the count of samples over -35 dBc at each LO point.
-signoff sim exits with a non-zero status whenever
-a sample misses the row, so `make mc` goes on to the report, which fails unless every sample gave a value at every
-LO point.
+`make mc` runs the leakage bench on 200 mismatch samples of the extracted layout at tt through `signoff sim`,
+outside CI, and writes `build/mc/leakage.md` with the worst, the median and the count of samples over -35 dBc at
+each LO point. Its report reads one corner, so the run names tt in place of the row's three. signoff sim exits with
+a non-zero status whenever a sample misses the row, so `make mc` goes on to the report, which fails unless every
+sample gave a value at every LO point.
 
-The run of `make mc` on the optimiser's pick on 2026-12-24 took 12 minutes on 8 cores, beside a run of `make test`,
-and gave these figures.
-On the hand sizing, an earlier run had read -35.3 dBc at worst at LO 23 GHz (sample 108), with a median of -47.5
-dBc.
+The run of `make mc` on the committed sizing on 2026-12-25, with the 1.5 ps leakage deck, took 17 minutes on six
+cores that other runs shared, and gave these figures.
 
 | LO | Worst | Median | Samples over -35 dBc |
 |---|---|---|---|
-| 23 GHz | -35.7 dBc (sample 32) | -48.0 dBc | 0 of 200 |
-| 35 GHz | -41.6 dBc (sample 32) | -52.2 dBc | 0 of 200 |
-| 47 GHz | -41.9 dBc (sample 151) | -52.1 dBc | 0 of 200 |
+| 23 GHz | -37.9 dBc (sample 167) | -47.6 dBc | 0 of 200 |
+| 35 GHz | -39.9 dBc (sample 198) | -50.6 dBc | 0 of 200 |
+| 47 GHz | -39.8 dBc (sample 198) | -51.0 dBc | 0 of 200 |
 
-The worst of the 200 samples is sample 32, which is one of the 40 of sign-off, so the larger draw found nothing
-worse than sign-off did. It sits 0.7 dB under the row. Treat the row's margin as thin.
+The worst of the 200 samples, sample 167, lies outside the 40 of sign-off and reads 1.3 dB above their worst at
+tt, 2.1 dB under the row. On the optimiser's pick, before its IF chain was resized, the same command read -35.7 dBc
+at worst (sample 32), and on the hand sizing -35.3 dBc (sample 108).
 
 ### Crossings
 
@@ -258,7 +259,7 @@ that brought the design under its row. `make leakage-parts` repeats its parts: i
 the first sizing's netlists, with mismatch in one group of devices at a time, the quad's mechanism runs, and the
 extracted layout with its parasitics removed one kind at a time. It uses at most 4 cores and took about 9 minutes
 when it ran on 2026-12-22. The study says how to build the netlists that it reads, under Repeating the runs. A
-rerun from `studies/` on 2026-12-23, with the present decks, took 5 minutes 44 seconds on 8 cores. Every leakage
+rerun from `studies/` on 2026-12-23, with the decks of that day, took 5 minutes 44 seconds on 8 cores. Every leakage
 figure of its parts table, its quad runs and its layout runs came within 0.1 dB of the study's, while the phases of
 the quad runs moved by up to 1.7 degrees and the angles between them by up to 2.9 degrees.
 
@@ -866,7 +867,7 @@ within 0.01 dB at each LO point and differs from sample 1 by more than 3 dB, and
 ### Cost and budget
 
 `studies/candidate_cost.py` took the hand sizing alone through every schematic step, with the three corners and all
-40 seeds, on 2026-12-24 with the present decks. It took 104 s of wall time on 8 cores and 414 processor-seconds.
+40 seeds, on 2026-12-24 with the decks of that day. It took 104 s of wall time on 8 cores and 414 processor-seconds.
 
 | Step | Runs | Processor time |
 |---|---|---|
@@ -893,31 +894,39 @@ can't be feasible, since the other corners and seeds are not run, and it writes 
 
 ## Figures
 
-These figures come from the spec check of the clean-clone `.ci/run` of 9a6b7c9 on 2026-12-25, on the optimiser's
-sizing, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every check passed except the faults
-check, whose two failing items, the bleed_open gain entry and the emitter_degeneration_short P1dB entry, stand in
-`signoff/pending` with their reasons. The project's own rows there, the benches, views and blocks not yet built,
-are still open too, so no release is cut. The faults check takes the longest part of `.ci/run`, since signoff runs
-each of its two 40-sample leakage entries on one core.
+These figures come from the spec check of the clean-clone `.ci/run` of 0e998db on 2026-12-25, held to two cores
+with taskset, on the committed sizing, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every
+check passed except the faults check, whose two failing items, the bleed_open gain entry and the
+emitter_degeneration_short P1dB entry, stand in `signoff/pending` with their reasons. The project's
+own rows in `signoff/pending`, the benches, views and blocks not yet built, are still open, so no release is cut.
+The faults check takes the longest part of `.ci/run`, since signoff runs each of its two leakage entries, 120 runs
+each, on one core.
 
 | Corner | Gain at 20 GHz | Gain at 44 GHz | Input P1dB | Supply current | IF corner | Largest VCE |
 |---|---|---|---|---|---|---|
-| tt | 9.35 dB | 7.91 dB | -10.99 dBm | 2.47 mA | 8.33 GHz | 1.19 V |
-| slow_hot | 8.54 dB | 6.19 dB | -11.23 dBm | 2.05 mA | 6.19 GHz | 1.10 V |
-| fast_cold | 9.66 dB | 8.84 dB | -10.95 dBm | 2.96 mA | 11.44 GHz | 1.23 V |
+| tt | 9.89 dB | 8.42 dB | -10.79 dBm | 2.46 mA | 8.00 GHz | 1.17 V |
+| slow_hot | 9.31 dB | 6.94 dB | -10.92 dBm | 2.05 mA | 6.24 GHz | 1.11 V |
+| fast_cold | 10.00 dB | 9.17 dB | -10.85 dBm | 2.95 mA | 10.39 GHz | 1.24 V |
 | Limit | at least 5 dB | at least 5 dB | at least -12.3 dBm | at most 3 mA | at least 6 GHz | at most 1.6 V |
 
-The drawn area is 86.70 um by 130.70 um, or 11332 um2, guard ring included, against a limit of 48000 um2, and it
+The drawn area is 86.70 um by 132.70 um, or 11505 um2, guard ring included, against a limit of 48000 um2, and it
 meets the stretch row of 20000 um2. The hand sizing drew 11070 um2 and the first layout 27536 um2. The thin margins
-are the supply current at fast_cold, 0.04 mA under the row, the IF corner at slow_hot, 0.19 GHz over it, and the
-LO leakage, 0.67 dB under it. The input P1dB rests on how Magic extracts the emitter nets. Text labels on e1 and e2,
-which change no drawn shape, moved it by 0.2 to 0.5 dB on the first layout, in the runs that the section on planted
-faults describes.
+are the supply current at fast_cold, 0.05 mA under the row, and the IF corner at slow_hot, 0.24 GHz over it. The
+input P1dB rests on how Magic extracts the emitter nets. Text labels on e1 and e2, which change no drawn shape,
+moved it by 0.2 to 0.5 dB on the first layout, in the runs that the section on planted faults describes.
 
-The LO leakage meets its row. In the same run the worst of the 40 samples was -35.67 dBc (sample 32, LO 23 GHz), and
-the medians were -48.5, -52.4 and -52.7 dBc at LO 23, 35 and 47 GHz. The LO leakage study records how the design got
-there, the section What the compact floor plan moved gives the steps that the compact floor plan took, and the
-section Runs says how the optimiser moved the sizing from there.
+The LO leakage meets its row at all three corners. Every one of the 40 samples holds at every LO point, and the
+worst sits 2.2 dB under the row at fast_cold.
+
+| Corner | Worst of the 40 samples | Median at LO 23, 35 and 47 GHz |
+|---|---|---|
+| tt | -39.17 dBc (sample 15, LO 23 GHz) | -48.2, -51.2 and -52.8 dBc |
+| slow_hot | -39.04 dBc (sample 15, LO 23 GHz) | -49.2, -50.5 and -52.7 dBc |
+| fast_cold | -37.28 dBc (sample 15, LO 23 GHz) | -44.2, -50.2 and -53.1 dBc |
+| Limit | at most -35 dBc | |
+
+The LO leakage study records how the design got there, the section What the compact floor plan moved gives the
+steps that the compact floor plan took, and the section Runs says how the optimiser moved the sizing from there.
 
 ### Second extraction
 
@@ -942,18 +951,19 @@ the entry's `make layout` redraws the copy's GDS. A fault with more than one ent
 |---|---|---|---|---|
 | quad_half_emitter | Both units of Q3 drawn with a 0.45 um emitter | quad_half_emitter_drc | drc | Caught by V1.c1, M2.c1, pSD.b, V2.c1 and V2.c. Rule npn13G2.a reports nothing |
 | | | quad_half_emitter_lvs | lvs | Caught. Magic finds no npn13G2 in the two short units |
-| | | quad_half_emitter_leakage | lo_leakage | Caught, -11.0 to 1.6 dBc, since the extracted netlist has no Q3 |
-| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain reads 5.43 to 7.88 dB against 6.19 to 9.66 dB clean, and its least point meets the row |
-| | | bleed_open_leakage | lo_leakage | Caught, -31.2 to -19.1 dBc |
-| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 3.20 to 5.82 mA, over the row at every corner |
+| | | quad_half_emitter_leakage | lo_leakage | Caught, -9.9 to 5.8 dBc, since the extracted netlist has no Q3 |
+| bleed_open | The Via1 cuts on the c1 head of RBL1 taken away after routing | bleed_open_gain | conversion_gain | Missed. The gain reads 6.14 to 8.40 dB against 6.94 to 10.00 dB clean, and its least point meets the row |
+| | | bleed_open_leakage | lo_leakage | Caught, -30.3 to -16.3 dBc |
+| tail_degeneration_short | RS1 and RS2 covered with Metal1 | tail_degeneration_short | supply_current | Caught, 3.19 to 5.79 mA, over the row at every corner |
 | emitter_degeneration_short | RE1 and RE2 covered with Metal1 | emitter_degeneration_short | input_p1db | Missed. The compression bench cannot run on this copy |
 | | | emitter_degeneration_short_lvs | lvs | Caught. LVS finds RE1 and RE2 missing |
 | rsil_spacing | RL1 and RL2 moved in until their inner segments are 0.15 um apart | rsil_spacing | drc | Caught by Gat.b, the 0.18 um GatPoly space of their heads |
 | guard_ring_open | The right side of the guard ring left out on Activ, pSD and Metal1 | guard_ring_open | `make ring-check` | Caught, the ring is not closed. DRC and LVS pass on this copy |
 | hand_rl_half | RL halved in the rendered netlist only | hand_rl_half | `make hand-check` | Caught |
 
-The results come from the faults check of the clean-clone `.ci/run` of 9a6b7c9 on 2026-12-25, on the optimiser's
-sizing. Cutting RBL1 off lowers the gain there, and its least figure falls from 6.19 to 5.43 dB, both at slow_hot.
+The results come from the faults check of the clean-clone `.ci/run` of 0e998db on 2026-12-25, on the committed
+sizing. Each leakage entry runs the 40 samples at all three corners. Cutting RBL1 off lowers the gain there, and its
+least figure falls from 6.94 to 6.14 dB, both at slow_hot.
 On the hand sizing it had raised the gain by 0.13 to 0.54 dB, and on the first layout it had lowered it by 0.13 to
 0.90 dB. The check reports only the least and greatest figures, so the change at each point is not known.
 
