@@ -191,7 +191,7 @@ so, and ``signoff/pending`` holds the missing part.
      - The bleed share stays low, about 0.15 at tt in the committed sizing.
      - The input_p1db row at the three CI corners.
    * - 19
-     - The bcs corners raise the IF chain's poles, so fast_cold read -30.5 dBc of leakage.
+     - On 2026-12-25 signoff sim read -30.5 dBc at fast_cold, since the bcs corners raise the IF chain's poles.
      - serious
      - CK, the filter and CIF were resized, moving the filter's poles from 19.9 to 11.8 GHz.
      - The lo_leakage row at three corners.

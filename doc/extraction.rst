@@ -67,7 +67,8 @@ Parasitics of the named nets
 ----------------------------
 
 The tables below are generated from both netlists of the committed layout by ``make extraction-compare``, which
-every ``.ci/run`` repeats and holds against them. The counts of resistors quoted below were read from the two
+every ``.ci/run`` repeats and holds against them. The clean-clone ``.ci/run`` of 29c89d3 on 2026-12-25 found them
+unchanged. The counts of resistors quoted below were read from the two
 netlists of the layout of 866b20a. A net's total capacitance is the sum of its parasitic
 capacitors to every other net, gnd included, and leaves out capacitors between two pieces of the same net and the
 kit's MIM capacitors. A series resistance is the resistance through the parasitic resistors of one net between two

@@ -47,14 +47,14 @@ def original_seconds(run):
     return (run / "run.log").stat().st_mtime - began
 
 
-def rerun(scratch, bench, run):
-    """Processor seconds of one run of the folder's deck, with its netlist beside it."""
+def rerun(scratch, bench, run, deck=None):
+    """Processor seconds of one run of the folder's deck, or of deck in its place, with its netlist beside it."""
     folder = scratch / bench / run.name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    for name in ("run.sp", "cells.spice"):
-        shutil.copy(run / name, folder / name)
+    shutil.copy(run / "cells.spice", folder / "cells.spice")
+    (folder / "run.sp").write_text((run / "run.sp").read_text() if deck is None else deck)
     (folder / ".spiceinit").write_text(evaluate.spiceinit(evaluate.kit()))
     with open(folder / "run.out", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,

@@ -3,20 +3,17 @@
 """Rerun leakage samples of a signoff spec check with a larger largest step, for the step table of the README.
 
 The leakage deck writes its waveforms on a 0.5 ps grid, and ngspice's largest internal step is the last field
-of its tran line. This study copies the run.sp and cells.spice of each chosen sample from the spec folder,
-sets that field to each step of the sweep, runs ngspice with one thread, and measures the copy with
-pewit.spectrum as signoff's post step does. It reads the processor time of each ngspice run from the kernel,
-and prints each figure beside the same copy's figure at the first step of the sweep.
+of its tran line. This study sets that field to each step of the sweep in a copy of each chosen sample's deck,
+reruns it with studies/bench_cost.py, which reads the run's processor time from the kernel, and measures the
+copy with pewit.spectrum as signoff's post step does. It prints each figure beside the same sample's figure at
+the first step of the sweep.
 
 Run from the repository root: .venv/bin/python studies/leakage_step.py SPEC [--samples tt_sample_15,...]
 [--steps 0.5,1,1.5,2] [--workers 6] [--out build/studies/leakage_step]
 """
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,6 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from pewit import evaluate  # noqa: E402
+from studies import bench_cost  # noqa: E402
 
 TRAN = re.compile(r"^(\s*tran 0\.5p 2n 0 )(\S+)$", flags=re.M)
 SAMPLES = "fast_cold_sample_15,tt_sample_15,slow_hot_sample_15,fast_cold_sample_28,tt_sample_2"
@@ -49,29 +47,16 @@ def run(spec, out, sample, step):
     source = spec / "leakage" / sample
     if not (source / "run.sp").is_file() or not (source / "cells.spice").is_file():
         raise StudyError(f"{source} lacks run.sp or cells.spice")
-    folder = out / f"{sample}_{step:g}p"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(source / "cells.spice", folder)
-    (folder / "run.sp").write_text(rewritten((source / "run.sp").read_text(), step))
-    (folder / ".spiceinit").write_text(evaluate.spiceinit(evaluate.kit()))
-
-    # Read the run's own processor time from wait4, since runs share the machine
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL, env=dict(os.environ, OMP_NUM_THREADS="1"))
-        _, status, usage = os.wait4(process.pid, 0)
-    if status != 0:
-        raise StudyError(f"ngspice failed on {folder}/run.sp, see run.log")
+    scratch = out / f"{step:g}p"
+    seconds = bench_cost.rerun(scratch, "leakage", source, rewritten((source / "run.sp").read_text(), step))
     try:
-        figures = evaluate.post("leakage", folder, f"{sample} {step:g}p")
+        figures = evaluate.post("leakage", scratch / "leakage" / sample, f"{sample} {step:g}p")
     except evaluate.Rejected as error:
         raise StudyError(str(error)) from None
     values = [value for name, value in figures if name == "lo_leakage_dbc"]
     if len(values) != len(LO_GHZ):
-        raise StudyError(f"{folder}: {len(values)} leakage figures, not {len(LO_GHZ)}")
-    return usage.ru_utime + usage.ru_stime, values
+        raise StudyError(f"{sample} at {step:g} ps: {len(values)} leakage figures, not {len(LO_GHZ)}")
+    return seconds, values
 
 
 def table(samples, steps, results):

@@ -144,9 +144,15 @@ def test_gain_without_losses_is_the_bare_formula():
     assert result.gain == pytest.approx(expected * math.prod(result.losses.values()), rel=1e-9)
     assert all(loss > 0 for loss in result.losses.values())
 
-    # Allow the filter above 1, since its Q near 1 lifts it a little below the corner. Allow the cascode shunt
-    # too, since the cascode's emitter looks inductive through its base resistance and a small CK peaks with it
-    assert all(loss <= 1 for name, loss in result.losses.items() if name not in ("if_filter", "cascode_shunt"))
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:hand_cascode_shunt_over_one in signoff/pending: the "
+                   "committed CK of 31.4 fF peaks with the cascode's inductive emitter, so the shunt reads 1.0001")
+def test_every_loss_but_the_filter_is_at_most_one():
+    result = hand.estimate(design.load(SIZING), hand.corner("tt"))
+    print(f"losses at tt: {result.losses}")
+
+    # Allow the filter above 1, since its Q near 1 lifts it a little below the corner
+    assert all(loss <= 1 for name, loss in result.losses.items() if name != "if_filter")
 
 
 @pytest.mark.parametrize("corner", ["tt", "slow_hot", "fast_cold"])

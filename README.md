@@ -466,9 +466,9 @@ hand, and wrote the other 15. They are a score of the generator over the space, 
 40 corners and the 15 drawn points, in 6 minutes with four at a time on six cores that other runs shared. The
 generator's area equalled the GDS's to 0.01 um2 in every one, LVS passed in every one, and DRC passed in all but
 `rf_coupling_ff_high`, with CRF1 and CRF2 of 1000 fF. There KLayout found three Metal3 spacing markers (M3.b,
-0.21 um) near (19.78, 73.2) um, so the router left two Metal3 shapes too close beside the large CRF2. `signoff/pending` lists it as
-`miss:space_rf_coupling_ff_high_drc`. The same corner drew clean at the hand sizing's point, in the earlier run
-described below. The utilisation is the generator's printed figure.
+0.21 um) near (19.78, 73.2) um, so the router left two Metal3 shapes too close beside the large CRF2.
+`signoff/pending` lists it as `miss:space_rf_coupling_ff_high_drc`. The same corner drew clean at the hand
+sizing's point, in the earlier run described below. The utilisation is the generator's printed figure.
 
 | Sizing | W x H (um) | Area (um2) | Utilisation | DRC | LVS |
 |---|---|---|---|---|---|
@@ -897,8 +897,8 @@ can't be feasible, since the other corners and seeds are not run, and it writes 
 These figures come from the spec check of the clean-clone `.ci/run` of 0e998db on 2026-12-25, held to two cores
 with taskset, on the committed sizing, on the extracted netlist with wire resistance. It gave SIGNOFF OPEN. Every
 check passed except the faults check, whose two failing items, the bleed_open gain entry and the
-emitter_degeneration_short P1dB entry, stand in `signoff/pending` with their reasons. The project's
-own rows in `signoff/pending`, the benches, views and blocks not yet built, are still open, so no release is cut.
+emitter_degeneration_short P1dB entry, stand in `signoff/pending` with their reasons. The project's own rows in
+`signoff/pending`, the benches, views and blocks not yet built, are still open, so no release is cut.
 The faults check takes the longest part of `.ci/run`, since signoff runs each of its two leakage entries, 120 runs
 each, on one core.
 
@@ -936,7 +936,8 @@ beside Magic's. Magic gives the wiring between two npn13G2 terminals no resistan
 cascode emitters. The benches ran on both netlists of the layout of 866b20a, before its IF chain was resized, and
 on klayout-pex's every figure there met its row with less margin. At slow_hot the gain at 44 GHz read 5.44 dB and
 the IF corner 6.05 GHz, and the input P1dB at res_slow_hbt_fast read -12.19 dBm, against 6.19 dB, 6.19 GHz and
--12.04 dBm on Magic's. The resistances come from `make extraction-compare` on the committed layout. The bench
+-12.04 dBm on Magic's. The resistances come from `make extraction-compare` on the committed layout, in the
+clean-clone `.ci/run` of 29c89d3 on 2026-12-25, which found the committed tables unchanged. The bench
 figures on both netlists come from `studies/extraction_benches.py` on 2026-12-25, whose figures on Magic's netlist
 matched the spec check of the clean-clone `.ci/run` of 866b20a. The document gives each run.
 
