@@ -5,9 +5,9 @@ This table keeps the project's design review of the mixer plan. The first nine r
 that came before any design work. Rows 10 and 11 are cases from a second reading of the plan, and rows 12 to 18 come
 from a fresh review of the output stage that the leakage study added, given only the specification and the changed
 plan. The figures in their failing cases come from that reviewer's own sketch runs and hand calculations on
-2026-12-22, which the project does not keep. Each row gives the case that failed, how serious it is, the fix that
-the plan now carries, and the test or run that covers it. Where that test or run does not exist yet, the row says
-so, and ``signoff/pending`` holds the missing part.
+2026-12-22, which the project does not keep. Row 19 is a miss that signoff sim found. Each row gives the case that
+failed, how serious it is, the fix that the plan now carries, and the test or run that covers it. Where that test
+or run does not exist yet, the row says so, and ``signoff/pending`` holds the missing part.
 
 .. list-table::
    :header-rows: 1
@@ -26,12 +26,12 @@ so, and ``signoff/pending`` holds the missing part.
        netlist is built this way. The rest of the gap was closed in the leakage study, by output cascodes with
        emitter shunts, a follower filter after the loads, two units per quad device and a quad block drawn so
        that each LO net couples alike to both IF nets.
-     - The lo_leakage row, which runs the leakage bench on 40 mismatch samples at tt in every signoff run, and
-       ``make mc`` with 200 samples outside CI. The run that the README names gave -36.9 dBc at the worst sample on
-       the extracted layout, so the row is met. The LO leakage study gives the 200-sample figure under Over 200
-       samples. In ``make test`` on 2026-12-22 a planted 8 uA imbalance in ``tests/test_benches.py`` read 0.9 to
-       1.0 dB under (4/pi) x imbalance x the IF chain's transimpedance at the three LO points, against an allowed
-       2 dB.
+     - The lo_leakage row, which runs the leakage bench on 40 mismatch samples at tt, slow_hot and fast_cold in
+       every signoff run, and ``make mc`` with 200 samples at tt outside CI. The run that the README names gave
+       -37.28 dBc at the worst sample on the extracted layout, at fast_cold, so the row is met. The README gives
+       the 200-sample figure under Leakage over 200 samples. In ``make test`` on 2026-12-22 a planted 8 uA
+       imbalance in ``tests/test_benches.py`` read 0.9 to 1.0 dB under (4/pi) x imbalance x the IF chain's
+       transimpedance at the three LO points, against an allowed 2 dB.
    * - 2
      - The replica rule gave 0.38 to 2.97 mA per side for Nx of 1 to 4, so the supply row failed at Nx = 4.
      - serious
@@ -174,16 +174,16 @@ so, and ``signoff/pending`` holds the missing part.
      - moderate
      - The quad block is drawn so that each LO net couples alike to k_p and k_n, and the row is judged on the
        extracted layout.
-     - The lo_leakage row on the extracted layout, and ``make mc``. The extracted layout read -36.9 dBc at the worst of
-       40 samples in the run that the README names.
+     - The lo_leakage row on the extracted layout, and ``make mc``. The extracted layout read -37.28 dBc at the worst
+       of 40 samples, at fast_cold, in the run that the README names.
    * - 17
      - Review of the output stage. The filter's Q is about 0.77 even with an ideal follower, and its LO rejection at
        23 GHz is 11.6 dB at tt but 6.5 dB at fast_cold.
      - moderate
      - The sizing file and the study describe the filter by the measured response of the whole IF chain, not by
-       its Q. The specification judges the leakage row at tt only, so the lower rejection at fast_cold is not a
-       miss of any row.
-     - The study, which records the frozen-quad response of the extracted chain at tt and slow_hot.
+       its Q. The leakage row binds at tt, slow_hot and fast_cold, so it judges the lower rejection at fast_cold.
+     - The lo_leakage row at tt, slow_hot and fast_cold, and the study, which records the frozen-quad response of
+       the extracted chain at tt and slow_hot.
    * - 18
      - Review of the output stage. The plan said that the bleed supplies most of the tail current, which would pull
        the P1dB well under its row.

@@ -1,10 +1,12 @@
 LO leakage study
 ================
 
-The lo_leakage row asks that every one of 40 fixed-seed mismatch samples at tt reads at most -35 dBc of LO at the
-IF pins, relative to the IF tone, with the LO at 23, 35 and 47 GHz and the RF 3 GHz below at -30 dBm. The first
-sizing missed it by about 20 dB. This study records where that leakage came from, and the attempts that were made
-on it. Every figure names the run that made it. All runs were made on 2026-12-22.
+The lo_leakage row asks that every one of 40 fixed-seed mismatch samples at tt, slow_hot and fast_cold reads at
+most -35 dBc of LO at the IF pins, relative to the IF tone, with the LO at 23, 35 and 47 GHz and the RF 3 GHz
+below at -30 dBm. The first sizing missed it by about 20 dB. This study records where that leakage came from, and
+the attempts that were made on it. Every figure names the run that made it. The attempts ran on 2026-12-22 and the
+compact floor plan's runs on 2026-12-24. The specification then judged the row at tt alone, so every leakage figure
+in the study is at tt. The committed sizing has moved on since, and the README's sections Runs and Figures give it.
 
 Repeating the runs
 ------------------

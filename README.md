@@ -99,8 +99,9 @@ for every group. `studies/if_groups.py` found the six groups. `if_bw_ghz` is the
 3 dB below its value at 1 GHz, interpolated on a log axis. If the gain has not fallen 3 dB by 27 GHz, the bench
 prints 27, which is a floor, and says so on its log.
 
-The leakage deck sets no seed. signoff runs it on 40 fixed-seed mismatch samples at tt, and each sample keeps its
-mismatch at all three LO points. The row holds only if every sample is at or under -35 dBc at every point.
+The leakage deck sets no seed. signoff runs it on 40 fixed-seed mismatch samples at each of tt, slow_hot and
+fast_cold, and each sample keeps its mismatch at all three LO points. The row holds only if every sample is at or
+under -35 dBc at every point of every corner.
 
 A waveform file that is missing, cut short, garbled or without a vector that the bench needs stops
 `pewit/spectrum.py` with one line that names it, and signoff then fails the bench's rows. A compression sweep
@@ -214,7 +215,7 @@ a non-zero status whenever a sample misses the row, so `make mc` goes on to the 
 sample gave a value at every LO point.
 
 The run of `make mc` on the committed sizing on 2026-12-25, with the 1.5 ps leakage deck, took 17 minutes on six
-cores that other runs shared, and gave these figures.
+cores that other runs shared, and gave these figures at tt.
 
 | LO | Worst | Median | Samples over -35 dBc |
 |---|---|---|---|
@@ -223,7 +224,7 @@ cores that other runs shared, and gave these figures.
 | 47 GHz | -39.8 dBc (sample 198) | -51.0 dBc | 0 of 200 |
 
 The worst of the 200 samples, sample 167, lies outside the 40 of sign-off and reads 1.3 dB above their worst at
-tt, 2.1 dB under the row. On the optimiser's pick, before its IF chain was resized, the same command read -35.7 dBc
+tt, 2.9 dB under the row. On the optimiser's pick, before its IF chain was resized, the same command read -35.7 dBc
 at worst (sample 32), and on the hand sizing -35.3 dBc (sample 108).
 
 ### Crossings
@@ -415,7 +416,7 @@ The compact floor plan changed the parasitics that the leakage row rested on, an
 mended as follows. Each step was judged by `signoff run signoff/mixer.toml --only pex,spec` on its own build
 folder on 2026-12-24.
 
-| Step | Area | LO leakage, worst of 40 | IF corner at slow_hot | Supply current at fast_cold |
+| Step | Area | LO leakage at tt, worst of 40 | IF corner at slow_hot | Supply current at fast_cold |
 |---|---|---|---|---|
 | First layout, from the spec check of 2026-12-23 | 27536 um2 | -36.9 dBc | 6.33 GHz | 2.66 mA |
 | Compact floor plan, gates routed | 10986 um2 | -32.7 dBc | 6.71 GHz | 2.87 mA |
@@ -665,8 +666,8 @@ final stage makes among the candidates that hold.
 `design/space.toml`, and skips any whose sizing file repeats an earlier one. For each it renders the netlist, takes
 the GDS that the evaluator drew, and runs `signoff run signoff/mixer.toml --only drc,lvs,pex,spec` in its own
 build folder under `build/optimise/final/`. The spec check simulates every bench on the extracted netlist at the
-three CI corners and the leakage bench on the 40 samples at tt, and every binding row is judged there at its
-limit. The candidates that hold then run `signoff sim` of conversion, compression, supply and ifbw at the four
+three CI corners, the leakage bench on its 40 samples at each of them, and every binding row is judged there at
+its limit. The candidates that hold then run `signoff sim` of conversion, compression, supply and ifbw at the four
 crossings, judged as `make crossings` judges them. The candidates run side by side, with the cores shared out
 among them.
 
@@ -770,7 +771,7 @@ first two held the leakage at -37.4 dBc on the schematic and had no term for uns
 third judged every family by the hand sizing's shifts. The fourth used the family margins of Shift by device
 family and the counts of `design/space.toml`, with a leakage margin of 0.4 dB. The second repeated the first's 176
 candidates before it went on. The committed sizing is the fourth run's pick with CK1, CK2, the Sallen-Key filter
-and CIF1, CIF2 resized by hand. Every run judged the leakage row at tt only, and the pick missed it at fast_cold.
+and CIF1, CIF2 resized by hand. Every run judged the leakage row at tt only.
 
 | Run | Candidates | Simulated | Through all three corners | Through the leakage | Feasible on the schematic | Final stage |
 |---|---|---|---|---|---|---|
@@ -818,8 +819,8 @@ packer moved RCB out by 1.75 um, which widened the cell from 84.70 to 86.70 um. 
 the run simulated were smaller, the hand sizing and candidate 83 at 11282 um2, and both missed the P1dB at tt, with
 -13.58 and -13.61 dBm.
 
-The final stage took candidate 85 through signoff, which held every row on its extracted layout at the CI corners
-and with the 40 leakage samples, and then at the four crossings. Its figures at the least favourable CI corner,
+The final stage took candidate 85 through signoff, which held every row on its extracted layout at the CI corners,
+with the 40 leakage samples at tt, and then at the four crossings. Its figures at the least favourable CI corner,
 from `build/optimise/final.md`, are these.
 
 | Row | Required on the schematic | Schematic | Extracted | Shift | Margin asked | At the crossings |
@@ -834,7 +835,10 @@ from `build/optimise/final.md`, are these.
 Every shift but the leakage's lay inside the margin that the run asked, and the gain, P1dB and IF corner shifts lay
 within 0.13 dB, 0.04 dB and 0.03 GHz of those that `studies/family_shift.py` had read on the hand sizing, a second
 measurement of the same family by another route. The leakage rose 1.64 dB, four times its margin, and the pick
-holds that row by 0.67 dB. `design/space.toml` asks 1.7 dB of the next run.
+holds that row by 0.67 dB at tt. `design/space.toml` asks 1.7 dB of the next run. signoff sim of the leakage bench
+on the pick's extracted layout at all three corners on 2026-12-25 read -39.31 dBc at slow_hot and -30.47 dBc at
+fast_cold, both from sample 32 at LO 23 GHz, so the pick fails the row at fast_cold. That is why the committed
+sizing resizes its IF chain.
 
 `studies/seed_check.py` held candidate 193's 40 leakage seeds of the third run from its trial log against `signoff
 sim signoff/mixer.toml leakage --schematic --samples 40` on the netlist that the final stage rendered for it, on
@@ -916,7 +920,7 @@ input P1dB rests on how Magic extracts the emitter nets. Text labels on e1 and e
 moved it by 0.2 to 0.5 dB on the first layout, in the runs that the section on planted faults describes.
 
 The LO leakage meets its row at all three corners. Every one of the 40 samples holds at every LO point, and the
-worst sits 2.2 dB under the row at fast_cold.
+worst sits 2.3 dB under the row at fast_cold.
 
 | Corner | Worst of the 40 samples | Median at LO 23, 35 and 47 GHz |
 |---|---|---|
