@@ -37,9 +37,9 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - serious
      - The replica is gone. The sinks set the current and the base bias is a divider, as the netlist has it.
      - The hand-model agreement test, ``make hand-check``, on five sizings with transconductor Nx from 1 to 4, at
-       -40 C and 85 C, and on the committed sizing at slow_hot. On 2026-12-22 the hand model's sink and supply
-       currents came within 1.1% of ngspice's in all six cases, against an allowed ratio of 1.2. The current follows
-       the sink and not Nx.
+       -40 C and 85 C, and on the committed sizing at slow_hot. In ``make hand-check`` on 2026-12-25 the hand
+       model's sink and supply currents came within 1.5% of ngspice's in all six cases, against an allowed ratio
+       of 1.2. The current follows the sink and not Nx.
    * - 3
      - A sizing that met 26 ps of RL C at tt fell to 4.6 GHz of IF bandwidth at slow_hot, where rsil is 1.35 times
        its typical value.
@@ -47,16 +47,17 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The IF corner is budgeted at slow_hot. The hand model carries rsil's sheet corners and temperature
        coefficient, and since the leakage study it works out the corner of the whole IF chain.
      - The hand corner against ``.ac`` of the IF chain with the quad frozen in one switching state, in ``make
-       hand-check``. On 2026-12-22 it agreed within 10.3% in all six cases, which include the committed sizing at
-       slow_hot (1.5%). The if_bandwidth row at slow_hot, measured by the ifbw bench, read 6.32 GHz on the extracted
+       hand-check``. On 2026-12-25 it agreed within 9.7% in all six cases, which include the committed sizing at
+       slow_hot (1.0%). The if_bandwidth row at slow_hot, measured by the ifbw bench, read 6.24 GHz on the extracted
        layout in the run that the README names.
    * - 4
      - A resistor-referenced bias reads 1.32 times its typical current at fast_cold, so 2.18 mA became 2.87 mA.
      - serious
      - The supply current is budgeted under 2.25 mA at tt, and the tail range stops at 1.0 mA per side.
-     - The supply_current row at fast_cold, measured by the supply bench in every signoff run (2.66 mA on the
-       extracted layout in the run that the README names). The hand model gives 3.00 mA there for the schematic,
-       and its fast_cold case in ``make hand-check`` agreed with ngspice within 0.1%.
+     - The supply_current row at fast_cold, measured by the supply bench in every signoff run (2.95 mA on the
+       extracted layout in the run that the README names). ``make hand`` on 2026-12-25 gave 3.10 mA there for the
+       committed sizing's schematic, and the fast_cold case of ``make hand-check``, a sizing of its own, agreed
+       with ngspice within 0.1% on the same day.
    * - 5
      - The IF sweep ended at 15 GHz and printed nothing for a corner near 16 GHz, and its RF left the band.
      - serious
@@ -65,14 +66,14 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        response 2.99 dB down at 27 GHz that prints the floor and says so, one 3.01 dB down that crosses just
        inside, a notch that comes before the pole, and a missing point that fails. ``tests/test_benches.py``
        holds the bench at slow_hot against ``.ac`` of the frozen IF chain within a ratio of 1.15. The if_bandwidth
-       row is met at the three CI corners on the extracted layout, with 6.32 GHz at slow_hot in the run that the
+       row is met at the three CI corners on the extracted layout, with 6.24 GHz at slow_hot in the run that the
        README names.
    * - 6
      - At fast_cold the transconductor or the quad went above 1.6 V of VCE, and signoff judges no device voltage.
      - moderate
      - The LO common mode is bounded by the VCE budget, and the hbt_vce row holds ``vce_max_v`` to 1.6 V.
      - The hbt_vce row at every CI corner, from ``vce_max_v`` of the compression bench over Q1 to Q10. On the
-       extracted layout, in the run that the README names, it read 1.07, 1.01 and 1.12 V at tt, slow_hot and
+       extracted layout, in the run that the README names, it read 1.17, 1.11 and 1.24 V at tt, slow_hot and
        fast_cold.
        ``tests/test_benches.py`` holds it against ``.meas`` of every device in separate decks within 5 mV.
    * - 7
@@ -108,7 +109,7 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        on 2026-12-24 took the hand sizing through every schematic step in 414 processor-seconds. The counts in
        ``design/space.toml`` were cut after the third ``make optimise`` of 2026-12-24 took 2 hours 12 minutes on 8
        cores. The fourth run, with 144 candidates and the family margins, took 39 minutes with its final stage and
-       chose the committed sizing, as the README's Cost and budget section records.
+       chose the pick that the committed sizing starts from, as the README's Cost and budget section records.
    * - 10
      - The crossings were to run only the shortest bench, which is the supply bench. A mixer whose sinks leave
        saturation at slow_cold (3.135 V, -40 C, highest VBE) draws less current and passes it, while its gain and
@@ -120,8 +121,10 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - ``make crossings``, whose report fails on a miss, a missing figure or a garbled line. Its run on the hand
        sizing on 2026-12-24 held every row at every crossing but the P1dB at slow_cold, -12.306 dBm against
        -12.3 dBm. The optimiser's final stage runs the same benches at the same crossings on each candidate that
-       holds on its extracted layout, and its pick, the committed sizing, held every row at every crossing in
-       ``make crossings`` on 2026-12-24, the P1dB at res_slow_hbt_fast by 0.26 dB.
+       holds on its extracted layout, and its pick held every row at every crossing on 2026-12-24, the P1dB at
+       res_slow_hbt_fast by 0.26 dB. The committed sizing, the pick with its IF chain resized, held every row at
+       every crossing in the runs of the README's Crossings section on 2026-12-25, the P1dB at slow_cold by
+       0.49 dB.
    * - 11
      - A per-side trim that exists only in the leakage bench would sign off a leakage that a fabricated mixer, with
        no trim pin or stored setting, cannot reach. A search at each LO point could also pick a different value at
@@ -141,7 +144,7 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - Every branch counts in the current at fast_cold, each divider draws about 50 uA or less, the bleed share
        stays low because the quad current sets the P1dB, and RE sits at 45 ohm.
      - The supply_current and input_p1db rows at the three CI corners. On the extracted layout in the run that the
-       README names, the supply current was 2.66 mA at fast_cold and the P1dB -11.60 dBm at slow_hot.
+       README names, the supply current was 2.95 mA at fast_cold and the P1dB -10.92 dBm at slow_hot.
    * - 13
      - Review of the output stage. In the IF sweep at slow_hot the sketch's corner was 6.35 GHz with RFE at
        10 kohm, 6.15 GHz at 12.5 kohm and 5.95 GHz at 15 kohm, because RL lies in series with RFA and the follower's
@@ -151,8 +154,9 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - The filter is sized on the whole IF chain at slow_hot, with RL inside its first resistor and the extracted
        wiring on each node, and the hand model's IF pole is now the -3 dB corner of that chain.
      - The if_bandwidth row at slow_hot. ``make hand-check`` holds the hand chain against ``.ac`` of the frozen
-       quad with the current driven into k_p and k_n. The extracted layout read 6.32 GHz at slow_hot in the run that
-       the README names, after two attempts of the leakage study resized the chain for its wiring.
+       quad with the current driven into k_p and k_n. The extracted layout read 6.24 GHz at slow_hot in the run that
+       the README names, after two attempts of the leakage study and the resize of row 19 sized the chain for its
+       wiring.
    * - 14
      - Review of the output stage. With the LO bias at 0.74 vcc and the cascode base at 0.86 vcc, the quad sat at
        0.36 V of VCE at slow_hot and slow_cold and fell to 0.21 V during compression, so the quad saturated.
@@ -166,7 +170,7 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
        -10 dBm and 1.66 V at -5 dBm, since their VCE is the load drop plus VBE plus the IF swing.
      - moderate
      - RFC, one resistor shared by both follower collectors, drops about 0.27 V.
-     - The hbt_vce row, whose ``vce_max_v`` now covers Q1 to Q10. The extracted layout read at most 1.12 V, at
+     - The hbt_vce row, whose ``vce_max_v`` now covers Q1 to Q10. The extracted layout read at most 1.24 V, at
        fast_cold, in the run that the README names.
    * - 16
      - Review of the output stage. The sketch held the leakage row at tt with only 3.7 dB to spare (-39.3 dBc at the
@@ -188,7 +192,7 @@ or run does not exist yet, the row says so, and ``signoff/pending`` holds the mi
      - Review of the output stage. The plan said that the bleed supplies most of the tail current, which would pull
        the P1dB well under its row.
      - moderate
-     - The bleed share stays low, about 0.15 at tt in the committed sizing.
+     - The bleed share stays low. ``make hand`` on 2026-12-25 gave 0.14 at tt for the committed sizing.
      - The input_p1db row at the three CI corners.
    * - 19
      - On 2026-12-25 signoff sim read -30.5 dBc at fast_cold, since the bcs corners raise the IF chain's poles.

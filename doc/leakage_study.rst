@@ -24,10 +24,10 @@ Repeating the runs
        Copy its ``build/netlist/mixer.spice`` and ``build/signoff/mixer/netlists/mixer.spice`` into
        ``build/study/landed/`` as ``schematic.spice`` and ``extracted.spice``, with the commit's hash in a file
        named ``commit`` beside them. It writes ``build/study/parts/parts.md``.
-   * - ``signoff sim signoff/mixer.toml leakage --schematic --samples 40``
-     - The 40 samples of the row on the schematic of the committed sizing
-   * - ``signoff sim signoff/mixer.toml leakage --samples 40``
-     - The same on the extracted layout, as signoff runs the row
+   * - ``signoff sim signoff/mixer.toml leakage --schematic --samples 40 --corner tt``
+     - The 40 samples of the row at tt on the schematic of the committed sizing
+   * - ``signoff sim signoff/mixer.toml leakage --samples 40 --corner tt``
+     - The same on the extracted layout, as signoff ran the row when the study was made
    * - ``signoff sim signoff/mixer.toml BENCH --corner CORNER --schematic``
      - The other benches on the schematic, for the attempt tables. For an earlier attempt, render its sizing (the
        committed one with the changes that the later sections list undone) and point a copy of
@@ -382,17 +382,17 @@ The drawn area was 27536 um2. The extracted figures come from one ``signoff run 
 attempt, whose spec check met every binding row, lo_leakage included.
 
 **Result.** The row holds on the extracted layout at all three LO points, with 1.9 dB to spare at the worst of 40
-samples, and every other binding row holds at the three CI corners. This is the committed design, and the study
-stops here. The thin margins are the P1dB at fast_cold (0.35 dB), the IF corner at slow_hot (0.32 GHz) and the gain
-at 44 GHz at slow_hot (0.67 dB). As in attempt 2, the schematic misses the leakage row (5 of 40 samples) and the
-P1dB row, because it has none of the wiring that the extracted layout adds to the IF chain and to RE. The sizing file
-says so. The schematic's supply current at fast_cold, 2.99 mA, is just under its row, while the extracted layout
-draws 2.66 mA, since its wiring adds to the sinks' source resistance.
+samples, and every other binding row holds at the three CI corners. This was the committed design when the study
+ended, and the study stops here. The thin margins are the P1dB at fast_cold (0.35 dB), the IF corner at slow_hot
+(0.32 GHz) and the gain at 44 GHz at slow_hot (0.67 dB). As in attempt 2, the schematic misses the leakage row (5 of
+40 samples) and the P1dB row, because it has none of the wiring that the extracted layout adds to the IF chain and
+to RE. The sizing file of that day said so. The schematic's supply current at fast_cold, 2.99 mA, is just under its
+row, while the extracted layout draws 2.66 mA, since its wiring adds to the sinks' source resistance.
 
 Over 200 samples
 ~~~~~~~~~~~~~~~~
 
-``make mc`` ran the committed design, attempt 3, on 200 samples of the extracted layout on 2026-12-22. Its first 40
+``make mc`` ran the design of that day, attempt 3, on 200 samples of the extracted layout on 2026-12-22. Its first 40
 samples are the 40 of the row, so its worst, -36.9 dBc at sample 4, is the same sample.
 
 .. list-table:: Attempt 3, 200 samples on the extracted layout

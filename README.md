@@ -835,10 +835,9 @@ from `build/optimise/final.md`, are these.
 Every shift but the leakage's lay inside the margin that the run asked, and the gain, P1dB and IF corner shifts lay
 within 0.13 dB, 0.04 dB and 0.03 GHz of those that `studies/family_shift.py` had read on the hand sizing, a second
 measurement of the same family by another route. The leakage rose 1.64 dB, four times its margin, and the pick
-holds that row by 0.67 dB at tt. `design/space.toml` asks 1.7 dB of the next run. signoff sim of the leakage bench
-on the pick's extracted layout at all three corners on 2026-12-25 read -39.31 dBc at slow_hot and -30.47 dBc at
-fast_cold, both from sample 32 at LO 23 GHz, so the pick fails the row at fast_cold. That is why the committed
-sizing resizes its IF chain.
+holds that row by 0.67 dB at tt. `design/space.toml` asks 1.7 dB of the next run. At fast_cold the pick fails the
+row, which is why the committed sizing resizes its IF chain. The header of `design/mixer.toml` gives the pick's
+leakage at the three corners and the run that read it.
 
 `studies/seed_check.py` held candidate 193's 40 leakage seeds of the third run from its trial log against `signoff
 sim signoff/mixer.toml leakage --schematic --samples 40` on the netlist that the final stage rendered for it, on
